@@ -1,0 +1,111 @@
+Design review findings
+======================
+
+The first plan was reviewed before any design work, and twelve faults were found in it. The
+plan was fixed for each. This table holds every finding with the test or run that covers it and
+its state in this tree. A finding whose part is not built yet stands in ``signoff/pending`` under
+``quietline:review:DR-N``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 22 8
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - DR-1 Production N chosen on the paper's range only
+     - high
+     - N = 3 meets 4 % against N = 10 on the paper's tables, yet a ring at eta 15.3 is 20 % off
+       N = 40 and a buf_8 ring at 2000 um 9.3 % off at transistor level.
+     - Not-computable entries decided by the exact jump or N = 40; N chosen against N = 40 over
+       the production range; held-out points at N = 40.
+     - Selection on the recomputed tables; the ring at eta 15.3, quiet, N = 3 must fail the rule.
+     - not built
+   * - DR-2 SPEF path compared with the wrong circuit
+     - high
+     - OpenSTA grounds coupling capacitors, so a bus with quiet held aggressors is 15 % to 60 %
+       faster than OpenSTA's figure and the 10 % gate fails on a correct design.
+     - The SPEF path is compared with a direct run whose coupling capacitors are grounded; the
+       quiet-to-grounded gap is reported.
+     - Three-line buf_8 bus at 200 um and 1000 um; the coupling-by-1000 fault must fail.
+     - not built
+   * - DR-3 SDF path timed the receiver at the wrong slew
+     - high
+     - SDF carries no slew, so the receiver inv_2 was timed at 0.42 ns instead of 0.057 ns and
+       the min path was 19 % long.
+     - The SDF also annotates each receiver IOPATH from the same windows.
+     - SDF min and max paths of the three-line buf_8 bus within 10 %.
+     - not built
+   * - DR-4 Out-phase windows aligned at the inputs
+     - high
+     - On a two-line hd buf_8 bus at 200 um the far end crossed before the aggressor moved, so
+       out-phase came out faster than quiet.
+     - Aggressor inputs shifted so that driver outputs cross 50 % together; last crossing taken;
+       multiple crossings flagged; order checked on raw samples.
+     - The two-line buf_8 bus at 200 um must give out-phase delay above quiet.
+     - not built
+   * - DR-5 R_drv gated against the kit's delay slope
+     - high
+     - The kit's delay slope falls with load and differs from these device models by 12 % to
+       19 %, so most cells would have been dropped.
+     - Reduced drivers are played back against the transistor netlist at one load (10 %); the
+       kit figure is a reported ratio; the buf_8 fault is caught by signoff's arcs check.
+     - The buf_8 fault: ``buf8_long_nmos`` in ``signoff/hdll.toml`` fails ``arcs``. Playback at
+       9.5 % and 10.5 % is not built.
+     - fault built, playback not built
+   * - DR-6 Three-line deck unequal to the analytic model
+     - medium
+     - Outer lines at the edge value and the victim at the middle value moved t50 from 11.0 ps to
+       28.6 ps while m0 stayed equal, so the moment check was blind.
+     - Every line of a topology carries the same ground capacitance; the drawn bus is reported
+       apart.
+     - Moment and Pade checks on the production topologies.
+     - not built
+   * - DR-7 CI over its 60 minutes on 2 cores
+     - high
+     - One model load per adaptive sample and faults that re-ran whole steps made CI about
+       83 minutes.
+     - Rounds of eight points, one deck a topology and round; faults run their target check on
+       the cache; CI prints each step's wall time.
+     - ``tests/test_drivers.py::test_model_loads_per_cell`` counts the model loads of a cell;
+       the CI time is in ``doc/budget.rst``. The surrogate rounds are not built.
+     - partly built
+   * - DR-8 Exact opposite-drive peak checked on same-direction decks
+     - medium
+     - Same-direction N = 40 decks gave 0.244, 0.397 and 0.336 E against the exact 0.268, 0.400
+       and 0.382 E.
+     - An opposite-end deck variant for the exact peak, the opposite-direction tables and the 2c
+       fault.
+     - Exact peaks within 2 % on opposite-end N = 40 decks; the 2c fault must fail.
+     - not built
+   * - DR-9 Pending rows of the full run undecidable in CI
+     - medium
+     - A row for a cell that CI never simulates either fails CI for good or is skipped silently.
+     - Each row names its cells; a run judges only its own cells' rows and prints the rest as not
+       measured.
+     - A row for a cell outside the sample prints as not measured and passes.
+     - not built
+   * - DR-10 Cache key without the simulator version
+     - medium
+     - The first line of ``ngspice --version`` is a row of asterisks, so every release gave the
+       same key.
+     - The key holds the whole version output, the resolved binary path and its content hash.
+     - ``tests/test_pool.py``: a stub ngspice of another release, and a stub with the same
+       version text, each miss the cache.
+     - built
+   * - DR-11 Moment check on the production ladder
+     - medium
+     - The ladder's own m1 error is 2.2 % at N = 3 and 0.8 % at N = 5, against a 1 % bound.
+     - The moment check runs on N = 40 decks.
+     - The moment check at N = 40 within 1 %.
+     - not built
+   * - DR-12 Convergence re-run bound and time step
+     - medium
+     - At a 20 ps maximum step a 62.8 ps delay moved 0.58 ps and a glitch peak 73 mV on re-run.
+     - Maximum step a thousandth of the window or less; measured step times in the budget.
+     - ``tests/test_pool.py`` holds the re-run bounds just inside and just past 0.5 %, 0.2 ps and
+       1 mV. The first deck of each library's first cell is re-run in every build.
+     - built for the driver decks

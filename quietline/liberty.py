@@ -1,0 +1,179 @@
+from pathlib import Path
+
+import numpy as np
+
+from .drivers import unit_scale
+
+PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+
+
+def _numbers(values):
+    return ", ".join(f"{value:.7g}" for value in values)
+
+
+def _table(name, template, slews, loads, values, indent):
+    pad = " " * indent
+    rows = [f'"{_numbers(row)}"' for row in np.atleast_2d(values)]
+    joined = (", \\\n" + pad + "       ").join(rows)
+    return (
+        f"{pad}{name} ({template}) {{\n"
+        f'{pad}    index_1("{_numbers(slews)}");\n'
+        f'{pad}    index_2("{_numbers(loads)}");\n'
+        f"{pad}    values({joined});\n"
+        f"{pad}}}\n"
+    )
+
+
+def _when(state):
+    return "&".join(name if level else f"!{name}" for name, level in state)
+
+
+class LibertyWriter:
+    """A Liberty library of characterised cells that repeats the kit header's units and thresholds."""
+
+    def __init__(self, header, name):
+        self.header = header
+        self.name = name
+
+    def _templates(self, cells):
+        grids = []
+        for cell in cells:
+            for arc in cell.arcs:
+                grid = (tuple(arc.slews), tuple(arc.loads))
+                if grid not in grids:
+                    grids.append(grid)
+        return {grid: index for index, grid in enumerate(grids)}
+
+    def header_text(self, templates):
+        h = self.header
+        lines = [
+            f'library ("{self.name}") {{',
+            '    technology("cmos");',
+            '    delay_model : "table_lookup";',
+            '    bus_naming_style : "%s[%d]";',
+            f'    time_unit : "{h.time_unit}";',
+            f'    voltage_unit : "{h.voltage_unit}";',
+            f'    leakage_power_unit : "{h.leakage_power_unit}";',
+            '    current_unit : "1mA";',
+            f'    pulling_resistance_unit : "{h.pulling_resistance_unit}";',
+            f'    capacitive_load_unit({h.capacitive_load_unit[0]:g}, "{h.capacitive_load_unit[1]}");',
+            f'    default_operating_conditions : "{h.operating_conditions}";',
+            f'    operating_conditions ("{h.operating_conditions}") {{',
+            f"        voltage : {h.nom_voltage:g};",
+            f"        process : {h.nom_process:g};",
+            f"        temperature : {h.nom_temperature:g};",
+            '        tree_type : "balanced_tree";',
+            "    }",
+            f"    nom_process : {h.nom_process:g};",
+            f"    nom_temperature : {h.nom_temperature:g};",
+            f"    nom_voltage : {h.nom_voltage:g};",
+        ]
+        for name, volts in h.voltage_map.items():
+            lines.append(f'    voltage_map("{name}", {volts:g});')
+        for kind in ("rise", "fall"):
+            lines += [
+                f"    input_threshold_pct_{kind} : {h.input_threshold * 100:g};",
+                f"    output_threshold_pct_{kind} : {h.output_threshold * 100:g};",
+                f"    slew_lower_threshold_pct_{kind} : {h.slew_lower * 100:g};",
+                f"    slew_upper_threshold_pct_{kind} : {h.slew_upper * 100:g};",
+            ]
+        lines.append(f"    slew_derate_from_library : {h.slew_derate:g};")
+        lines += [
+            "    default_cell_leakage_power : 0;",
+            "    default_fanout_load : 1;",
+            "    default_inout_pin_cap : 0;",
+            "    default_input_pin_cap : 0;",
+            "    default_output_pin_cap : 0;",
+        ]
+        for (slews, loads), index in templates.items():
+            for kind, variable in (("lu_table_template", "delay"), ("power_lut_template", "power")):
+                lines += [
+                    f"    {kind} ({variable}_{index}) {{",
+                    '        variable_1 : "input_transition_time";' if variable == "power" else
+                    '        variable_1 : "input_net_transition";',
+                    '        variable_2 : "total_output_net_capacitance";',
+                    f'        index_1("{_numbers(slews)}");',
+                    f'        index_2("{_numbers(loads)}");',
+                    "    }",
+                ]
+        return "\n".join(lines) + "\n"
+
+    def cell_text(self, cell, templates):
+        leak_scale = unit_scale(self.header.leakage_power_unit)
+        lines = [f'    cell ("{cell.name}") {{', f"        area : {cell.area:.6g};"]
+        leakages = []
+        for state, watts in cell.leakage:
+            leakages.append(watts / leak_scale)
+            lines += [
+                "        leakage_power () {",
+                f"            value : {watts / leak_scale:.7g};",
+                f'            when : "{_when(state)}";',
+                "        }",
+            ]
+        if leakages:
+            lines.append(f"        cell_leakage_power : {np.mean(leakages):.7g};")
+        pg_pins = [pin for pin in PG_TYPES]
+        for pg in pg_pins:
+            lines += [
+                f'        pg_pin ("{pg}") {{',
+                f'            pg_type : "{PG_TYPES[pg]}";',
+                f'            voltage_name : "{pg}";',
+                "        }",
+            ]
+        for pin in cell.pins:
+            if pin.direction != "input":
+                continue
+            rise, fall = cell.capacitance[pin.name]
+            lines += [
+                f'        pin ("{pin.name}") {{',
+                '            direction : "input";',
+                f"            capacitance : {(rise + fall) / 2:.7g};",
+                f"            rise_capacitance : {rise:.7g};",
+                f"            fall_capacitance : {fall:.7g};",
+                '            related_ground_pin : "VGND";',
+                '            related_power_pin : "VPWR";',
+                "        }",
+            ]
+        for pin in cell.pins:
+            if pin.direction != "output":
+                continue
+            arcs = [arc for arc in cell.arcs if arc.output == pin.name]
+            max_load = max(max(arc.loads) for arc in arcs)
+            lines += [
+                f'        pin ("{pin.name}") {{',
+                '            direction : "output";',
+                f'            function : "{cell.functions[pin.name]}";',
+                f"            max_capacitance : {max_load:.7g};",
+                '            related_ground_pin : "VGND";',
+                '            related_power_pin : "VPWR";',
+            ]
+            for arc in arcs:
+                index = templates[(tuple(arc.slews), tuple(arc.loads))]
+                text = "            internal_power () {\n"
+                text += f'                related_pin : "{arc.pin}";\n'
+                text += _table("rise_power", f"power_{index}", arc.slews, arc.loads, arc.rise_power, 16)
+                text += _table("fall_power", f"power_{index}", arc.slews, arc.loads, arc.fall_power, 16)
+                text += "            }\n"
+                text += "            timing () {\n"
+                text += f'                related_pin : "{arc.pin}";\n'
+                text += f'                timing_sense : "{arc.sense}";\n'
+                text += '                timing_type : "combinational";\n'
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    text += _table(name, f"delay_{index}", arc.slews, arc.loads, getattr(arc, name), 16)
+                text += "            }\n"
+                lines.append(text.rstrip("\n"))
+            lines.append("        }")
+        lines.append("    }")
+        return "\n".join(lines) + "\n"
+
+    def text(self, cells):
+        templates = self._templates(cells)
+        return self.header_text(templates) + "".join(self.cell_text(cell, templates) for cell in cells) + "}\n"
+
+    def write(self, path, cells):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(".part")
+        partial.write_text(self.text(cells))
+        partial.replace(path)
+        return path

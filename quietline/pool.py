@@ -1,0 +1,263 @@
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from joblib import Parallel, delayed
+
+from . import kit
+
+BUILD = Path(os.environ.get("QUIETLINE_BUILD", "build"))
+
+# ngspice start-up for every run, as signoff sets it for its own decks
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# relative and absolute bounds of the convergence re-run, by kind of measure
+RERUN_BOUNDS = {
+    "time": (0.005, 0.2e-12),
+    "volt": (0.0, 1e-3),
+    "charge": (0.005, 1e-17),
+    "current": (0.005, 1e-12),
+}
+SETTLE_SHARE = 0.01
+
+FAILURE_PATTERNS = [
+    re.compile(pattern, re.I)
+    for pattern in (
+        r"timestep too small",
+        r"singular matrix",
+        r"\bfailed!?",
+        r"out of interval",
+        r"^\s*error\b",
+        r"no such vector",
+        r"simulation\(s\) aborted",
+        r"iteration limit reached",
+        r"gmin stepping failed",
+        r"source stepping failed",
+    )
+]
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\b", re.I | re.M)
+
+
+class SimulationError(Exception):
+    """A run that failed its convergence check: the deck path and the lines that failed it."""
+
+    def __init__(self, deck_path, reason, lines=()):
+        self.deck_path = Path(deck_path)
+        self.reason = reason
+        self.lines = list(lines)
+        text = f"{deck_path}: {reason}"
+        if self.lines:
+            text += "\n" + "\n".join(f"  {line}" for line in self.lines[:20])
+        super().__init__(text)
+
+
+@dataclass
+class Deck:
+    """One ngspice batch run: a template with every value but the solver settings filled in.
+
+    The template may hold $models (the corner's model section), $reltol and any number of
+    $max_step_NAME values; the convergence re-run sets reltol to 1e-4 and halves each max step.
+    """
+
+    name: str
+    template: str
+    values: dict
+    measures: dict
+    corner: str | None = None
+    settle: dict = field(default_factory=dict)
+    vdd: float = 1.8
+    rerun: bool = False
+
+    def text(self, second=False):
+        values = dict(self.values)
+        values["reltol"] = "1e-4" if second else values.get("reltol", "1e-3")
+        if second:
+            for key in values:
+                if key.startswith("max_step"):
+                    values[key] = float(values[key]) / 2
+        values["models"] = model_text(self.corner) if self.corner else "* no device models"
+        try:
+            return Template(self.template).substitute(values)
+        except (KeyError, ValueError) as error:
+            raise SimulationError(self.name, f"deck template has an unfilled placeholder: {error}") from None
+
+
+def model_text(corner):
+    return kit.model_section(corner)[2]
+
+
+_simulator_cache = {}
+
+
+def simulator():
+    """The ngspice that PATH gives: its resolved path, content hash and whole --version output."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SimulationError("ngspice", "ngspice is not on the PATH")
+    path = os.path.realpath(found)
+    stamp = (path, os.stat(path).st_mtime_ns, os.stat(path).st_size)
+    if stamp not in _simulator_cache:
+        result = subprocess.run([path, "--version"], capture_output=True, text=True)
+        _simulator_cache[stamp] = {
+            "path": path,
+            "sha256": kit.file_hash(path),
+            "version": result.stdout + result.stderr,
+        }
+    return _simulator_cache[stamp]
+
+
+def cache_key(deck, second=False):
+    text = deck.text(second)
+    for line in text.splitlines():
+        if _INCLUDE.match(line) and not _is_model_line(line, deck.corner):
+            raise SimulationError(deck.name, "a project file is included instead of inlined", [line])
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    digest.update(SPICEINIT.encode())
+    if deck.corner:
+        library, section, _, files = kit.model_section(deck.corner)
+        digest.update(f"{library}\n{section}\n".encode())
+        for path in kit.model_files(files):
+            digest.update(f"{path} {kit.file_hash(path)}\n".encode())
+    sim = simulator()
+    digest.update(f"{sim['path']}\n{sim['sha256']}\n{sim['version']}".encode())
+    return digest.hexdigest()
+
+
+def _is_model_line(line, corner):
+    if not corner:
+        return False
+    return line.strip() in model_text(corner).splitlines()
+
+
+def parse_output(output):
+    values, failures = {}, []
+    for line in output.splitlines():
+        if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
+            failures.append(line.strip())
+            continue
+        match = _VALUE.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                failures.append(line.strip())
+    return values, failures
+
+
+def check_run(deck, deck_path, returncode, output):
+    """The convergence check of one run; returns the expected measures or raises."""
+    values, failures = parse_output(output)
+    if returncode != 0:
+        raise SimulationError(deck_path, f"ngspice exited with status {returncode}", failures or output.splitlines()[-10:])
+    if failures:
+        raise SimulationError(deck_path, "ngspice reported a failure", failures)
+    result = {}
+    for name in list(deck.measures) + list(deck.settle):
+        value = values.get(name.lower())
+        if value is None:
+            raise SimulationError(deck_path, f"measure {name} is missing from the output")
+        if not math.isfinite(value):
+            raise SimulationError(deck_path, f"measure {name} is not finite ({value})")
+        result[name] = value
+    for name, rail in deck.settle.items():
+        if abs(result[name] - rail) > SETTLE_SHARE * deck.vdd:
+            raise SimulationError(
+                deck_path,
+                f"settle probe {name} is {result[name]:.4g} V, more than {SETTLE_SHARE:.0%} of the supply from its rail {rail:g} V",
+            )
+    return result
+
+
+def compare_rerun(deck, first, second):
+    """Values of the re-run at reltol 1e-4 and half the step must agree with the first run."""
+    misses = []
+    for name, kind in deck.measures.items():
+        relative, absolute = RERUN_BOUNDS[kind]
+        a, b = first[name], second[name]
+        allowed = max(relative * abs(a), absolute)
+        if abs(a - b) > allowed:
+            misses.append(f"{name}: {a:.6g} against {b:.6g} at reltol 1e-4 (allowed {allowed:.3g})")
+    return misses
+
+
+class Pool:
+    def __init__(self, build=BUILD, workers=None, log=None):
+        self.build = Path(build)
+        self.cache = self.build / "cache"
+        self.runs = self.build / "runs"
+        self.workers = workers or len(os.sched_getaffinity(0))
+        self.log = log or (lambda text: print(text, file=sys.stderr, flush=True))
+        self.loads = 0
+        self._local = threading.local()
+        self._lock = threading.Lock()
+        self._next_folder = 0
+
+    def _folder(self):
+        if not hasattr(self._local, "folder"):
+            with self._lock:
+                index = self._next_folder
+                self._next_folder += 1
+            folder = self.runs / f"worker{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            self._local.folder = folder
+        return self._local.folder
+
+    def _simulate(self, deck, second):
+        key = cache_key(deck, second)
+        entry = self.cache / f"{key}.json"
+        if entry.is_file():
+            return json.loads(entry.read_text())["values"], True
+        folder = self._folder()
+        stem = re.sub(r"[^A-Za-z0-9_.-]+", "_", deck.name) + (".rerun" if second else "")
+        deck_path = folder / f"{stem}.sp"
+        deck_path.write_text(deck.text(second))
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        with self._lock:
+            self.loads += 1
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                                capture_output=True, text=True)
+        (folder / f"{stem}.log").write_text(result.stdout + result.stderr)
+        values = check_run(deck, deck_path, result.returncode, result.stdout + result.stderr)
+        self.cache.mkdir(parents=True, exist_ok=True)
+        partial = entry.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
+        partial.write_text(json.dumps({"deck": deck.name, "values": values}))
+        os.replace(partial, entry)
+        return values, False
+
+    def _one(self, deck, index, total):
+        start = time.monotonic()
+        values, cached = self._simulate(deck, False)
+        if deck.rerun:
+            again, _ = self._simulate(deck, True)
+            misses = compare_rerun(deck, values, again)
+            if misses:
+                raise SimulationError(deck.name, "the re-run at reltol 1e-4 and half the step disagrees", misses)
+        how = "cached" if cached else f"{time.monotonic() - start:.1f} s"
+        self.log(f"deck {index + 1}/{total} {deck.name}: {how}")
+        return values
+
+    def run(self, decks):
+        decks = list(decks)
+        if not decks:
+            return []
+        jobs = (delayed(self._one)(deck, index, len(decks)) for index, deck in enumerate(decks))
+        return Parallel(n_jobs=min(self.workers, len(decks)), backend="threading")(jobs)
