@@ -22,8 +22,10 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
        N = 40 and a buf_8 ring at 2000 um 9.3 % off at transistor level.
      - Not-computable entries decided by the exact jump or N = 40; N chosen against N = 40 over
        the production range; held-out points at N = 40.
-     - Selection on the recomputed tables; the ring at eta 15.3, quiet, N = 3 must fail the rule.
-     - not built
+     - ``quietline.ladder`` chooses N against N = 40 over the paper's cases and the production
+       range; ``tests/test_ladder.py`` holds the selection rule and the ring at eta 15.3, quiet,
+       N = 3, which fails it. Held-out points at N = 40 wait for the held-out check.
+     - built but for the held-out points
    * - DR-2 SPEF path compared with the wrong circuit
      - high
      - OpenSTA grounds coupling capacitors, so a bus with quiet held aggressors is 15 % to 60 %
@@ -45,8 +47,9 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
        out-phase came out faster than quiet.
      - Aggressor inputs shifted so that driver outputs cross 50 % together; last crossing taken;
        multiple crossings flagged; order checked on raw samples.
-     - The two-line buf_8 bus at 200 um must give out-phase delay above quiet.
-     - not built
+     - ``tests/test_production.py``: the two-line hd buf_8 bus at 200 um gives out-phase far-end
+       delay above quiet on both edges. The order check on raw samples waits for the surrogate.
+     - built but for the order check
    * - DR-5 R_drv gated against the kit's delay slope
      - high
      - The kit's delay slope falls with load and differs from these device models by 12 % to
@@ -62,8 +65,9 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
        28.6 ps while m0 stayed equal, so the moment check was blind.
      - Every line of a topology carries the same ground capacitance; the drawn bus is reported
        apart.
-     - Moment and Pade checks on the production topologies.
-     - not built
+     - Every line of a generated bus takes ``cline``; ``tests/test_bus.py`` sums each line's
+       ground capacitance. The moment and Pade checks and the drawn bus are not built.
+     - decks built, checks not built
    * - DR-7 CI over its 60 minutes on 2 cores
      - high
      - One model load per adaptive sample and faults that re-ran whole steps made CI about
@@ -79,8 +83,9 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
        and 0.382 E.
      - An opposite-end deck variant for the exact peak, the opposite-direction tables and the 2c
        fault.
-     - Exact peaks within 2 % on opposite-end N = 40 decks; the 2c fault must fail.
-     - not built
+     - ``tests/test_bus.py``: the exact peaks within 2 % on opposite-end N = 40 decks of all
+       three topologies. The 2c fault is not built.
+     - built but for the fault
    * - DR-9 Pending rows of the full run undecidable in CI
      - medium
      - A row for a cell that CI never simulates either fails CI for good or is skipped silently.
@@ -107,5 +112,6 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
      - At a 20 ps maximum step a 62.8 ps delay moved 0.58 ps and a glitch peak 73 mV on re-run.
      - Maximum step a thousandth of the window or less; measured step times in the budget.
      - ``tests/test_pool.py`` holds the re-run bounds just inside and just past 0.5 %, 0.2 ps and
-       1 mV. The first deck of each library's first cell is re-run in every build.
-     - built for the driver decks
+       1 mV. The first deck of each library's first cell, and the ladder study's three-line
+       same-direction N = 40 deck, are re-run in every build.
+     - built for the driver decks and the ladder study

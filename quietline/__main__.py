@@ -4,7 +4,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import drivers, kit, liberty
+import datetime
+import subprocess
+
+from . import drivers, kit, ladder, liberty, nldm, production
 from .pool import Pool, SimulationError
 
 FIRST_CELLS = ("inv_2", "buf_8")
@@ -49,26 +52,50 @@ def build_libraries(kits, cells, corner, build, workers=None, keep_netlists=Fals
     return written
 
 
+def run_name(command):
+    """A label for reports: the command, the commit of the tree and the date."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    commit = result.stdout.strip() if result.returncode == 0 else "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    if dirty.stdout.strip():
+        commit += " with local changes"
+    return f"`{command}` at {commit} on {datetime.date.today().isoformat()}"
+
+
+def ladder_study(build, workers, command):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    chosen, errors = ladder.study(pool, build=build, run_name=run_name(command))
+    log(f"ladder study: production N = {chosen}, {time.monotonic() - start:.0f} s; "
+        f"report in {Path(build) / 'ladder' / 'report.md'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quietline")
     sub = parser.add_subparsers(dest="command", required=True)
     for name, text in (("models", "every step of the method on its defaults"),
                        ("sample", "the fixed CI sample"),
-                       ("drivers", "driver Liberty of chosen cells")):
+                       ("drivers", "driver Liberty of chosen cells"),
+                       ("ladder", "the lumped-ladder study on the libraries in build/lib")):
         command = sub.add_parser(name, help=text)
         command.add_argument("--build", default="build")
         command.add_argument("--workers", type=int, default=None)
-        command.add_argument("--kit", action="append", choices=sorted(kit.KITS), required=name == "drivers")
-        command.add_argument("--keep-netlists", action="store_true",
-                             help="characterise the netlists already in build/extracted")
+        if name != "ladder":
+            command.add_argument("--kit", action="append", choices=sorted(kit.KITS), required=name == "drivers")
+            command.add_argument("--keep-netlists", action="store_true",
+                                 help="characterise the netlists already in build/extracted")
         if name == "drivers":
             command.add_argument("--cell", action="append", required=True)
     args = parser.parse_args(argv)
-    kits = args.kit or ("hdll", "hd")
-    cells = args.cell if args.command == "drivers" else FIRST_CELLS
     try:
-        build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists)
-    except (SimulationError, kit.KitError, drivers.DriverError) as error:
+        if args.command != "ladder":
+            kits = args.kit or ("hdll", "hd")
+            cells = args.cell if args.command == "drivers" else FIRST_CELLS
+            build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists)
+        if args.command in ("models", "sample", "ladder") and not getattr(args, "kit", None):
+            ladder_study(args.build, args.workers, f"python -m quietline {args.command}")
+    except (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
+            production.ProductionError) as error:
         print(f"quietline: {error}", file=sys.stderr)
         return 1
     return 0

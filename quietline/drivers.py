@@ -368,7 +368,9 @@ def interpolation_misses(table, slews, loads, fine_slews, fine_loads):
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False, log=print):
+def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False, log=print, grid=None):
+    """NLDM tables of one cell, refined from the kit's index until bilinear interpolation holds, or
+    on a fixed grid of (slews, loads) without refinement."""
     library = kit.KitLibrary(kit_name, corner)
     conditions = Conditions.from_header(library.header)
     view = library.cell(cell)
@@ -379,12 +381,15 @@ def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False,
     arcs = cell_arcs(view)
     if view.index_1 is None or view.index_2 is None:
         raise DriverError(f"{view.name} has no delay table index in the kit Liberty to start from")
-    slews, loads = list(view.index_1), list(view.index_2)
+    slews, loads = (list(view.index_1), list(view.index_2)) if grid is None else (list(grid[0]), list(grid[1]))
     decks_run = 0
     stores = [{} for _ in arcs]
     leaks = [{"low": [], "high": []} for _ in arcs]
-    for round_index in range(REFINE_ROUNDS):
-        fine_slews, fine_loads = merged(slews, midpoints(slews)), merged(loads, midpoints(loads))
+    for round_index in range(REFINE_ROUNDS if grid is None else 1):
+        if grid is None:
+            fine_slews, fine_loads = merged(slews, midpoints(slews)), merged(loads, midpoints(loads))
+        else:
+            fine_slews, fine_loads = slews, loads
         decks, layout = [], []
         for n, arc in enumerate(arcs):
             for b, (block_slews, block_loads) in enumerate(missing_blocks(stores[n], fine_slews, fine_loads)):
@@ -404,6 +409,9 @@ def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False,
         per_arc = [arc_values(stores[n], leaks[n], arc, fine_slews, fine_loads, conditions)
                    for n, arc in enumerate(arcs)]
         merged_arcs = _slowest(arcs, per_arc)
+        if grid is not None:
+            worst = {}
+            break
         new_slews, new_loads, worst = set(), set(), {}
         for key, tables in merged_arcs.items():
             for name in TIMING_TABLES:

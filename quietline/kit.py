@@ -218,7 +218,7 @@ class CellView:
         return [pin for pin in self.pins if pin.direction == "output"]
 
 
-def _floats(attribute):
+def floats(attribute):
     raw = attribute[0] if isinstance(attribute, list) else attribute
     return [float(item) for item in _value(raw).split(",")]
 
@@ -236,8 +236,8 @@ def read_cell(text, name):
         pins.append(Pin(_value(pin.args[0]), direction, function))
         for timing in pin.get_groups("timing"):
             for table in timing.get_groups("cell_rise"):
-                index_1 = _floats(table["index_1"])
-                index_2 = _floats(table["index_2"])
+                index_1 = floats(table["index_1"])
+                index_2 = floats(table["index_2"])
     if not pins:
         raise KitError(f"{name} has no pins in the kit Liberty")
     footprint = _value(group["cell_footprint"]) if group.get("cell_footprint") is not None else ""

@@ -1,0 +1,163 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from .pool import Deck
+
+DECKS = Path(__file__).parent / "decks"
+
+# lines, the lines that carry the victim's drive (the first is observed), and coupled pairs
+TOPOLOGIES = {
+    "two": (2, (1,), ((1, 2),)),
+    "three": (3, (2,), ((1, 2), (2, 3))),
+    "ring": (4, (1, 3), ((1, 2), (2, 3), (3, 4), (4, 1))),
+}
+# the coupled RC lines paper's n for each topology; the ring is its infinite bus
+PAPER_N = {"two": 1, "three": 2, "ring": 1}
+# a window of 2 RC gets RC/5000, finer than the RC/2000 of the study's specification
+STEPS_PER_WINDOW = 10000
+
+
+class BusError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Bus:
+    """An N-step T-ladder bus: R/(2N), a node with C/N to ground and Cc/N to each neighbour, R/(2N)."""
+
+    topology: str
+    steps: int
+    opposite: bool = False
+
+    def __post_init__(self):
+        if self.topology not in TOPOLOGIES:
+            raise BusError(f"unknown topology {self.topology!r}; the topologies are {', '.join(TOPOLOGIES)}")
+        if self.steps < 1:
+            raise BusError("a ladder needs at least one step")
+
+    @property
+    def lines(self):
+        return list(range(1, TOPOLOGIES[self.topology][0] + 1))
+
+    @property
+    def victims(self):
+        return list(TOPOLOGIES[self.topology][1])
+
+    @property
+    def aggressors(self):
+        return [line for line in self.lines if line not in self.victims]
+
+    @property
+    def pairs(self):
+        return list(TOPOLOGIES[self.topology][2])
+
+    @property
+    def observed(self):
+        return self.victims[0]
+
+    def node(self, line, index):
+        return f"l{line}_{index}"
+
+    def near(self, line):
+        """The end of a line that its driver drives: x = l for the victim's lines in the opposite-end variant."""
+        if self.opposite and line in self.victims:
+            return self.node(line, "e")
+        return self.node(line, 0)
+
+    def far(self, line):
+        if self.opposite and line in self.victims:
+            return self.node(line, 0)
+        return self.node(line, "e")
+
+
+def ladder(bus):
+    """Elements of every line and the coupling between neighbours, valued by rline, cline and ccline."""
+    n = bus.steps
+    lines = []
+    for line in bus.lines:
+        chain = [bus.node(line, 0)] + [bus.node(line, m) for m in range(1, n + 1)] + [bus.node(line, "e")]
+        for m, (a, b) in enumerate(zip(chain, chain[1:])):
+            share = "2*" if m in (0, n) else ""
+            lines.append(f"r{line}_{m} {a} {b} {{rline/({share}{n})}}")
+        for m in range(1, n + 1):
+            lines.append(f"cg{line}_{m} {bus.node(line, m)} 0 {{cline/{n}}}")
+    for first, second in bus.pairs:
+        for m in range(1, n + 1):
+            lines.append(f"cc{first}_{second}_{m} {bus.node(first, m)} {bus.node(second, m)} {{ccline/{n}}}")
+    return "\n".join(lines)
+
+
+def ideal_sources(bus):
+    """Step sources behind R_T R at each driven end, and C_T C at each far end."""
+    lines = []
+    for line in bus.lines:
+        amplitude = "e1" if line in bus.victims else "e2"
+        lines += [
+            f"vs{line} s{line} 0 pwl(0 0 1e-15 {{{amplitude}}})",
+            f"rt{line} s{line} {bus.near(line)} {{max(rt*rline, 1e-3)}}",
+            f"ct{line} {bus.far(line)} 0 {{max(ct*cline, 1e-21)}}",
+        ]
+    return "\n".join(lines)
+
+
+@dataclass
+class Case:
+    eta: float
+    e1: float
+    e2: float
+    rt: float = 0.0
+    ct: float = 0.0
+
+
+def window(bus, case, paper_n, rc):
+    """Six times an Elmore bound of the slower mode, two RC at least; the settle probe checks it."""
+    coupling = case.eta * (2 if bus.topology == "ring" else 1)
+    p = 1 + (paper_n + 1) * coupling
+    return max(2.0, 6 * ((case.rt + 0.5) * (p + case.ct) + case.ct)) * rc
+
+
+def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False):
+    """One deck of ideal-source transients, one a case, measured at the victim's far end."""
+    rc = resistance * capacitance
+    probe = f"v({bus.far(bus.observed)})"
+    runs, measures, settle, values = [], {}, {}, {}
+    for k, case in enumerate(cases):
+        for key in ("eta", "rt", "ct", "e1", "e2"):
+            runs.append(f"alterparam {key}={getattr(case, key):.9g}")
+        runs.append("reset")
+        stop = window(bus, case, PAPER_N[bus.topology], rc)
+        values[f"max_step_{k}"] = f"{stop / STEPS_PER_WINDOW:.6e}"
+        runs.append(f"tran ${{max_step_{k}}} {stop:.6e} 0 ${{max_step_{k}}}")
+        if case.e1:
+            for share in (0.2, 0.5, 0.8):
+                tag = f"t{round(share * 100)}_{k}"
+                runs.append(f"meas tran {tag} when {probe}={share * case.e1:.9g} cross=last")
+                measures[tag] = "time"
+        runs.append(f"meas tran vmax_{k} max {probe}")
+        runs.append(f"meas tran vmin_{k} min {probe}")
+        runs.append(f"meas tran vend_{k} find {probe} at={stop * 0.999:.6e}")
+        measures[f"vmax_{k}"] = measures[f"vmin_{k}"] = "volt"
+        settle[f"vend_{k}"] = case.e1
+    text = Template((DECKS / "ideal_bus.sp").read_text()).safe_substitute(
+        title=f"ideal {bus.topology} bus, N = {bus.steps}, {'opposite-end' if bus.opposite else 'same-direction'}",
+        rline=f"{resistance:g}",
+        cline=f"{capacitance:g}",
+        ladder=ladder(bus),
+        sources=ideal_sources(bus),
+        runs="\n".join(runs),
+    )
+    return Deck(name=name, template=text, values=values, measures=measures, settle=settle, vdd=1.0, rerun=rerun)
+
+
+_ELEMENT = re.compile(r"^(r|cg|cc)(\d+)_(\d+)(?:_\d+)? \S+ \S+ \{(.+)\}$", re.M)
+
+
+def totals(text, params):
+    """Sums of a generated ladder: ('r', line), ('cg', line) and ('cc', line, neighbour) to values."""
+    result = {}
+    for kind, first, second, value in _ELEMENT.findall(text):
+        key = (kind, int(first), int(second)) if kind == "cc" else (kind, int(first))
+        result[key] = result.get(key, 0.0) + eval(value, {"__builtins__": {}}, dict(params))
+    return result

@@ -1,0 +1,359 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import analytic, modes
+from .bus import PAPER_N, Bus, Case, ideal_deck
+from .nldm import Library, TableError
+
+RESISTANCE = 1e3
+CAPACITANCE = 1e-12
+RC = RESISTANCE * CAPACITANCE
+
+PAPER_ETAS = (0.01, 0.1, 0.4, 1, 4)
+PAPER_STEPS = (1, 2, 3, 5)
+PAPER_REFERENCE = 10
+CANDIDATES = (1, 2, 3, 5, 10, 20)
+REFERENCE = 40
+ALL_STEPS = sorted(set(PAPER_STEPS) | {PAPER_REFERENCE} | set(CANDIDATES) | {REFERENCE})
+
+# the paper's 4 % claim on delay, here applied to slew too, and a glitch bound at 1.8 V
+DELAY_PERCENT = 4.0
+GLITCH_MV = 5.0
+SUPPLY = 1.8
+# an exact delay below this share of RC is zero for the table, as in the paper
+ZERO_DELAY_RC = 0.002
+
+# Until the wire model and the reduced drivers land, the production range is built from the
+# design's met1 figures (0.893 ohm/um, 7.4 aF/um for the middle wire and 46 aF/um for the edge
+# wire, 113 aF/um to each neighbour at minimum spacing) and from the drivers in build/lib.
+MET1_OHM_PER_UM = 0.893
+MET1_MIDDLE_F_PER_UM = 7.4e-18
+MET1_EDGE_F_PER_UM = 46e-18
+PRODUCTION_ETAS = (1, 4, 15.3)
+LONG_UM, MIDDLE_UM = 2000, 200
+
+# the six tables of the coupled RC lines paper, section 7: delay error in % of N-step ladders
+# against N = 10, for n = 1 and n = 2; None where the paper prints a dash (exact delay zero)
+PAPER_TABLES = {
+    1: ("opposite", modes.IN_PHASE, {
+        1: {0.01: (8.9, 1.0, 0.3, 0.1), 0.1: (13.2, 1.1, 0.3, 0.1), 0.4: (33.0, 2.5, 0.6, 0.1), 1: None, 4: None},
+        2: {0.01: (9.4, 1.0, 0.3, 0.1), 0.1: (19.0, 1.4, 0.3, 0.1), 0.4: (73.6, 7.1, 1.6, 0.4), 1: None, 4: None},
+    }),
+    2: ("opposite", modes.OUT_PHASE, {
+        1: {0.01: (8.3, 1.4, 0.8, 0.1), 0.1: (5.5, 1.0, 0.4, 0.4), 0.4: (2.1, 1.7, 0.6, 0.2),
+            1: (1.0, 1.9, 0.8, 0.2), 4: (2.4, 3.0, 1.3, 0.4)},
+        2: {0.01: (7.0, 0.5, -0.9, -0.9), 0.1: (4.5, 1.6, 0.9, 0.3), 0.4: (3.7, 1.7, 0.6, 0.0),
+            1: (4.9, 1.8, 0.7, 0.2), 4: (5.0, 1.2, 0.4, 0.1)},
+    }),
+    3: ("opposite", modes.QUIET, {
+        1: {0.01: (8.3, 0.9, 0.1, 0.0), 0.1: (8.4, 0.9, 0.3, 0.1), 0.4: (6.0, 0.7, 0.1, 0.0),
+            1: (0.5, 0.1, -0.1, 0.0), 4: (-15.6, -1.9, -0.3, 0.0)},
+        2: {0.01: (8.3, 0.9, 0.1, 0.0), 0.1: (7.9, 0.8, 0.2, 0.0), 0.4: (5.5, 0.6, 0.2, 0.0),
+            1: (2.1, 0.6, 0.2, 0.0), 4: (-0.4, 1.8, 0.8, 0.2)},
+    }),
+    4: ("same", modes.IN_PHASE, {
+        n: {eta: (8.5, 0.9, 0.3, 0.1) for eta in PAPER_ETAS} for n in (1, 2)
+    }),
+    5: ("same", modes.OUT_PHASE, {
+        1: {0.01: (8.6, 1.6, 0.0, 0.0), 0.1: (8.2, 0.5, 0.2, -0.4), 0.4: (8.4, 0.7, 0.1, -0.2),
+            1: (8.5, 0.8, 0.1, -0.1), 4: (8.5, 0.9, 0.3, 0.1)},
+        2: {0.01: (8.8, 1.7, 1.3, 0.0), 0.1: (8.4, 1.4, 0.5, 0.6), 0.4: (5.0, 0.2, -0.1, 0.1),
+            1: (1.9, -0.5, -0.3, -0.1), 4: (1.0, -0.6, -0.3, -0.1)},
+    }),
+    6: ("same", modes.QUIET, {
+        1: {0.01: (8.6, 1.1, 0.3, 0.2), 0.1: (8.6, 1.0, 0.3, 0.1), 0.4: (0.4, 1.3, 0.4, 0.0),
+            1: (11.6, 2.6, 1.0, 0.3), 4: (20.3, 8.1, 4.0, 1.3)},
+        2: {0.01: (8.6, 1.0, 0.3, 0.2), 0.1: (8.6, 1.0, 0.2, 0.1), 0.4: (10.1, 1.6, 0.6, 0.1),
+            1: (14.2, 3.3, 1.2, 0.3), 4: (29.1, 7.7, 3.0, 0.8)},
+    }),
+}
+TOPOLOGY_OF_N = {1: "two", 2: "three"}
+GLITCH = "glitch"
+DRIVES = modes.MODES + (GLITCH,)
+
+
+class LadderError(Exception):
+    pass
+
+
+def drive_steps(drive):
+    """(E1, E2) of a drive: a mode with a rising victim, or a held victim under a rising aggressor."""
+    return (0, 1) if drive == GLITCH else modes.steps(drive)
+
+
+@dataclass(frozen=True)
+class Point:
+    topology: str
+    opposite: bool
+    drive: str
+    eta: float
+    rt: float = 0.0
+    ct: float = 0.0
+
+    def case(self):
+        e1, e2 = drive_steps(self.drive)
+        return Case(eta=self.eta, e1=e1, e2=e2, rt=self.rt, ct=self.ct)
+
+    def exact_jump(self):
+        """The exact initial jump at the observed end, in units of the victim's step; zero where no
+        ideal source faces the observed end through coupling alone."""
+        if not self.opposite or self.rt > 0:
+            return 0.0
+        e1, e2 = drive_steps(self.drive)
+        infinite = self.topology == "ring"
+        return e2 * analytic.opposite_peak(PAPER_N[self.topology], self.eta, infinite)
+
+
+def paper_points():
+    points = []
+    for direction, mode, _ in PAPER_TABLES.values():
+        for n in (1, 2):
+            for eta in PAPER_ETAS:
+                points.append(Point(TOPOLOGY_OF_N[n], direction == "opposite", mode, eta))
+    return points
+
+
+def production_points(drivers):
+    points = []
+    for topology in ("two", "three", "ring"):
+        for opposite in (False, True):
+            for drive in DRIVES:
+                for eta in PRODUCTION_ETAS:
+                    for rt, ct in [(0.0, 0.0)] + drivers:
+                        points.append(Point(topology, opposite, drive, eta, rt, ct))
+                for eta in PAPER_ETAS:
+                    if topology == "ring" or drive == GLITCH:
+                        points.append(Point(topology, opposite, drive, eta))
+    return points
+
+
+def driver_range(build):
+    """R_T and C_T pairs of the production range from the driver libraries in build/lib.
+
+    R_drv of a cell is the slope of its delay against load at the two largest loads and the
+    smallest input transition; C_in is the receiver inv_2's pin capacitance.
+    """
+    resistances, capacitances = [], []
+    for kit_name in ("hd", "hdll"):
+        try:
+            library = Library(Path(build) / "lib" / kit_name / "tt_025C_1v80.lib")
+        except TableError as error:
+            raise LadderError(f"{error}; the production range takes its drivers from build/lib") from None
+        for cell in library.cells():
+            if cell.endswith("__inv_2"):
+                capacitances.append(library.capacitance(cell, "A") * 1e-12)
+            for output, related in library.arcs(cell):
+                for name in ("cell_rise", "cell_fall"):
+                    resistances.append(library.table(cell, output, related, name).load_slope() * 1e3)
+    if not resistances or not capacitances:
+        raise LadderError("no driver table or receiver capacitance found in build/lib")
+    strong, weak = min(resistances), max(resistances)
+    small, large = min(capacitances), max(capacitances)
+    pairs = [
+        (strong / (MET1_OHM_PER_UM * LONG_UM), small / (MET1_EDGE_F_PER_UM * LONG_UM)),
+        (weak / (MET1_OHM_PER_UM * LONG_UM), large / (MET1_MIDDLE_F_PER_UM * LONG_UM)),
+        (strong / (MET1_OHM_PER_UM * MIDDLE_UM), small / (MET1_EDGE_F_PER_UM * MIDDLE_UM)),
+    ]
+    return [(round(float(rt), 6), round(float(ct), 6)) for rt, ct in pairs], {
+        "r_drv_ohm": [float(strong), float(weak)], "c_in_farad": [small, large]}
+
+
+def decks(points):
+    """One deck for each topology, drive end and ladder size, holding every point of that group."""
+    groups = {}
+    for point in points:
+        groups.setdefault((point.topology, point.opposite), [])
+        if point not in groups[(point.topology, point.opposite)]:
+            groups[(point.topology, point.opposite)].append(point)
+    result = []
+    for (topology, opposite), members in sorted(groups.items()):
+        for steps in ALL_STEPS:
+            bus = Bus(topology, steps, opposite)
+            name = f"ladder.{topology}.{'opposite' if opposite else 'same'}.N{steps}"
+            rerun = topology == "three" and not opposite and steps == REFERENCE
+            deck = ideal_deck(bus, [point.case() for point in members], name, RESISTANCE, CAPACITANCE, rerun=rerun)
+            result.append(((topology, opposite, steps), members, deck))
+    return result
+
+
+def figures(values, k, case):
+    """Delay, 20 % to 80 % time (over RC) and glitch peak (over E) of case k of a deck."""
+    result = {}
+    if case.e1:
+        result["delay"] = values[f"t50_{k}"] / RC
+        result["slew"] = (values[f"t80_{k}"] - values[f"t20_{k}"]) / RC
+    else:
+        result["glitch"] = max(abs(values[f"vmax_{k}"]), abs(values[f"vmin_{k}"]))
+    return result
+
+
+def run(pool, points):
+    results = {}
+    built = decks(points)
+    outputs = pool.run([deck for _, _, deck in built])
+    for (key, members, _), values in zip(built, outputs):
+        topology, opposite, steps = key
+        for k, point in enumerate(members):
+            results[(point, steps)] = figures(values, k, point.case())
+    return results
+
+
+def delay_computable(point, results):
+    if point.exact_jump() >= 0.5:
+        return False
+    return results[(point, REFERENCE)]["delay"] >= ZERO_DELAY_RC
+
+
+def slew_computable(point, results):
+    if point.exact_jump() >= 0.2:
+        return False
+    return results[(point, REFERENCE)]["slew"] >= ZERO_DELAY_RC
+
+
+def percent(value, reference):
+    """Error of a ladder's figure in %, positive where the ladder is faster, as the paper prints it."""
+    return 100.0 * (reference - value) / reference
+
+
+def paper_table(results, table):
+    direction, mode, printed = PAPER_TABLES[table]
+    rows = []
+    for n in (1, 2):
+        for eta in PAPER_ETAS:
+            point = Point(TOPOLOGY_OF_N[n], direction == "opposite", mode, eta)
+            if not delay_computable(point, results):
+                ours = None
+            else:
+                reference = results[(point, PAPER_REFERENCE)]["delay"]
+                ours = [percent(results[(point, steps)]["delay"], reference) for steps in PAPER_STEPS]
+                ours.append(percent(reference, results[(point, REFERENCE)]["delay"]))
+            rows.append({"n": n, "eta": eta, "ours": ours, "paper": printed[n][eta]})
+    return rows
+
+
+def candidate_errors(results, points):
+    """Worst delay and slew error in % and worst glitch error in mV at 1.8 V, for each candidate N."""
+    errors = {}
+    for steps in CANDIDATES:
+        worst = {"delay": (0.0, None), "slew": (0.0, None), "glitch": (0.0, None)}
+        for point in points:
+            reference = results[(point, REFERENCE)]
+            figure = results[(point, steps)]
+            if "glitch" in reference:
+                error = abs(figure["glitch"] - reference["glitch"]) * SUPPLY * 1e3
+                if error > worst["glitch"][0]:
+                    worst["glitch"] = (error, point)
+                continue
+            if delay_computable(point, results):
+                error = abs(percent(figure["delay"], reference["delay"]))
+                if error > worst["delay"][0]:
+                    worst["delay"] = (error, point)
+            if slew_computable(point, results):
+                error = abs(percent(figure["slew"], reference["slew"]))
+                if error > worst["slew"][0]:
+                    worst["slew"] = (error, point)
+        errors[steps] = worst
+    return errors
+
+
+def passes(worst):
+    return (worst["delay"][0] < DELAY_PERCENT and worst["slew"][0] < DELAY_PERCENT
+            and worst["glitch"][0] < GLITCH_MV)
+
+
+def select(errors):
+    """The smallest candidate N whose worst errors all lie below their bounds."""
+    for steps in sorted(errors):
+        if passes(errors[steps]):
+            return steps
+    raise LadderError("no candidate ladder size meets the bounds: "
+                      + ", ".join(f"N = {steps}: delay {w['delay'][0]:.2f} %, slew {w['slew'][0]:.2f} %, "
+                                  f"glitch {w['glitch'][0]:.2f} mV" for steps, w in sorted(errors.items())))
+
+
+def describe(point):
+    if point is None:
+        return "none"
+    where = "opposite-end" if point.opposite else "same-direction"
+    return f"{point.topology} {where} {point.drive} eta {point.eta:g} R_T {point.rt:g} C_T {point.ct:g}"
+
+
+def report(results, errors, chosen, drivers, info, run_name):
+    lines = [
+        "# Lumped-ladder study",
+        "",
+        f"Written by `python -m quietline` (quietline/ladder.py) in the run {run_name}.",
+        "",
+        "Every figure below comes from ideal-source ngspice transients of N-step T-ladders with R = 1 kOhm,",
+        "C = 1 pF and steps at t = 0, observed at the victim's far end. A dash marks an entry whose exact",
+        "delay is zero: an exact initial jump of half the step or more, or an N = 40 delay under 0.002 RC.",
+        "",
+    ]
+    for table, (direction, mode, _) in PAPER_TABLES.items():
+        lines += [
+            f"## Table {table}: {direction} direction, {mode.replace('_', '-')} drive",
+            "",
+            "Delay error in % against N = 10, ours and the paper's, and N = 10 against N = 40.",
+            "",
+            "| n | eta | N=1 | N=2 | N=3 | N=5 | paper N=1 | paper N=2 | paper N=3 | paper N=5 | N=10 vs N=40 |",
+            "|---|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for row in paper_table(results, table):
+            ours = ["-"] * 5 if row["ours"] is None else [f"{value:.1f}" for value in row["ours"]]
+            paper = ["-"] * 4 if row["paper"] is None else [f"{value:.1f}" for value in row["paper"]]
+            lines.append(f"| {row['n']} | {row['eta']:g} | " + " | ".join(ours[:4] + paper + ours[4:]) + " |")
+        lines.append("")
+    lines += [
+        "## Production ladder size",
+        "",
+        "The production range holds the paper's cases against N = 40, all three topologies with both drive",
+        f"ends, eta {', '.join(f'{eta:g}' for eta in PRODUCTION_ETAS)} per neighbour, and these (R_T, C_T) pairs besides (0, 0):",
+        "",
+        "| R_T | C_T | from |",
+        "|---|---|---|",
+    ]
+    sources = ("strongest driver, smallest receiver, 2000 um", "weakest driver, largest receiver, 2000 um",
+               "strongest driver, smallest receiver, 200 um")
+    for (rt, ct), source in zip(drivers, sources):
+        lines.append(f"| {rt:.4g} | {ct:.4g} | {source} |")
+    lines += [
+        "",
+        f"R_drv spans {info['r_drv_ohm'][0]:.0f} to {info['r_drv_ohm'][1]:.0f} Ohm and the receiver's C_in "
+        f"{info['c_in_farad'][0] * 1e15:.2f} to {info['c_in_farad'][1] * 1e15:.2f} fF.",
+        "",
+        "| N | worst delay % | worst slew % | worst glitch mV | worst delay at | meets the bounds |",
+        "|---|---|---|---|---|---|",
+    ]
+    for steps, worst in sorted(errors.items()):
+        lines.append(f"| {steps} | {worst['delay'][0]:.2f} | {worst['slew'][0]:.2f} | {worst['glitch'][0]:.2f} | "
+                     f"{describe(worst['delay'][1])} | {'yes' if passes(worst) else 'no'} |")
+    lines += ["", f"The production ladder size is N = {chosen}: the smallest candidate under {DELAY_PERCENT:g} % "
+              f"on delay and slew and {GLITCH_MV:g} mV on glitch peaks.", ""]
+    return "\n".join(lines)
+
+
+def study(pool, build="build", run_name="of this build"):
+    drivers, info = driver_range(build)
+    points = paper_points() + production_points(drivers)
+    results = run(pool, points)
+    errors = candidate_errors(results, points)
+    chosen = select(errors)
+    folder = Path(build) / "ladder"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "production_n").write_text(f"{chosen}\n")
+    text = report(results, errors, chosen, drivers, info, run_name)
+    (folder / "report.md").write_text(text)
+    summary = {str(steps): {key: value[0] for key, value in worst.items()} for steps, worst in errors.items()}
+    (folder / "errors.json").write_text(json.dumps({"chosen": chosen, "errors": summary}, indent=1) + "\n")
+    return chosen, errors
+
+
+def production_n(build="build"):
+    path = Path(build) / "ladder" / "production_n"
+    if not path.is_file():
+        raise LadderError(f"{path} is missing; run the ladder study first")
+    text = path.read_text().strip()
+    if not text.isdigit() or int(text) not in CANDIDATES:
+        raise LadderError(f"{path} holds {text!r}, not one of the candidates {CANDIDATES}")
+    return int(text)

@@ -1,0 +1,232 @@
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from . import kit, logic, modes
+from .bus import Bus, ladder
+from .drivers import Conditions
+from .nldm import Library
+from .pool import Deck
+
+DECKS = Path(__file__).parent / "decks"
+
+# The eight event windows of one production transient: the victim's line edge and the
+# aggressors' line edge, None where the line is held.
+WINDOWS = (
+    (modes.RISE, modes.aggressor_edge(modes.IN_PHASE, modes.RISE)),
+    (modes.FALL, modes.aggressor_edge(modes.IN_PHASE, modes.FALL)),
+    (None, modes.RISE),
+    (modes.RISE, modes.aggressor_edge(modes.OUT_PHASE, modes.RISE)),
+    (modes.FALL, modes.aggressor_edge(modes.OUT_PHASE, modes.FALL)),
+    (modes.RISE, modes.aggressor_edge(modes.QUIET, modes.RISE)),
+    (None, modes.FALL),
+    (modes.FALL, modes.aggressor_edge(modes.QUIET, modes.FALL)),
+)
+WINDOW_MODES = (modes.IN_PHASE, modes.IN_PHASE, "glitch_low", modes.OUT_PHASE, modes.OUT_PHASE,
+                modes.QUIET, "glitch_high", modes.QUIET)
+
+RECEIVER = "inv_2"
+RECEIVER_LOAD = 5e-15
+REFERENCE_TRANSITION = 0.1
+WINDOW_ELMORES = 10
+WINDOW_MIN = 2e-9
+STEPS_PER_WINDOW = 1000
+LEAD = 0.2e-9
+# a far end whose 49 % and 51 % crossings lie further apart than the accuracy bound is flagged
+SPREAD_PS = 2.0
+SPREAD_SHARE = 0.05
+
+
+class ProductionError(Exception):
+    pass
+
+
+@dataclass
+class Wire:
+    """Per-micron values of one wire: resistance, ground capacitance and coupling to each neighbour."""
+
+    ohm_per_um: float
+    ground_f_per_um: float
+    coupling_f_per_um: float
+
+
+def line_states():
+    """The level of the victim and aggressor lines after each window, starting low."""
+    victim, aggressor, states = 0, 0, []
+    for victim_edge, aggressor_edge in WINDOWS:
+        if victim_edge is not None:
+            if (victim_edge == modes.RISE) == bool(victim):
+                raise ProductionError("the window table drives the victim to the level it holds")
+            victim = 1 if victim_edge == modes.RISE else 0
+        if aggressor_edge is not None:
+            if (aggressor_edge == modes.RISE) == bool(aggressor):
+                raise ProductionError("the window table drives the aggressors to the level they hold")
+            aggressor = 1 if aggressor_edge == modes.RISE else 0
+        states.append((victim, aggressor))
+    return states
+
+
+def cell_instance(name, ports, view, nodes, index):
+    """An instance line with the arc's input and output on given nodes, side inputs tied to sensitise."""
+    output = view.outputs[0]
+    pin = view.inputs[0]
+    states = logic.arcs(output.function, view.inputs, pin)
+    if not states:
+        raise ProductionError(f"{view.name}: pin {pin} does not reach {output.name}")
+    side, sense = states[0]
+    mapped = []
+    for port in ports:
+        upper = port.upper()
+        if upper in ("VPWR", "VPB"):
+            mapped.append("vdd")
+        elif upper in ("VGND", "VNB"):
+            mapped.append("0")
+        elif port == pin:
+            mapped.append(nodes[0])
+        elif port == output.name:
+            mapped.append(nodes[1])
+        elif port in side:
+            mapped.append("vdd" if side[port] else "0")
+        else:
+            raise ProductionError(f"port {port} of {view.name} is not mapped")
+    return f"x{index} {' '.join(mapped)} {name}", sense, pin, output.name
+
+
+def production_deck(kit_name, cell, topology, eta, length_um, wire, steps, build="build",
+                    corner="tt_025C_1v80", opposite=False, transition=REFERENCE_TRANSITION):
+    """One transient of a bus driven by a kit cell with the eight event windows of the design."""
+    library = kit.KitLibrary(kit_name, corner)
+    conditions = Conditions.from_header(library.header)
+    driver = library.cell(cell)
+    receiver = library.cell(RECEIVER)
+    tables = Library(Path(build) / "lib" / kit_name / f"{corner}.lib")
+    netlists = {}
+    for view in (driver, receiver):
+        path = kit.extracted_path(kit_name, view.name, build)
+        if not path.is_file():
+            raise ProductionError(f"{path} is missing; run the extraction first")
+        netlists[view.name] = path.read_text()
+    bus = Bus(topology, steps, opposite)
+    vdd = conditions.vdd
+    resistance = wire.ohm_per_um * length_um
+    ground = wire.ground_f_per_um * length_um
+    coupling = eta * ground
+    neighbours = {line: sum(line in pair for pair in bus.pairs) for line in bus.lines}
+    receiver_pin = tables.capacitance(receiver.name, receiver.inputs[0]) * conditions.cap_unit
+    ramp = conditions.ramp(transition)
+
+    # driver delays of each line edge at the line's total load, from the cell's own tables
+    load = (ground + neighbours[bus.observed] * coupling + receiver_pin) / conditions.cap_unit
+    ports = kit.subcircuit_ports(netlists[driver.name], driver.name)
+    _, sense, pin, output = cell_instance(driver.name, ports, driver, ("in", "out"), "probe")
+    line_delay = {}
+    for edge, table in ((modes.RISE, "cell_rise"), (modes.FALL, "cell_fall")):
+        line_delay[edge] = tables.table(driver.name, output, pin, table)(transition, load) * conditions.time_unit
+
+    # window length from a simple Elmore sum of the out-phase victim
+    slope = max(tables.table(driver.name, output, pin, name).load_slope() for name in ("cell_rise", "cell_fall"))
+    r_drv = slope * conditions.time_unit / conditions.cap_unit
+    effective = ground + 2 * neighbours[bus.observed] * coupling
+    elmore = r_drv * (effective + receiver_pin) + resistance * (effective / 2 + receiver_pin)
+    shift_limit = abs(line_delay[modes.RISE] - line_delay[modes.FALL])
+    lead = LEAD + shift_limit
+    length = max(WINDOW_MIN, WINDOW_ELMORES * elmore) + lead + ramp
+
+    def input_edge(line_edge):
+        if sense == "positive_unate":
+            return line_edge
+        return modes.opposite(line_edge)
+
+    # piecewise-linear inputs of the victim's and the aggressors' drivers
+    # both lines start low, so a negative-unate driver's input starts high
+    first = vdd if sense == "negative_unate" else 0.0
+    points = {"victim": [(0.0, first)], "aggressor": [(0.0, first)]}
+    for w, (victim_edge, aggressor_edge) in enumerate(WINDOWS):
+        start = w * length + lead
+        edges = {"victim": (victim_edge, start), "aggressor": (aggressor_edge, start)}
+        if victim_edge is not None and aggressor_edge is not None and aggressor_edge != victim_edge:
+            edges["aggressor"] = (aggressor_edge, start + line_delay[victim_edge] - line_delay[aggressor_edge])
+        for role, (edge, begin) in edges.items():
+            if edge is None:
+                continue
+            level = vdd if input_edge(edge) == modes.RISE else 0.0
+            before = points[role][-1][1]
+            points[role] += [(begin, before), (begin + ramp, level)]
+
+    lines = []
+    for line in bus.lines:
+        role = "victim" if line in bus.victims else "aggressor"
+        pwl = " ".join(f"{time:.6e} {level:g}" for time, level in points[role])
+        instance, _, _, _ = cell_instance(driver.name, ports, driver, (f"in{line}", bus.near(line)), f"d{line}")
+        receiver_line, _, _, _ = cell_instance(receiver.name, kit.subcircuit_ports(netlists[receiver.name], receiver.name),
+                                               receiver, (bus.far(line), f"out{line}"), f"r{line}")
+        lines += [f"vin{line} in{line} 0 pwl({pwl})", instance, receiver_line,
+                  f"cout{line} out{line} 0 {RECEIVER_LOAD:.6e}"]
+
+    # measures of each window at the observed victim
+    v = bus.observed
+    near, far, out = f"v({bus.near(v)})", f"v({bus.far(v)})", f"v(out{v})"
+    mid = conditions.output_threshold * vdd
+    runs = [f"tran ${{max_step}} {8 * length:.6e} 0 ${{max_step}}"]
+    measures, settle = {}, {}
+    states = line_states()
+    for w, (victim_edge, _) in enumerate(WINDOWS):
+        begin, end = w * length, (w + 1) * length - LEAD / 4
+        span = f"from={begin:.6e} to={end:.6e}"
+        if victim_edge is None:
+            runs += [f"meas tran peakmax_{w} max {far} {span}", f"meas tran peakmin_{w} min {far} {span}"]
+            measures[f"peakmax_{w}"] = measures[f"peakmin_{w}"] = "volt"
+        else:
+            thresholds = {"in": (f"v(in{v})", mid, "cross=1"), "drv": (near, mid, "cross=last"),
+                          "far": (far, mid, "cross=last"), "farfirst": (far, mid, "cross=1"),
+                          "far49": (far, 0.49 * vdd, "cross=last"), "far51": (far, 0.51 * vdd, "cross=last"),
+                          "far20": (far, conditions.lower * vdd, "cross=last"),
+                          "far80": (far, conditions.upper * vdd, "cross=last"), "rx": (out, mid, "cross=last")}
+            for tag, (probe, level, which) in thresholds.items():
+                runs.append(f"meas tran {tag}_{w} when {probe}={level:.6g} {which} {span}")
+                measures[f"{tag}_{w}"] = "time"
+        victim_level, _ = states[w]
+        runs += [f"meas tran sfar_{w} find {far} at={end:.6e}", f"meas tran srx_{w} find {out} at={end:.6e}"]
+        settle[f"sfar_{w}"] = victim_level * vdd
+        settle[f"srx_{w}"] = (1 - victim_level) * vdd
+
+    circuit = "\n".join([".param rline={:.6e} cline={:.6e} ccline={:.6e}".format(resistance, ground, coupling),
+                         ladder(bus), "vdd vdd 0 {:g}".format(vdd)] + lines)
+    inlined = "\n".join(text.strip() for text in netlists.values())
+    text = Template((DECKS / "production_bus.sp").read_text()).safe_substitute(
+        title=f"production {topology} bus of {driver.name}, eta {eta:g}, {length_um:g} um, N = {steps}",
+        temp=f"{conditions.temperature:g}",
+        netlists=inlined,
+        circuit=circuit,
+        runs="\n".join(runs),
+    )
+    deck = Deck(name=f"bus.{kit_name}.{cell}.{topology}.{'opposite' if opposite else 'same'}.eta{eta:g}.L{length_um:g}.N{steps}",
+                template=text, values={"max_step": f"{length / STEPS_PER_WINDOW:.6e}"}, measures=measures,
+                corner=corner, settle=settle, vdd=vdd)
+    return deck, {"window": length, "line_delay": line_delay, "sense": sense}
+
+
+def window_figures(values, vdd, derate):
+    """Delay parts, Liberty slews and glitch peaks of the eight windows, in seconds and volts."""
+    figures = {}
+    for w, (victim_edge, _) in enumerate(WINDOWS):
+        mode = WINDOW_MODES[w]
+        if victim_edge is None:
+            rail = 0.0 if mode == "glitch_low" else vdd
+            peak = values[f"peakmax_{w}"] if rail == 0.0 else values[f"peakmin_{w}"]
+            figures[mode] = abs(peak - rail)
+            continue
+        key = f"{mode}_{victim_edge}"
+        total = values[f"far_{w}"] - values[f"in_{w}"]
+        spread = abs(values[f"far51_{w}"] - values[f"far49_{w}"])
+        figures[key] = {
+            "driver": values[f"drv_{w}"] - values[f"in_{w}"],
+            "wire": values[f"far_{w}"] - values[f"drv_{w}"],
+            "receiver": values[f"rx_{w}"] - values[f"far_{w}"],
+            "total": total,
+            "slew": abs(values[f"far80_{w}"] - values[f"far20_{w}"]) / derate,
+            "spread": spread,
+            "wide_spread": spread > max(SPREAD_PS * 1e-12, SPREAD_SHARE * abs(total)),
+            "crossings": "several" if values[f"farfirst_{w}"] != values[f"far_{w}"] else "one",
+        }
+    return figures

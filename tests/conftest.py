@@ -1,0 +1,23 @@
+import pytest
+
+from quietline import drivers, kit
+from quietline.liberty import LibertyWriter
+from quietline.pool import Pool
+
+SMALL_GRID = ([0.05, 0.2], [0.005, 0.05])
+CORNER = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="session")
+def small_build(tmp_path_factory):
+    """Extracted netlists and a Liberty of hd inv_2 and buf_8 on a two-by-two grid, in a build folder
+    of the test session."""
+    build = tmp_path_factory.mktemp("build")
+    cells = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8"]
+    kit.extract("hd", cells, build=build)
+    pool = Pool(build=build, workers=2, log=lambda text: None)
+    results = [drivers.characterise("hd", cell, CORNER, pool, build=build, log=lambda text: None, grid=SMALL_GRID)
+               for cell in cells]
+    library = kit.KitLibrary("hd", CORNER)
+    LibertyWriter(library.header, "small").write(build / "lib" / "hd" / f"{CORNER}.lib", results)
+    return build, pool

@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from quietline.nldm import Library, Table, TableError
+
+# every corner differs, and the value is bilinear in each cell, so interpolation is exact
+INDEX_1 = [0.01, 0.05, 0.2, 1.0]
+INDEX_2 = [0.001, 0.01, 0.1]
+
+
+def exact(s, c):
+    return 0.02 + 0.3 * s + 4.0 * c + 7.0 * s * c
+
+
+def table():
+    values = [[exact(s, c) for c in INDEX_2] for s in INDEX_1]
+    return Table(INDEX_1, INDEX_2, values)
+
+
+@pytest.mark.parametrize("s, c", [
+    (0.03, 0.005),      # off the grid in both axes
+    (0.6, 0.004),       # last slew interval
+    (0.02, 0.07),       # last load interval
+    (0.9, 0.09),        # last interval of both
+    (0.2, 0.01),        # a node
+    (1.0, 0.1),         # the last corner
+])
+def test_bilinear_off_the_grid(s, c):
+    assert table()(s, c) == pytest.approx(exact(s, c), rel=1e-12)
+
+
+def test_interpolation_weights_by_hand():
+    values = [[1.0, 2.0], [3.0, 7.0]]
+    small = Table([0.0, 1.0], [0.0, 1.0], values)
+    # at (0.25, 0.5): 1.5 and 5.0 along the load, then a quarter of the way: 1.5 + 0.25 * 3.5
+    assert small(0.25, 0.5) == pytest.approx(2.375)
+    # at (0.5, 0.25): 1.25 and 4.0 along the load, then half way
+    assert small(0.5, 0.25) == pytest.approx(2.625)
+
+
+@pytest.mark.parametrize("s, c", [(0.009, 0.01), (1.01, 0.01), (0.1, 0.0009), (0.1, 0.11)])
+def test_point_outside_the_grid_is_refused(s, c):
+    with pytest.raises(TableError, match="outside"):
+        table()(s, c)
+
+
+def test_garbled_tables_fail():
+    with pytest.raises(TableError):
+        Table([0.1, 0.05], [0.001, 0.01], np.zeros((2, 2)))
+    with pytest.raises(TableError):
+        Table([0.01, 0.05], [0.001, 0.01], np.zeros((3, 2)))
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(TableError, match="missing"):
+        Library(tmp_path / "none.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (a) { area : 1 \n")
+    with pytest.raises(TableError, match="could not be parsed"):
+        Library(garbled)
