@@ -66,8 +66,9 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
      - Every line of a topology carries the same ground capacitance; the drawn bus is reported
        apart.
      - Every line of a generated bus takes ``cline``; ``tests/test_bus.py`` sums each line's
-       ground capacitance. The moment and Pade checks and the drawn bus are not built.
-     - decks built, checks not built
+       ground capacitance. ``python -m quietline idealised`` checks m0 and m1 of every topology and
+       mode within 1 % and reports the Pade delay and slope. The drawn bus waits for the wire model.
+     - built but for the drawn bus
    * - DR-7 CI over its 60 minutes on 2 cores
      - high
      - One model load per adaptive sample and faults that re-ran whole steps made CI about
@@ -83,9 +84,10 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
        and 0.382 E.
      - An opposite-end deck variant for the exact peak, the opposite-direction tables and the 2c
        fault.
-     - ``tests/test_bus.py``: the exact peaks within 2 % on opposite-end N = 40 decks of all
-       three topologies. The 2c fault is not built.
-     - built but for the fault
+     - ``tests/test_bus.py`` and the idealised peak check: the exact peaks within 2 % on
+       opposite-end N = 40 decks of all three topologies; the ``drop_2c`` fault in
+       ``signoff/hdll.toml`` fails it. The opposite-direction tables wait for the surrogate.
+     - built but for the tables
    * - DR-9 Pending rows of the full run undecidable in CI
      - medium
      - A row for a cell that CI never simulates either fails CI for good or is skipped silently.
@@ -105,8 +107,9 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
      - medium
      - The ladder's own m1 error is 2.2 % at N = 3 and 0.8 % at N = 5, against a 1 % bound.
      - The moment check runs on N = 40 decks.
-     - The moment check at N = 40 within 1 %.
-     - not built
+     - The idealised moment check runs on N = 40 decks, where every m0 and m1 lies within 0.05 %
+       of the core; the ``mode_swap`` fault in ``signoff/hdll.toml`` fails it.
+     - built
    * - DR-12 Convergence re-run bound and time step
      - medium
      - At a 20 ps maximum step a 62.8 ps delay moved 0.58 ps and a glitch peak 73 mV on re-run.

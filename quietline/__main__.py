@@ -7,7 +7,7 @@ from pathlib import Path
 import datetime
 import subprocess
 
-from . import drivers, kit, ladder, liberty, nldm, production
+from . import drivers, idealised, kit, ladder, liberty, nldm, production
 from .pool import Pool, SimulationError
 
 FIRST_CELLS = ("inv_2", "buf_8")
@@ -70,17 +70,27 @@ def ladder_study(build, workers, command):
         f"report in {Path(build) / 'ladder' / 'report.md'}")
 
 
+def idealised_checks(build, workers, command, which="all"):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    idealised.check(pool, which=which, build=build, run_name=run_name(command))
+    log(f"idealised checks ({which}) passed, {time.monotonic() - start:.0f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quietline")
     sub = parser.add_subparsers(dest="command", required=True)
     for name, text in (("models", "every step of the method on its defaults"),
                        ("sample", "the fixed CI sample"),
                        ("drivers", "driver Liberty of chosen cells"),
-                       ("ladder", "the lumped-ladder study on the libraries in build/lib")):
+                       ("ladder", "the lumped-ladder study on the libraries in build/lib"),
+                       ("idealised", "moment and exact-peak checks of the analytic core")):
         command = sub.add_parser(name, help=text)
         command.add_argument("--build", default="build")
         command.add_argument("--workers", type=int, default=None)
-        if name != "ladder":
+        if name == "idealised":
+            command.add_argument("--check", choices=("all", "moments", "peaks"), default="all")
+        if name not in ("ladder", "idealised"):
             command.add_argument("--kit", action="append", choices=sorted(kit.KITS), required=name == "drivers")
             command.add_argument("--keep-netlists", action="store_true",
                                  help="characterise the netlists already in build/extracted")
@@ -88,14 +98,19 @@ def main(argv=None):
             command.add_argument("--cell", action="append", required=True)
     args = parser.parse_args(argv)
     try:
+        if args.command == "idealised":
+            idealised_checks(args.build, args.workers, f"python -m quietline idealised --check {args.check}", args.check)
+            return 0
         if args.command != "ladder":
             kits = args.kit or ("hdll", "hd")
             cells = args.cell if args.command == "drivers" else FIRST_CELLS
             build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists)
         if args.command in ("models", "sample", "ladder") and not getattr(args, "kit", None):
             ladder_study(args.build, args.workers, f"python -m quietline {args.command}")
+        if args.command in ("models", "sample") and not args.kit:
+            idealised_checks(args.build, args.workers, f"python -m quietline {args.command}")
     except (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
-            production.ProductionError) as error:
+            production.ProductionError, idealised.IdealisedError) as error:
         print(f"quietline: {error}", file=sys.stderr)
         return 1
     return 0

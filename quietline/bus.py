@@ -111,15 +111,18 @@ class Case:
     ct: float = 0.0
 
 
-def window(bus, case, paper_n, rc):
-    """Six times an Elmore bound of the slower mode, two RC at least; the settle probe checks it."""
+def window(bus, case, paper_n, rc, factor=6):
+    """A multiple of an Elmore bound of the slower mode, two RC at least; the settle probe checks it."""
     coupling = case.eta * (2 if bus.topology == "ring" else 1)
     p = 1 + (paper_n + 1) * coupling
-    return max(2.0, 6 * ((case.rt + 0.5) * (p + case.ct) + case.ct)) * rc
+    return max(2.0, factor * ((case.rt + 0.5) * (p + case.ct) + case.ct)) * rc
 
 
-def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False):
-    """One deck of ideal-source transients, one a case, measured at the victim's far end."""
+def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False, moments=False, factor=6):
+    """One deck of ideal-source transients, one a case, measured at the victim's far end.
+
+    With moments, the integrals of (1 - v/E1) and t (1 - v/E1) over the window are measured too.
+    """
     rc = resistance * capacitance
     probe = f"v({bus.far(bus.observed)})"
     runs, measures, settle, values = [], {}, {}, {}
@@ -127,7 +130,7 @@ def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False)
         for key in ("eta", "rt", "ct", "e1", "e2"):
             runs.append(f"alterparam {key}={getattr(case, key):.9g}")
         runs.append("reset")
-        stop = window(bus, case, PAPER_N[bus.topology], rc)
+        stop = window(bus, case, PAPER_N[bus.topology], rc, factor)
         values[f"max_step_{k}"] = f"{stop / STEPS_PER_WINDOW:.6e}"
         runs.append(f"tran ${{max_step_{k}}} {stop:.6e} 0 ${{max_step_{k}}}")
         if case.e1:
@@ -135,6 +138,12 @@ def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False)
                 tag = f"t{round(share * 100)}_{k}"
                 runs.append(f"meas tran {tag} when {probe}={share * case.e1:.9g} cross=last")
                 measures[tag] = "time"
+            if moments:
+                runs += [f"let rest_{k} = 1 - {probe}/{case.e1:.9g}", f"let weighted_{k} = time * rest_{k}",
+                         f"meas tran m0_{k} integ rest_{k} from=0 to={stop:.6e}",
+                         f"meas tran m1_{k} integ weighted_{k} from=0 to={stop:.6e}"]
+                measures[f"m0_{k}"] = "time"
+                measures[f"m1_{k}"] = "moment"
         runs.append(f"meas tran vmax_{k} max {probe}")
         runs.append(f"meas tran vmin_{k} min {probe}")
         runs.append(f"meas tran vend_{k} find {probe} at={stop * 0.999:.6e}")

@@ -32,6 +32,7 @@ RERUN_BOUNDS = {
     "volt": (0.0, 1e-3),
     "charge": (0.005, 1e-17),
     "current": (0.005, 1e-12),
+    "moment": (0.005, 0.0),
 }
 SETTLE_SHARE = 0.01
 

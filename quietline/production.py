@@ -2,8 +2,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from . import kit, logic, modes
-from .bus import Bus, ladder
+from . import analytic, kit, logic, modes
+from .bus import PAPER_N, Bus, ladder
 from .drivers import Conditions
 from .nldm import Library
 from .pool import Deck
@@ -123,11 +123,12 @@ def production_deck(kit_name, cell, topology, eta, length_um, wire, steps, build
     for edge, table in ((modes.RISE, "cell_rise"), (modes.FALL, "cell_fall")):
         line_delay[edge] = tables.table(driver.name, output, pin, table)(transition, load) * conditions.time_unit
 
-    # window length from a simple Elmore sum of the out-phase victim
+    # window length from the analytic core's out-phase Elmore delay of the victim
     slope = max(tables.table(driver.name, output, pin, name).load_slope() for name in ("cell_rise", "cell_fall"))
     r_drv = slope * conditions.time_unit / conditions.cap_unit
-    effective = ground + 2 * neighbours[bus.observed] * coupling
-    elmore = r_drv * (effective + receiver_pin) + resistance * (effective / 2 + receiver_pin)
+    m0, _ = analytic.same_direction_moments(PAPER_N[topology], eta, r_drv / resistance, receiver_pin / ground,
+                                            1.0, -1.0, infinite=topology == "ring")
+    elmore = m0 * resistance * ground
     shift_limit = abs(line_delay[modes.RISE] - line_delay[modes.FALL])
     lead = LEAD + shift_limit
     length = max(WINDOW_MIN, WINDOW_ELMORES * elmore) + lead + ramp

@@ -52,6 +52,20 @@ The modes are defined once, in `quietline.modes`, as the aggressors' edge relati
 
 `python -m quietline ladder` recomputes the coupled RC lines paper's tables 1 to 6 (section 7) for N = 1, 2, 3 and 5 against N = 10, and prints them beside the paper's values with the N = 10 against N = 40 error. It then picks the production N, the smallest of 1, 2, 3, 5, 10 and 20 whose worst delay and slew error against N = 40 stays below 4 % and whose worst glitch error stays below 5 mV at 1.8 V, over the paper's cases and the production range. The range covers all three topologies with both drive ends, eta up to 15.3 per neighbour, and R_T and C_T from the strongest driver to the weakest over 200 um and 2000 um of met1. `make models` and the CI sample run the study after the driver libraries, whose delay slopes and pin capacitances it reads.
 
+## Analytic core and idealised checks
+
+`quietline.analytic` holds the closed forms of the coupled RC lines paper, sections 3 to 5, derived afresh: the even and odd mode decomposition, the moments m0 and m1 of the victim for same-direction drive with R_T and C_T and for opposite drive, the single-pole Pade delay and 20 % to 80 % time with their flags, the exact opposite-drive peak noise, and the same-direction peak noise of equations 13 to 15. It takes the drive steps E1 and E2 as numbers and never reads `quietline.modes`.
+
+`python -m quietline idealised` checks the core against N = 40 ideal-source decks. It fails when a check misses its bound.
+
+| check | cases | bound | gated |
+|---|---|---|---|
+| moments m0 and m1, as integrals of (1 - v/E) and t (1 - v/E) | three topologies, three modes, eta 0.4, 1 and 4, both drive ends | 1 % | yes |
+| exact opposite-drive peak | three topologies, eta 0.4, 1 and 4, opposite-end decks | 2 % or 0.005 E | yes |
+| the paper's printed values, Pade delay and slope, same-direction peak formulas | as above | none | reported |
+
+`--check moments` and `--check peaks` run one gated check alone; the faults `mode_swap` and `drop_2c` in `signoff/hdll.toml` use them.
+
 ## Layout of the repository
 
 | path | contents |
