@@ -118,3 +118,50 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
        1 mV. The first deck of each library's first cell, and the ladder study's three-line
        same-direction N = 40 deck, are re-run in every build.
      - built for the driver decks and the ladder study
+
+Second review
+=============
+
+A second reading of the plan and the specification raised three cases, with no simulation behind
+them. Each was run on the shortest deck that could show it; the runs and their figures are in
+``reports/second_review.md``. None of the parts they concern is built yet, so each rule below is the
+description that the part will be built to, and each case stands in ``signoff/pending`` under
+``quietline:review2:case-N``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 24 10
+
+   * - Case
+     - Concern
+     - What the run showed
+     - Rule for the part
+     - State
+   * - 1 Receiver SDF triple out of order
+     - On a slow far end with a shelf near 50 %, an inv_2 whose threshold is off 0.9 V shifts the
+       receiver part by tens of picoseconds, so its in-phase, quiet and out-phase values need not
+       be ordered and the SDF writer would refuse a correct triple.
+     - At the point named, the hd and hdll buf_8 rings at eta 15.3 and 2000 um, the receiver parts
+       came out ordered on both edges. The far ends there cross 50 % more than once or spread their
+       49 % and 51 % crossings by 41 ps to 152 ps, so the order is not assured elsewhere.
+     - The receiver IOPATH carries the quiet receiver delay in all three places, and each mode's
+       difference from it is added to that mode's INTERCONNECT value, where the order is checked.
+     - not built
+   * - 2 Outer lines annotated from the middle line's table
+     - The three-line tables have only the middle line as victim, so outer lines annotated from
+       them get typ and max wire delays near twice the true ones.
+     - N = 40 ideal three-line bus at eta 15.3: an outer victim reaches 50 % at 4.1 RC quiet and
+       10.6 RC out-phase, the middle one at 10.0 RC and 23.2 RC. The case holds.
+     - An outer line is measured as a victim with its own tables, unseen points and path
+       comparison. Until these pass, outer lines are left out of the SDF.
+     - not built
+   * - 3 Tables without input pin or transition
+     - The crosstalk tables include the driver's delay, yet have no input pin or transition
+       axis, so a bus driven through another pin or at another slew gets a wrong delay.
+     - hd buf_8 two-line bus at 200 um: the driver part of the in-phase rise went from 84.6 ps to
+       159.8 ps between input transitions of 0.05 ns and 0.4 ns, while the out-phase less quiet
+       difference stayed within 2 ps. The case holds.
+     - Each table states its reference pin and input transition. The SDF takes the NLDM delay at
+       the actual pin and transition and adds the mode's change of driver delay from the quiet
+       case.
+     - not built
