@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+from . import modes
 from .pool import Deck
 
 DECKS = Path(__file__).parent / "decks"
@@ -109,6 +110,35 @@ class Case:
     e2: float
     rt: float = 0.0
     ct: float = 0.0
+
+
+GLITCH = "glitch"
+DRIVES = modes.MODES + (GLITCH,)
+
+
+def drive_steps(drive):
+    """(E1, E2) of a drive: a mode with a rising victim, or a held victim under a rising aggressor."""
+    return (0, 1) if drive == GLITCH else modes.steps(drive)
+
+
+@dataclass(frozen=True)
+class Point:
+    """One ideal-source case of a bus: topology, drive end, drive, eta and terminations."""
+
+    topology: str
+    opposite: bool
+    drive: str
+    eta: float
+    rt: float = 0.0
+    ct: float = 0.0
+
+    def case(self):
+        e1, e2 = drive_steps(self.drive)
+        return Case(eta=self.eta, e1=e1, e2=e2, rt=self.rt, ct=self.ct)
+
+    def label(self):
+        where = "opposite-end" if self.opposite else "same-direction"
+        return f"{self.topology} {where} {self.drive} eta {self.eta:g} R_T {self.rt:g} C_T {self.ct:g}"
 
 
 def window(bus, case, paper_n, rc, factor=6):

@@ -1,9 +1,8 @@
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 from . import analytic, modes
-from .bus import Bus, Case, ideal_deck
+from .bus import GLITCH, Bus, Point, ideal_deck
 
 RESISTANCE = 1e3
 CAPACITANCE = 1e-12
@@ -31,32 +30,13 @@ class IdealisedError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Point:
-    topology: str
-    opposite: bool
-    mode: str
-    eta: float
-    rt: float = 0.0
-    ct: float = 0.0
-
-    def deck_case(self):
-        """The drive as the deck takes it: from the modes, or a held victim for a glitch."""
-        if self.mode == "glitch":
-            return Case(eta=self.eta, e1=0, e2=1, rt=self.rt, ct=self.ct)
-        e1, e2 = modes.steps(self.mode)
-        return Case(eta=self.eta, e1=e1, e2=e2, rt=self.rt, ct=self.ct)
-
-    def core_moments(self):
-        n, infinite = TOPOLOGIES[self.topology]
-        e2 = MODE_E2[self.mode]
-        if self.opposite:
-            return analytic.opposite_moments(n, self.eta, 1.0, e2, infinite)
-        return analytic.same_direction_moments(n, self.eta, self.rt, self.ct, 1.0, e2, infinite)
-
-    def label(self):
-        drive = "opposite-end" if self.opposite else "same-direction"
-        return f"{self.topology} {drive} {self.mode} eta {self.eta:g} R_T {self.rt:g} C_T {self.ct:g}"
+def core_moments(point):
+    """m0 and m1 of the analytic core, with E2 from the check's own table."""
+    n, infinite = TOPOLOGIES[point.topology]
+    e2 = MODE_E2[point.drive]
+    if point.opposite:
+        return analytic.opposite_moments(n, point.eta, 1.0, e2, infinite)
+    return analytic.same_direction_moments(n, point.eta, point.rt, point.ct, 1.0, e2, infinite)
 
 
 def moment_points():
@@ -71,7 +51,7 @@ def moment_points():
 
 
 def peak_points():
-    return [Point(topology, opposite, "glitch", eta) for topology in TOPOLOGIES for opposite in (True, False)
+    return [Point(topology, opposite, GLITCH, eta) for topology in TOPOLOGIES for opposite in (True, False)
             for eta in ETAS]
 
 
@@ -92,7 +72,7 @@ def run(pool, points, moments):
     built = []
     for (topology, opposite), members in sorted(groups.items()):
         name = f"idealised.{'moments' if moments else 'peaks'}.{topology}.{'opposite' if opposite else 'same'}"
-        deck = ideal_deck(Bus(topology, STEPS, opposite), [point.deck_case() for point in members], name,
+        deck = ideal_deck(Bus(topology, STEPS, opposite), [point.case() for point in members], name,
                           RESISTANCE, CAPACITANCE, moments=moments, factor=12 if moments else 6)
         built.append((members, deck))
     outputs = pool.run([deck for _, deck in built])
@@ -142,7 +122,7 @@ def check_moments(pool):
     results = run(pool, points, moments=True)
     rows = []
     for point in points:
-        core_m0, core_m1 = point.core_moments()
+        core_m0, core_m1 = core_moments(point)
         rows.append((point.label(), results[point]["m0"], results[point]["m1"], core_m0, core_m1))
     return rows, results
 
@@ -211,7 +191,7 @@ def report(moment_rows, moment_results, peak_rows, same_peaks, run_name):
                          f"{PAPER_SAME_PEAK[point.topology] - figure['peak']:+.4f} |")
     for mode, printed in PAPER_THREE_LINE_DELAY.items():
         point = Point("three", False, mode, 1.0)
-        core = analytic.pade(*point.core_moments())
+        core = analytic.pade(*core_moments(point))
         ladder = moment_results[point]["t50"]
         lines.append(f"| three-line delay / RC | {mode.replace('_', '-')} | {printed:.2f} | {core.t50:.4f} (Pade) | "
                      f"{ladder:.4f} | {printed - ladder:+.4f} |")
@@ -223,7 +203,7 @@ def report(moment_rows, moment_results, peak_rows, same_peaks, run_name):
         "|---|---|---|---|---|---|---|---|",
     ]
     for point, figure in moment_results.items():
-        core = analytic.pade(*point.core_moments())
+        core = analytic.pade(*core_moments(point))
         flags = ", ".join(name for name, on in (("fallback", core.fallback), ("negative d", core.negative_delay)) if on)
         lines.append(f"| {point.label()} | {core.t50:.4f} | {figure['t50']:.4f} | "
                      f"{(core.t50 - figure['t50']) / figure['t50']:+.1%} | {core.slope:.4f} | {figure['slope']:.4f} | "

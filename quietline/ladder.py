@@ -1,9 +1,8 @@
 import json
-from dataclasses import dataclass
 from pathlib import Path
 
 from . import analytic, modes
-from .bus import PAPER_N, Bus, Case, ideal_deck
+from .bus import DRIVES, GLITCH, PAPER_N, Bus, Point, drive_steps, ideal_deck
 from .nldm import Library, TableError
 
 RESISTANCE = 1e3
@@ -69,40 +68,17 @@ PAPER_TABLES = {
     }),
 }
 TOPOLOGY_OF_N = {1: "two", 2: "three"}
-GLITCH = "glitch"
-DRIVES = modes.MODES + (GLITCH,)
-
-
 class LadderError(Exception):
     pass
 
 
-def drive_steps(drive):
-    """(E1, E2) of a drive: a mode with a rising victim, or a held victim under a rising aggressor."""
-    return (0, 1) if drive == GLITCH else modes.steps(drive)
-
-
-@dataclass(frozen=True)
-class Point:
-    topology: str
-    opposite: bool
-    drive: str
-    eta: float
-    rt: float = 0.0
-    ct: float = 0.0
-
-    def case(self):
-        e1, e2 = drive_steps(self.drive)
-        return Case(eta=self.eta, e1=e1, e2=e2, rt=self.rt, ct=self.ct)
-
-    def exact_jump(self):
-        """The exact initial jump at the observed end, in units of the victim's step; zero where no
-        ideal source faces the observed end through coupling alone."""
-        if not self.opposite or self.rt > 0:
-            return 0.0
-        e1, e2 = drive_steps(self.drive)
-        infinite = self.topology == "ring"
-        return e2 * analytic.opposite_peak(PAPER_N[self.topology], self.eta, infinite)
+def exact_jump(point):
+    """The exact initial jump at the observed end, in units of the victim's step; zero where no
+    ideal source faces the observed end through coupling alone."""
+    if not point.opposite or point.rt > 0:
+        return 0.0
+    _, e2 = drive_steps(point.drive)
+    return e2 * analytic.opposite_peak(PAPER_N[point.topology], point.eta, point.topology == "ring")
 
 
 def paper_points():
@@ -200,13 +176,13 @@ def run(pool, points):
 
 
 def delay_computable(point, results):
-    if point.exact_jump() >= 0.5:
+    if exact_jump(point) >= 0.5:
         return False
     return results[(point, REFERENCE)]["delay"] >= ZERO_DELAY_RC
 
 
 def slew_computable(point, results):
-    if point.exact_jump() >= 0.2:
+    if exact_jump(point) >= 0.2:
         return False
     return results[(point, REFERENCE)]["slew"] >= ZERO_DELAY_RC
 
@@ -273,10 +249,7 @@ def select(errors):
 
 
 def describe(point):
-    if point is None:
-        return "none"
-    where = "opposite-end" if point.opposite else "same-direction"
-    return f"{point.topology} {where} {point.drive} eta {point.eta:g} R_T {point.rt:g} C_T {point.ct:g}"
+    return "none" if point is None else point.label()
 
 
 def report(results, errors, chosen, drivers, info, run_name):

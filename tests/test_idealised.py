@@ -1,7 +1,8 @@
 import pytest
 
 from quietline import analytic, idealised, modes
-from quietline.idealised import IdealisedError, Point
+from quietline.bus import Point
+from quietline.idealised import IdealisedError
 
 
 def moment_row(label, share):
@@ -56,13 +57,13 @@ def test_missing_or_garbled_measure_fails(values):
 def test_check_takes_e2_from_its_own_table():
     # a check that asked quietline.modes for E2 could not see a swapped mode
     point = Point("three", False, modes.OUT_PHASE, 1.0)
-    assert point.core_moments() == analytic.same_direction_moments(2, 1.0, 0.0, 0.0, 1.0, -1.0)
-    assert point.deck_case().e2 == modes.steps(modes.OUT_PHASE)[1]
+    assert idealised.core_moments(point) == analytic.same_direction_moments(2, 1.0, 0.0, 0.0, 1.0, -1.0)
+    assert point.case().e2 == modes.steps(modes.OUT_PHASE)[1]
     assert idealised.MODE_E2 == {modes.IN_PHASE: 1.0, modes.QUIET: 0.0, modes.OUT_PHASE: -1.0}
 
 
 def test_every_topology_and_mode_is_checked():
     points = idealised.moment_points()
-    assert {(p.topology, p.mode, p.opposite) for p in points} == {
+    assert {(p.topology, p.drive, p.opposite) for p in points} == {
         (t, m, o) for t in idealised.TOPOLOGIES for m in idealised.MODE_E2 for o in (False, True)}
     assert {p.topology for p in idealised.peak_points() if p.opposite} == set(idealised.TOPOLOGIES)

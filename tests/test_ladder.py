@@ -2,7 +2,7 @@ import pytest
 
 from quietline import ladder, modes
 from quietline.bus import Bus, ideal_deck
-from quietline.ladder import Point
+from quietline.bus import Point
 from quietline.pool import Pool
 
 
@@ -73,7 +73,7 @@ def test_entry_with_zero_exact_delay_does_not_count():
 def test_entry_with_a_large_initial_jump_does_not_count():
     # opposite drive, in-phase, three lines at eta 4: the exact jump is 0.63 of the step
     point = Point("three", True, modes.IN_PHASE, 4.0)
-    assert point.exact_jump() == pytest.approx(0.6346, abs=1e-3)
+    assert ladder.exact_jump(point) == pytest.approx(0.6346, abs=1e-3)
     results = synthetic([point], {steps: 0.3 for steps in ladder.CANDIDATES}, 0.2)
     assert not ladder.delay_computable(point, results)
     assert ladder.candidate_errors(results, [point])[1]["delay"][0] == 0.0
