@@ -308,7 +308,7 @@ def report(results, errors, chosen, drivers, info, run_name):
 
 def study(pool, build="build", run_name="of this build"):
     drivers, info = driver_range(build)
-    points = paper_points() + production_points(drivers)
+    points = list(dict.fromkeys(paper_points() + production_points(drivers)))
     results = run(pool, points)
     errors = candidate_errors(results, points)
     chosen = select(errors)
