@@ -43,11 +43,11 @@ class ProductionError(Exception):
 
 @dataclass
 class Wire:
-    """Per-micron values of one wire: resistance, ground capacitance and coupling to each neighbour."""
+    """Per-micron resistance and ground capacitance of the bus's wires; the coupling to each
+    neighbour is eta times the ground capacitance."""
 
     ohm_per_um: float
     ground_f_per_um: float
-    coupling_f_per_um: float
 
 
 def line_states():

@@ -3,8 +3,10 @@ import pytest
 from quietline import modes, production
 from quietline.production import WINDOWS, Wire
 
-# met1 at minimum width and spacing as the design gives it, until the wire model lands
-MET1 = Wire(ohm_per_um=0.893, ground_f_per_um=46e-18, coupling_f_per_um=113e-18)
+# met1 at minimum width and spacing as the design gives it, until the wire model lands: the edge
+# wire has 46 aF/um to ground and 113 aF/um to its neighbour
+MET1_EDGE = Wire(ohm_per_um=0.893, ground_f_per_um=46e-18)
+ETA = 113 / 46
 
 
 def test_window_table_follows_the_design():
@@ -18,8 +20,7 @@ def test_window_table_follows_the_design():
 @pytest.fixture(scope="module")
 def two_line_buf_8(small_build):
     build, pool = small_build
-    eta = MET1.coupling_f_per_um / MET1.ground_f_per_um
-    deck, info = production.production_deck("hd", "buf_8", "two", eta, 200, MET1, 5, build=build)
+    deck, info = production.production_deck("hd", "buf_8", "two", ETA, 200, MET1_EDGE, 5, build=build)
     values = pool.run([deck])[0]
     return production.window_figures(values, 1.8, 1.0), info
 

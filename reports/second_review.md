@@ -8,7 +8,7 @@ Times are in picoseconds.
 
 ## Case 1: receiver part of the buf_8 ring
 
-`production.production_deck(KIT, "buf_8", "ring", 113/7.4, 2000, Wire(0.893, 7.4e-18, 113e-18), 20)`,
+`production.production_deck(KIT, "buf_8", "ring", 113/7.4, 2000, Wire(0.893, 7.4e-18), 20)`,
 input transition 0.1 ns, one transient of eight windows for each kit.
 
 | kit | edge | receiver in-phase | receiver quiet | receiver out-phase | ordered |
@@ -36,7 +36,7 @@ victim was run as a three-line bus whose observed line is line 1.
 
 ## Case 3: driver part against input transition
 
-`production.production_deck("hd", "buf_8", "two", 113/46, 200, Wire(0.893, 46e-18, 113e-18), 20, transition=T)`.
+`production.production_deck("hd", "buf_8", "two", 113/46, 200, Wire(0.893, 46e-18), 20, transition=T)`.
 
 | input transition | in-phase rise | quiet rise | out-phase rise | in-phase fall | quiet fall | out-phase fall |
 |---|---|---|---|---|---|---|
