@@ -1,7 +1,7 @@
 # Runs for the cases of the second review
 
-Each case of the second review was run once on this machine on 2026-12-19, on the tree of commit
-fb580d5, with the driver libraries that `python -m quietline sample` had written to build/lib. The
+Each case of the second review was run on this machine on 2026-12-19, on the tree of commit
+4a6dac6, with the driver libraries that `python -m quietline sample` had written to build/lib. The
 met1 figures are the design's (0.893 ohm/um; 7.4 aF/um to ground for the middle wire, 46 aF/um for
 the edge wire, 113 aF/um to each neighbour at minimum spacing), since the wire model is not built.
 Times are in picoseconds.
@@ -25,8 +25,9 @@ and belongs to the next release.
 
 ## Case 2: outer and middle victims of the three-line bus
 
-Ideal-source N = 40 ladders, R_T = C_T = 0, eta 15.3, delay to 50 % in units of RC. The outer
-victim was run as a three-line bus whose observed line is line 1.
+Ideal-source N = 40 ladders from `bus.ideal_deck`, R_T = C_T = 0, eta 15.3, delay to 50 % in units
+of RC. The outer victim was run as a three-line bus whose observed line is line 1, through a
+topology entry added for that run only.
 
 | victim | in-phase | quiet | out-phase |
 |---|---|---|---|
