@@ -115,9 +115,10 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
      - At a 20 ps maximum step a 62.8 ps delay moved 0.58 ps and a glitch peak 73 mV on re-run.
      - Maximum step a thousandth of the window or less; measured step times in the budget.
      - ``tests/test_pool.py`` holds the re-run bounds just inside and just past 0.5 %, 0.2 ps and
-       1 mV. The first deck of each library's first cell, and the ladder study's three-line
-       same-direction N = 40 deck, are re-run in every build.
-     - built for the driver decks and the ladder study
+       1 mV. The first deck of each library's first cell, the ladder study's three-line
+       same-direction N = 40 deck and the idealised three-line same-direction moment deck are
+       re-run in every build.
+     - built for the driver decks, the ladder study and the idealised checks
 
 Second review
 =============

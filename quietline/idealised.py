@@ -72,8 +72,10 @@ def run(pool, points, moments):
     built = []
     for (topology, opposite), members in sorted(groups.items()):
         name = f"idealised.{'moments' if moments else 'peaks'}.{topology}.{'opposite' if opposite else 'same'}"
+        # the three-line same-direction moment deck is this step's convergence re-run
+        rerun = moments and topology == "three" and not opposite
         deck = ideal_deck(Bus(topology, STEPS, opposite), [point.case() for point in members], name,
-                          RESISTANCE, CAPACITANCE, moments=moments, factor=12 if moments else 6)
+                          RESISTANCE, CAPACITANCE, rerun=rerun, moments=moments, factor=12 if moments else 6)
         built.append((members, deck))
     outputs = pool.run([deck for _, deck in built])
     results = {}
