@@ -2,8 +2,8 @@ CI budget
 =========
 
 CI must finish within 60 minutes on 2 cores. The figures below are wall times printed by
-``.ci/run`` itself, for a run under ``taskset -c 0,1`` on a clean clone of commit 7613200 with an
-empty cache, on 2026-12-19.
+``.ci/run`` itself, for a run under ``taskset -c 0,1`` on a clean clone of commit fac03f3 with an
+empty cache, on 2026-12-19. The run ended with exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -13,25 +13,30 @@ empty cache, on 2026-12-19.
      - What it runs
    * - apt packages
      - 0 s
-     - make and rsync were already installed
+     - make, rsync and patch were already installed
    * - python environment
-     - 38 s
-     - a virtual environment with numpy, scipy, scikit-learn, joblib, liberty-parser and pytest
+     - 36 s
+     - a virtual environment with numpy, scipy, scikit-learn, joblib, liberty-parser, sympy and pytest
    * - unit tests
-     - 13 s
-     - 81 tests, of which the Liberty hand check and the pool's real-run test call ngspice
+     - 26 s
+     - 196 tests; the Liberty hand check, the production bus tests, the opposite-end peaks, the DR-1
+       ring and the pool's real run call ngspice
    * - CI sample
-     - 326 s
-     - extraction and NLDM characterisation of inv_2 and buf_8 in both kits at tt_025C_1v80
+     - 560 s
+     - extraction and NLDM characterisation of inv_2 and buf_8 in both kits (about 280 s), the
+       lumped-ladder study (251 s) and the idealised checks (28 s)
    * - ``signoff run signoff/hd.toml``
      - 6 s
      - every check of the hd library
    * - ``signoff run signoff/hdll.toml``
-     - 81 s
-     - every check of the hdll library, with the buf_8 fault (75 s, mostly its rebuild of buf_8)
+     - 115 s
+     - every check of the hdll library and its three faults (110 s, most of it the rebuild of buf_8)
    * - all of CI
-     - 464 s
+     - 743 s
      -
+
+An earlier run of commit 7613200, before the ladder study and the idealised checks, took 464 s in
+all, with 326 s for the driver libraries.
 
 Characterisation
 ----------------
@@ -39,7 +44,7 @@ Characterisation
 A cell costs a handful of model loads, because one deck holds a whole slew sweep with one copy of
 the cell for each load of a group. The corner's model section is expanded into plain includes,
 which ngspice reads in under half a second where its ``.lib`` call into the combined model library
-took about 7 s. The rounds, decks and times of each cell in the same run:
+took about 7 s. The rounds, decks and times of each cell in the run of fac03f3:
 
 .. list-table::
    :header-rows: 1
@@ -53,22 +58,31 @@ took about 7 s. The rounds, decks and times of each cell in the same run:
      - 3
      - 21
      - 14 x 17
-     - 39 s
+     - 38 s
    * - sky130_fd_sc_hdll__buf_8
      - 2
      - 13
      - 8 x 11
-     - 61 s
+     - 55 s
    * - sky130_fd_sc_hd__inv_2
      - 3
      - 22
      - 15 x 18
-     - 41 s
+     - 39 s
    * - sky130_fd_sc_hd__buf_8
      - 3
      - 30
      - 13 x 19
-     - 180 s
+     - 145 s
+
+Lumped-ladder study
+-------------------
+
+The study runs 42 ideal-source decks, one for each topology, drive end and ladder size, with 60
+cases each. Its cost lies in the N = 20 and N = 40 decks at eta 15.3, whose windows reach 1040 RC
+in the ring. The maximum step is a ten-thousandth of the window, which is
+RC/5000 for the shortest windows. On the shelf case (ring, quiet, eta 15.3) the 50 % crossing moved
+by 0.46 % between 20,000 and 5,000 steps a window, which is why the step was not taken coarser.
 
 Maximum time step
 -----------------
