@@ -50,7 +50,7 @@ The modes are defined once, in `quietline.modes`, as the aggressors' edge relati
 
 ## Lumped-ladder study
 
-`python -m quietline ladder` recomputes the coupled RC lines paper's tables 1 to 6 (section 7) for N = 1, 2, 3 and 5 against N = 10, and prints them beside the paper's values with the N = 10 against N = 40 error. It then picks the production N, the smallest of 1, 2, 3, 5, 10 and 20 whose worst delay and slew error against N = 40 stays below 4 % and whose worst glitch error stays below 5 mV at 1.8 V, over the paper's cases and the production range. The range covers all three topologies with both drive ends, eta up to 15.3 per neighbour, and R_T and C_T from the strongest driver to the weakest over 200 um and 2000 um of met1. `make models` and the CI sample run the study after the driver libraries, whose delay slopes and pin capacitances it reads.
+`python -m quietline ladder` recomputes the coupled RC lines paper's tables 1 to 6 (section 7) for N = 1, 2, 3 and 5 against N = 10, and prints them beside the paper's values with the N = 10 against N = 40 error. It then picks the production N, the smallest of 1, 2, 3, 5, 10 and 20 whose worst delay and slew error against N = 40 stays below 4 % and whose worst glitch error stays below 5 mV at 1.8 V, over the paper's cases and the production range. The range covers all three topologies with both drive ends, eta up to 15.3 per neighbour, and R_T and C_T from the strongest driver to the weakest over 200 um and 2000 um of met1. A delay whose exact value is zero does not count: one where an ideal source gives the observed end an initial jump of half the step or more, or whose N = 40 value is under 0.002 RC. A slew is left out on the same rule at a fifth of the step. `make models` and the CI sample run the study after the driver libraries, whose delay slopes and pin capacitances it reads.
 
 ## Analytic core and idealised checks
 
