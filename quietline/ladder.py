@@ -68,6 +68,8 @@ PAPER_TABLES = {
     }),
 }
 TOPOLOGY_OF_N = {1: "two", 2: "three"}
+
+
 class LadderError(Exception):
     pass
 
@@ -110,6 +112,7 @@ def driver_range(build):
     R_drv of a cell is the slope of its delay against load at the two largest loads and the
     smallest input transition; C_in is the receiver inv_2's pin capacitance.
     """
+    # the libraries repeat the kits' units, 1ns and 1pf, so a delay slope is in kOhm
     resistances, capacitances = [], []
     for kit_name in ("hd", "hdll"):
         try:
