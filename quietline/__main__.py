@@ -1,11 +1,10 @@
 import argparse
+import datetime
 import json
+import subprocess
 import sys
 import time
 from pathlib import Path
-
-import datetime
-import subprocess
 
 from . import drivers, idealised, kit, ladder, liberty, nldm, production
 from .pool import Pool, SimulationError

@@ -28,7 +28,7 @@ LEAD = 50e-12
 STEPS_PER_WINDOW = 1000
 GROUP_RATIO = 4.0
 
-SUPPLY_PORTS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+POWER_PORTS = ("VPWR", "VPB")
 GROUND_PORTS = ("VGND", "VNB")
 
 
@@ -148,21 +148,29 @@ def cell_arcs(view):
     return found
 
 
-def instance_lines(cell, ports, index, pin, side, load, conditions, output):
+def port_nodes(cell, ports, pin, output, side, input_node, output_node, power):
+    """Nodes of an instance in port order: supplies, the arc's input and output, and the side
+    inputs tied to their sensitising levels."""
     nodes = []
     for port in ports:
         upper = port.upper()
-        if upper in SUPPLY_PORTS:
-            node = SUPPLY_PORTS[upper]
-            nodes.append(f"{node}_{index}" if node != "0" else "0")
+        if upper in POWER_PORTS:
+            nodes.append(power)
+        elif upper in GROUND_PORTS:
+            nodes.append("0")
         elif port == pin:
-            nodes.append(f"a_{index}")
+            nodes.append(input_node)
         elif port == output:
-            nodes.append(f"y_{index}")
+            nodes.append(output_node)
         elif port in side:
             nodes.append("vdd" if side[port] else "0")
         else:
             raise DriverError(f"port {port} of {cell} is neither a supply, the arc's pins nor a side input")
+    return nodes
+
+
+def instance_lines(cell, ports, index, pin, side, load, conditions, output):
+    nodes = port_nodes(cell, ports, pin, output, side, f"a_{index}", f"y_{index}", f"vpwr_{index}")
     return (
         f"va_{index} ain a_{index} 0\n"
         f"vp_{index} vdd vpwr_{index} 0\n"

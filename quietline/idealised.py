@@ -233,12 +233,12 @@ def check(pool, which="all", build="build", run_name="of this build"):
     moment_rows = peak_rows = None
     if which in ("all", "moments"):
         moment_rows, moment_results = check_moments(pool)
-        found, worst = moment_misses(moment_rows)
+        found, _ = moment_misses(moment_rows)
         if found:
             misses.append("moment check failed:\n  " + "\n  ".join(found))
     if which in ("all", "peaks"):
         peak_rows, _ = check_peaks(pool)
-        found, worst = peak_misses(peak_rows)
+        found, _ = peak_misses(peak_rows)
         if found:
             misses.append("exact peak check failed:\n  " + "\n  ".join(found))
     if which == "all" and not misses:

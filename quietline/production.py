@@ -4,7 +4,7 @@ from string import Template
 
 from . import analytic, kit, logic, modes
 from .bus import PAPER_N, Bus, ladder
-from .drivers import Conditions
+from .drivers import Conditions, port_nodes
 from .nldm import Library
 from .pool import Deck
 
@@ -74,21 +74,7 @@ def cell_instance(name, ports, view, nodes, index):
     if not states:
         raise ProductionError(f"{view.name}: pin {pin} does not reach {output.name}")
     side, sense = states[0]
-    mapped = []
-    for port in ports:
-        upper = port.upper()
-        if upper in ("VPWR", "VPB"):
-            mapped.append("vdd")
-        elif upper in ("VGND", "VNB"):
-            mapped.append("0")
-        elif port == pin:
-            mapped.append(nodes[0])
-        elif port == output.name:
-            mapped.append(nodes[1])
-        elif port in side:
-            mapped.append("vdd" if side[port] else "0")
-        else:
-            raise ProductionError(f"port {port} of {view.name} is not mapped")
+    mapped = port_nodes(view.name, ports, pin, output.name, side, nodes[0], nodes[1], "vdd")
     return f"x{index} {' '.join(mapped)} {name}", sense, pin, output.name
 
 
@@ -154,13 +140,14 @@ def production_deck(kit_name, cell, topology, eta, length_um, wire, steps, build
             before = points[role][-1][1]
             points[role] += [(begin, before), (begin + ramp, level)]
 
+    receiver_ports = kit.subcircuit_ports(netlists[receiver.name], receiver.name)
     lines = []
     for line in bus.lines:
         role = "victim" if line in bus.victims else "aggressor"
         pwl = " ".join(f"{time:.6e} {level:g}" for time, level in points[role])
         instance, _, _, _ = cell_instance(driver.name, ports, driver, (f"in{line}", bus.near(line)), f"d{line}")
-        receiver_line, _, _, _ = cell_instance(receiver.name, kit.subcircuit_ports(netlists[receiver.name], receiver.name),
-                                               receiver, (bus.far(line), f"out{line}"), f"r{line}")
+        receiver_line, _, _, _ = cell_instance(receiver.name, receiver_ports, receiver,
+                                               (bus.far(line), f"out{line}"), f"r{line}")
         lines += [f"vin{line} in{line} 0 pwl({pwl})", instance, receiver_line,
                   f"cout{line} out{line} 0 {RECEIVER_LOAD:.6e}"]
 
