@@ -35,6 +35,9 @@ RERUN_BOUNDS = {
     "moment": (0.005, 0.0),
 }
 SETTLE_SHARE = 0.01
+# the convergence re-run sets reltol to this and divides every maximum step by this
+RERUN_RELTOL = "1e-4"
+RERUN_STEP_DIVISOR = 2
 
 FAILURE_PATTERNS = [
     re.compile(pattern, re.I)
@@ -88,11 +91,11 @@ class Deck:
 
     def text(self, second=False):
         values = dict(self.values)
-        values["reltol"] = "1e-4" if second else values.get("reltol", "1e-3")
+        values["reltol"] = RERUN_RELTOL if second else values.get("reltol", "1e-3")
         if second:
             for key in values:
                 if key.startswith("max_step"):
-                    values[key] = float(values[key]) / 2
+                    values[key] = float(values[key]) / RERUN_STEP_DIVISOR
         values["models"] = model_text(self.corner) if self.corner else "* no device models"
         try:
             return Template(self.template).substitute(values)
@@ -124,6 +127,17 @@ def simulator():
     return _simulator_cache[stamp]
 
 
+def check_settings():
+    """The convergence check's own settings in a stable text form; every cache key holds it, so a
+    changed check misses the cache instead of passing decks that it would now fail."""
+    lines = [f"settle share {SETTLE_SHARE!r}"]
+    lines += [f"failure pattern flags {pattern.flags} {pattern.pattern}" for pattern in FAILURE_PATTERNS]
+    lines += [f"re-run bound {kind} {relative!r} {absolute!r}"
+              for kind, (relative, absolute) in sorted(RERUN_BOUNDS.items())]
+    lines.append(f"re-run reltol {RERUN_RELTOL} max step divided by {RERUN_STEP_DIVISOR!r}")
+    return "\n".join(lines) + "\n"
+
+
 def cache_key(deck, second=False):
     text = deck.text(second)
     for line in text.splitlines():
@@ -137,8 +151,12 @@ def cache_key(deck, second=False):
         digest.update(f"{library}\n{section}\n".encode())
         for path in kit.model_files(files):
             digest.update(f"{path} {kit.file_hash(path)}\n".encode())
-    sim = simulator()
-    digest.update(f"{sim['path']}\n{sim['sha256']}\n{sim['version']}".encode())
+    digest.update(check_settings().encode())
+    # the settle rails and the expected measures judge a run as much as its text does
+    digest.update(json.dumps({"measures": deck.measures, "settle": deck.settle, "vdd": deck.vdd},
+                             sort_keys=True).encode())
+    simulator_info = simulator()
+    digest.update(f"{simulator_info['path']}\n{simulator_info['sha256']}\n{simulator_info['version']}".encode())
     return digest.hexdigest()
 
 
@@ -192,11 +210,32 @@ def compare_rerun(deck, first, second):
     misses = []
     for name, kind in deck.measures.items():
         relative, absolute = RERUN_BOUNDS[kind]
-        a, b = first[name], second[name]
-        allowed = max(relative * abs(a), absolute)
-        if abs(a - b) > allowed:
-            misses.append(f"{name}: {a:.6g} against {b:.6g} at reltol 1e-4 (allowed {allowed:.3g})")
+        first_value, second_value = first[name], second[name]
+        allowed = max(relative * abs(first_value), absolute)
+        if abs(first_value - second_value) > allowed:
+            misses.append(f"{name}: {first_value:.6g} against {second_value:.6g} at reltol {RERUN_RELTOL}"
+                          f" (allowed {allowed:.3g})")
     return misses
+
+
+def entry_problem(deck, data):
+    """What is wrong with the bytes of a cache entry for deck, and its values when nothing is."""
+    if not data.strip():
+        return "the file is empty", None
+    try:
+        entry = json.loads(data)
+    except ValueError as error:
+        return f"the file is not valid JSON ({error})", None
+    values = entry.get("values") if isinstance(entry, dict) else None
+    if not isinstance(values, dict):
+        return 'the JSON has no "values" mapping', None
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            return f"value {name} is not a finite number ({value!r})", None
+    for name in list(deck.measures) + list(deck.settle):
+        if name not in values:
+            return f"measure {name} is missing", None
+    return None, values
 
 
 class Pool:
@@ -211,7 +250,7 @@ class Pool:
         self._lock = threading.Lock()
         self._next_folder = 0
 
-    def _folder(self):
+    def _worker_folder(self):
         if not hasattr(self._local, "folder"):
             with self._lock:
                 index = self._next_folder
@@ -222,43 +261,98 @@ class Pool:
             self._local.folder = folder
         return self._local.folder
 
+    def _cached_values(self, deck, entry):
+        """The values of a sound cache entry, or None; a damaged entry is logged and moved aside."""
+        try:
+            with open(entry, "rb") as file:
+                identity = os.fstat(file.fileno())
+                data = file.read()
+        except FileNotFoundError:
+            return None
+        except OSError as error:
+            raise SimulationError(entry, f"cache entry cannot be read: {error}") from None
+        problem, values = entry_problem(deck, data)
+        if problem is not None:
+            self._move_aside(entry, identity, problem)
+        return values
+
+    def _move_aside(self, entry, identity, problem):
+        """Rename a damaged entry next to itself without overwriting anything and without deleting it."""
+        for number in range(1000):
+            aside = entry.with_name(entry.name + ".damaged" + (f".{number}" if number else ""))
+            try:
+                os.link(entry, aside)
+            except FileExistsError:
+                continue
+            except FileNotFoundError:
+                return  # another worker has moved it aside already
+            except OSError as error:
+                raise SimulationError(entry, f"damaged cache entry ({problem}) cannot be moved aside: {error}") from None
+            linked = os.stat(aside)
+            if (linked.st_dev, linked.st_ino) != (identity.st_dev, identity.st_ino):
+                os.unlink(aside)  # another worker has written a new entry meanwhile: leave it
+                return
+            try:
+                os.unlink(entry)
+            except FileNotFoundError:
+                pass
+            self.log(f"damaged cache entry {entry}: {problem}; moved aside to {aside.name}, simulating again")
+            return
+        raise SimulationError(entry, f"damaged cache entry ({problem}) cannot be moved aside: too many damaged copies")
+
+    def _write_entry(self, entry, content):
+        """Write the entry atomically and only when absent: a key another worker wrote keeps its entry."""
+        self.cache.mkdir(parents=True, exist_ok=True)
+        partial = entry.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
+        try:
+            partial.write_text(json.dumps(content))
+            os.link(partial, entry)
+        except FileExistsError:
+            pass
+        finally:
+            partial.unlink(missing_ok=True)
+
     def _simulate(self, deck, second):
         key = cache_key(deck, second)
         entry = self.cache / f"{key}.json"
-        if entry.is_file():
-            return json.loads(entry.read_text())["values"], True
-        folder = self._folder()
+        values = self._cached_values(deck, entry)
+        if values is not None:
+            return values, True
+        folder = self._worker_folder()
         stem = re.sub(r"[^A-Za-z0-9_.-]+", "_", deck.name) + (".rerun" if second else "")
         deck_path = folder / f"{stem}.sp"
+        log_path = folder / f"{stem}.log"
         deck_path.write_text(deck.text(second))
-        env = dict(os.environ, OMP_NUM_THREADS="1")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
         with self._lock:
             self.loads += 1
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+        start = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
                                 capture_output=True, text=True)
-        (folder / f"{stem}.log").write_text(result.stdout + result.stderr)
+        seconds = time.monotonic() - start
+        log_path.write_text(result.stdout + result.stderr)
         values = check_run(deck, deck_path, result.returncode, result.stdout + result.stderr)
-        self.cache.mkdir(parents=True, exist_ok=True)
-        partial = entry.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
-        partial.write_text(json.dumps({"deck": deck.name, "values": values}))
-        os.replace(partial, entry)
+        record = {"deck": deck.name, "deck_path": str(deck_path), "log_path": str(log_path),
+                  "seconds": round(seconds, 3), "ngspice": simulator()["path"]}
+        self._write_entry(entry, {"deck": deck.name, "values": values, "run": record})
         return values, False
 
-    def _one(self, deck, index, total):
+    def _run_deck(self, deck, index, total):
         start = time.monotonic()
         values, cached = self._simulate(deck, False)
         if deck.rerun:
-            again, _ = self._simulate(deck, True)
-            misses = compare_rerun(deck, values, again)
+            second_values, second_cached = self._simulate(deck, True)
+            cached = cached and second_cached
+            misses = compare_rerun(deck, values, second_values)
             if misses:
-                raise SimulationError(deck.name, "the re-run at reltol 1e-4 and half the step disagrees", misses)
-        how = "cached" if cached else f"{time.monotonic() - start:.1f} s"
-        self.log(f"deck {index + 1}/{total} {deck.name}: {how}")
+                raise SimulationError(deck.name, f"the re-run at reltol {RERUN_RELTOL} and half the step disagrees", misses)
+        timing = "cached" if cached else f"{time.monotonic() - start:.1f} s"
+        self.log(f"deck {index + 1}/{total} {deck.name}: {timing}")
         return values
 
     def run(self, decks):
         decks = list(decks)
         if not decks:
             return []
-        jobs = (delayed(self._one)(deck, index, len(decks)) for index, deck in enumerate(decks))
+        jobs = (delayed(self._run_deck)(deck, index, len(decks)) for index, deck in enumerate(decks))
         return Parallel(n_jobs=min(self.workers, len(decks)), backend="threading")(jobs)

@@ -1,6 +1,8 @@
 import json
 import os
+import re
 import stat
+from pathlib import Path
 
 import pytest
 
@@ -208,3 +210,211 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
     pool._simulator_cache.clear()
     with pytest.raises(SimulationError, match="not on the PATH"):
         pool.simulator()
+
+
+GOOD_RUN = "echo 'd = 1e-10'; echo 's = 1.0'"
+GOOD_VALUES = {"d": 1e-10, "s": 1.0}
+
+
+def quiet_pool(build, lines=None, workers=1):
+    return Pool(build=build, workers=workers, log=lines.append if lines is not None else lambda text: None)
+
+
+def only_entry(build):
+    entries = list((build / "cache").glob("*.json"))
+    assert len(entries) == 1
+    return entries[0]
+
+
+def keys(deck):
+    return {pool.cache_key(deck), pool.cache_key(deck, second=True)}
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda patch: patch.setattr(pool, "SETTLE_SHARE", 0.005),
+        lambda patch: patch.setattr(pool, "FAILURE_PATTERNS", pool.FAILURE_PATTERNS + [re.compile("warning", re.I)]),
+        lambda patch: patch.setattr(pool, "FAILURE_PATTERNS", pool.FAILURE_PATTERNS[1:]),
+        lambda patch: patch.setattr(pool, "FAILURE_PATTERNS",
+                                    [re.compile("time ?step too small", re.I)] + pool.FAILURE_PATTERNS[1:]),
+        lambda patch: patch.setitem(pool.RERUN_BOUNDS, "time", (0.004, 0.2e-12)),
+        lambda patch: patch.setitem(pool.RERUN_BOUNDS, "volt", (0.0, 2e-3)),
+        lambda patch: patch.setattr(pool, "RERUN_RELTOL", "1e-5"),
+        lambda patch: patch.setattr(pool, "RERUN_STEP_DIVISOR", 4),
+    ],
+    ids=["settle share", "added pattern", "dropped pattern", "changed pattern", "time bound", "volt bound",
+         "re-run reltol", "re-run step"],
+)
+def test_changed_check_setting_misses_the_cache(tmp_path, stub_path, monkeypatch, change):
+    stub_path(GOOD_RUN)
+    first = quiet_pool(tmp_path)
+    first.run([rc_deck(rerun=True)])
+    assert first.loads == 2
+    before = keys(rc_deck())
+    change(monkeypatch)
+    assert not keys(rc_deck()) & before
+    second = quiet_pool(tmp_path)
+    assert second.run([rc_deck(rerun=True)])[0] == GOOD_VALUES
+    assert second.loads == 2
+
+
+def test_same_check_settings_give_the_same_key(stub_path, monkeypatch):
+    stub_path(GOOD_RUN)
+    before = keys(rc_deck())
+    monkeypatch.setattr(pool, "SETTLE_SHARE", 1 / 100)
+    monkeypatch.setattr(pool, "FAILURE_PATTERNS", [re.compile(pattern.pattern, re.I) for pattern in pool.FAILURE_PATTERNS])
+    monkeypatch.setattr(pool, "RERUN_BOUNDS", dict(reversed(list(pool.RERUN_BOUNDS.items()))))
+    assert keys(rc_deck()) == before
+    assert pool.check_settings() == pool.check_settings()
+
+
+@pytest.mark.parametrize(
+    "damage, problem",
+    [
+        (b"", "the file is empty"),
+        (b"\n", "the file is empty"),
+        (b'{"deck": "rc", "values": {"d": 1e-10', "not valid JSON"),
+        (b"\xff\xfe\x00garbage", "not valid JSON"),
+        (b'{"deck": "rc"}', 'no "values" mapping'),
+        (b"[1e-10, 1.0]", 'no "values" mapping'),
+        (b'{"values": [1e-10, 1.0]}', 'no "values" mapping'),
+        (b'{"values": {"d": NaN, "s": 1.0}}', "value d is not a finite number (nan)"),
+        (b'{"values": {"d": 1e-10, "s": -Infinity}}', "value s is not a finite number (-inf)"),
+        (b'{"values": {"d": "1e-10", "s": 1.0}}', "value d is not a finite number"),
+        (b'{"values": {"d": null, "s": 1.0}}', "value d is not a finite number (None)"),
+        (b'{"values": {"d": true, "s": 1.0}}', "value d is not a finite number (True)"),
+        (b'{"values": {"s": 1.0}}', "measure d is missing"),
+        (b'{"values": {"d": 1e-10}}', "measure s is missing"),
+    ],
+)
+def test_damaged_entry_is_logged_moved_aside_and_simulated_again(tmp_path, stub_path, damage, problem):
+    stub_path(GOOD_RUN)
+    quiet_pool(tmp_path).run([rc_deck()])
+    entry = only_entry(tmp_path)
+    entry.write_bytes(damage)
+    lines = []
+    runs = quiet_pool(tmp_path, lines)
+    assert runs.run([rc_deck()])[0] == GOOD_VALUES
+    assert runs.loads == 1
+    reports = [line for line in lines if "damaged" in line]
+    assert len(reports) == 1
+    assert str(entry) in reports[0] and problem in reports[0]
+    assert (entry.parent / f"{entry.name}.damaged").read_bytes() == damage
+    assert json.loads(entry.read_text())["values"] == GOOD_VALUES
+    assert "cached" not in lines[-1]
+
+
+def test_damaged_copies_are_all_kept(tmp_path, stub_path):
+    stub_path(GOOD_RUN)
+    quiet_pool(tmp_path).run([rc_deck()])
+    entry = only_entry(tmp_path)
+    for number, damage in enumerate([b"", b"{", b"[]"]):
+        entry.write_bytes(damage)
+        runs = quiet_pool(tmp_path)
+        runs.run([rc_deck()])
+        assert runs.loads == 1
+        suffix = ".damaged" + (f".{number}" if number else "")
+        assert (entry.parent / f"{entry.name}{suffix}").read_bytes() == damage
+    assert len(list(entry.parent.glob("*.damaged*"))) == 3
+
+
+def test_real_run_after_an_empty_entry(tmp_path):
+    quiet_pool(tmp_path).run([rc_deck()])
+    entry = only_entry(tmp_path)
+    good = json.loads(entry.read_text())["values"]
+    entry.write_bytes(b"")
+    lines = []
+    runs = quiet_pool(tmp_path, lines)
+    assert runs.run([rc_deck()])[0] == good
+    assert runs.loads == 1
+    assert any(str(entry) in line and "empty" in line for line in lines)
+    assert (entry.parent / f"{entry.name}.damaged").read_bytes() == b""
+
+
+def test_simulated_rerun_is_not_logged_as_cached(tmp_path, stub_path):
+    stub_path(GOOD_RUN)
+    quiet_pool(tmp_path).run([rc_deck()])
+    lines = []
+    runs = quiet_pool(tmp_path, lines)
+    runs.run([rc_deck(rerun=True)])
+    assert runs.loads == 1
+    assert re.fullmatch(r"deck 1/1 rc: \d+\.\d s", lines[-1])
+    runs.run([rc_deck(rerun=True)])
+    assert runs.loads == 1
+    assert lines[-1] == "deck 1/1 rc: cached"
+
+
+def test_simulated_first_run_with_a_cached_rerun_is_not_logged_as_cached(tmp_path, stub_path):
+    stub_path(GOOD_RUN)
+    rerun_entry = tmp_path / "cache" / f"{pool.cache_key(rc_deck(), second=True)}.json"
+    rerun_entry.parent.mkdir(parents=True)
+    rerun_entry.write_text(json.dumps({"deck": "rc", "values": GOOD_VALUES}))
+    lines = []
+    runs = quiet_pool(tmp_path, lines)
+    runs.run([rc_deck(rerun=True)])
+    assert runs.loads == 1
+    assert re.fullmatch(r"deck 1/1 rc: \d+\.\d s", lines[-1])
+
+
+def test_entry_records_the_run_that_made_it(tmp_path, stub_path):
+    stub_path(GOOD_RUN)
+    quiet_pool(tmp_path).run([rc_deck()])
+    entry = json.loads(only_entry(tmp_path).read_text())
+    record = entry["run"]
+    assert record["deck"] == "rc"
+    assert Path(record["deck_path"]) == tmp_path / "runs" / "worker0" / "rc.sp"
+    assert Path(record["log_path"]) == tmp_path / "runs" / "worker0" / "rc.log"
+    assert "d = 1e-10" in Path(record["log_path"]).read_text()
+    assert record["seconds"] >= 0
+    assert record["ngspice"] == pool.simulator()["path"]
+
+
+def test_hit_leaves_the_entry_and_the_worker_files_untouched(tmp_path, stub_path):
+    stub_path(GOOD_RUN)
+    quiet_pool(tmp_path).run([rc_deck()])
+    entry = only_entry(tmp_path)
+    record = json.loads(entry.read_text())["run"]
+    watched = [entry, Path(record["deck_path"]), Path(record["log_path"])]
+    for path in watched:
+        os.utime(path, ns=(1_000_000_000, 1_000_000_000))
+
+    def state():
+        return [(path.read_bytes(), path.stat().st_ino, path.stat().st_mtime_ns) for path in watched]
+
+    before, listing = state(), sorted(tmp_path.rglob("*"))
+    runs = quiet_pool(tmp_path)
+    assert runs.run([rc_deck()])[0] == GOOD_VALUES
+    assert runs.loads == 0
+    assert state() == before
+    assert sorted(tmp_path.rglob("*")) == listing
+
+
+def test_concurrent_write_of_the_same_key_keeps_the_first_record(tmp_path, stub_path, monkeypatch):
+    # the stub plays the other worker: while this run simulates, it writes the same key
+    stub_path('cp "$QUIETLINE_TEST_FIRST" "$QUIETLINE_TEST_ENTRY"; ' + GOOD_RUN)
+    entry = tmp_path / "cache" / f"{pool.cache_key(rc_deck())}.json"
+    entry.parent.mkdir(parents=True)
+    first = {"deck": "rc", "values": {"d": 0.99e-10, "s": 1.0},
+             "run": {"deck": "rc", "deck_path": "other/rc.sp", "log_path": "other/rc.log", "seconds": 1.5,
+                     "ngspice": "/other/ngspice"}}
+    (tmp_path / "first.json").write_text(json.dumps(first))
+    monkeypatch.setenv("QUIETLINE_TEST_FIRST", str(tmp_path / "first.json"))
+    monkeypatch.setenv("QUIETLINE_TEST_ENTRY", str(entry))
+    runs = quiet_pool(tmp_path)
+    assert runs.run([rc_deck()])[0] == GOOD_VALUES
+    assert runs.loads == 1
+    assert json.loads(entry.read_text()) == first
+    assert sorted(path.name for path in entry.parent.iterdir()) == [entry.name]
+
+
+def test_two_workers_on_the_same_key_leave_one_whole_entry(tmp_path, stub_path):
+    stub_path("sleep 0.3; " + GOOD_RUN)
+    runs = quiet_pool(tmp_path, workers=2)
+    assert runs.run([rc_deck(), rc_deck()]) == [GOOD_VALUES, GOOD_VALUES]
+    assert runs.loads == 2
+    entry = only_entry(tmp_path)
+    assert sorted(path.name for path in entry.parent.iterdir()) == [entry.name]
+    record = json.loads(entry.read_text())["run"]
+    assert Path(record["deck_path"]).parent.name in {"worker0", "worker1"}
+    assert Path(record["log_path"]).read_text().strip().endswith("s = 1.0")
