@@ -1,11 +1,52 @@
 import re
 from dataclasses import dataclass
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 CONFIGS = ("hd", "hdll")
-# checks whose misses are accuracy gates: a cell or corner that misses is left out instead
-GATED_CHECKS = ("arcs", "reference")
-GATED_PARTS = ("verify", "paths")
+PROJECT = "quietline"
+# signoff's own accuracy checks of hd and hdll: a cell or corner that misses is left out instead
+SIGNOFF_GATES = ("arcs", "reference")
+# the project's accuracy gates, and the review findings whose finding is one of them
+PROJECT_GATES = ("verify", "paths", "idealised", "playback")
+REVIEW_GATES = ("DR-1", "DR-2", "DR-3", "DR-5", "DR-11")
+
+# each quietline check (CHECK or CHECK:ITEM) to the files that would hold its code; globs are allowed
+PARTS = {
+    "verify": ("quietline/verify.py",),
+    "paths": ("quietline/paths.py",),
+    "surrogate": ("quietline/surrogate.py",),
+    "wires": ("quietline/wires.py",),
+    "drivers:reduction": ("quietline/reduction.py",),
+    "playback": ("quietline/reduction.py",),
+    "writers:spef": ("quietline/spef.py",),
+    "writers:sdf": ("quietline/sdf.py",),
+    "tools:opensta": ("tcl/sta_*.tcl",),
+    "tools:yosys": ("tcl/yosys_*.tcl",),
+    "fault:coupling_1000": ("tests/faults/coupling_1000.patch",),
+    "fault:sdf_min_max": ("tests/faults/sdf_min_max.patch",),
+    "idealised": ("quietline/idealised.py",),
+    # design review findings to the part of each finding
+    "review:DR-1": ("quietline/verify.py",),
+    "review:DR-2": ("quietline/paths.py",),
+    "review:DR-3": ("quietline/sdf.py",),
+    "review:DR-4": ("quietline/surrogate.py",),
+    "review:DR-5": ("quietline/reduction.py",),
+    "review:DR-6": ("quietline/wires.py",),
+    "review:DR-7": ("quietline/surrogate.py",),
+    "review:DR-8": ("quietline/surrogate.py",),
+    "review:DR-9": ("quietline/verify.py",),
+    "review:DR-11": ("quietline/idealised.py",),
+    # second review
+    "review2:case-1": ("quietline/sdf.py",),
+    "review2:case-2": ("quietline/surrogate.py",),
+    "review2:case-3": ("quietline/sdf.py",),
+}
+
+NOT_BUILT = "not built yet"
+TOOL = "tool:"
+# a measured figure: a number followed by a unit
+_MEASURED = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?\s*(?:%|ps|ns|mV|V|fF|pF|aF)(?![A-Za-z0-9])")
 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 _KEY = re.compile(r"^([A-Za-z0-9_*-]+):([A-Za-z0-9_]+)(?::([^\s:]+))?$")
@@ -41,15 +82,92 @@ def read(path="signoff/pending"):
     return rows
 
 
-def problems(rows):
-    """Rows that may not stand on the list: accuracy gates, and duplicates."""
+def _names(row, name):
+    return fnmatchcase(name, row.name)
+
+
+def _items(row, item):
+    """Whether the row's ITEM covers item; a row without ITEM covers every item of its check."""
+    return not row.item or fnmatchcase(item, row.item)
+
+
+def covered_parts(row):
+    """The PARTS entries that a quietline row covers, or None when PARTS cannot decide the row."""
+    if row.check in PARTS:
+        return [row.check]
+    prefix = row.check + ":"
+    found = [key for key in PARTS if key.startswith(prefix) and _items(row, key[len(prefix):])]
+    return found or None
+
+
+def accuracy_gates(row):
+    """The accuracy gates that a row covers, as keys with a literal NAME (ITEM left out where the
+    whole check is a gate)."""
+    gates = []
+    if row.check in SIGNOFF_GATES:
+        gates += [f"{name}:{row.check}" for name in CONFIGS if _names(row, name)]
+    if _names(row, PROJECT):
+        if row.check in PROJECT_GATES:
+            gates.append(f"{PROJECT}:{row.check}")
+        elif row.check == "review":
+            gates += [f"{PROJECT}:review:{item}" for item in REVIEW_GATES if _items(row, item)]
+    return gates
+
+
+def code_of(part, root="."):
+    """The files under root that hold the code of a PARTS entry."""
+    root = Path(root)
+    return sorted(str(path.relative_to(root)) for pattern in PARTS[part] for path in root.glob(pattern)
+                  if path.is_file())
+
+
+def _not_built_problem(row, root):
+    """Why a "not built yet" row may not stand, or None when every part it covers has no code."""
+    if not _names(row, PROJECT):
+        return f"{row.key} says {NOT_BUILT!r}, which stands only for a part of {PROJECT}"
+    parts = covered_parts(row)
+    if parts is None:
+        return f"{row.key} says {NOT_BUILT!r} of a check that has no part in the table, so it cannot be decided"
+    for part in parts:
+        files = code_of(part, root)
+        if files:
+            return f"{row.key} says {NOT_BUILT!r}, but has code in {', '.join(files)}; list what fails instead"
+    return None
+
+
+def problems(rows, root="."):
+    """Rows that may not stand on the list, judged against the project tree at root.
+
+    Accuracy gates never stand (DR-21). signoff's arcs and reference checks of hd and hdll stand only
+    as 'tool:' rows, since a cell that misses is left out and listed as present instead. The project's
+    own gates, and the review findings that are one of them, stand only as "not built yet" of a part
+    without code, and never with a measured miss. "not built yet" of any part stands only while no
+    file of PARTS holds its code, and a check that PARTS lacks cannot be decided, so it is refused.
+    """
     found, seen = [], set()
     for row in rows:
+        where = f"line {row.line}: "
         if row.key in seen:
-            found.append(f"line {row.line}: {row.key} is listed twice")
+            found.append(where + f"{row.key} is listed twice")
         seen.add(row.key)
-        if row.name in CONFIGS and row.check in GATED_CHECKS and not row.reason.startswith("tool:"):
-            found.append(f"line {row.line}: {row.key} is an accuracy gate; leave the part out instead")
-        if row.name == "quietline" and row.check in GATED_PARTS and not row.reason.startswith("not built yet"):
-            found.append(f"line {row.line}: {row.key} is an accuracy gate of a built part")
+        gates = accuracy_gates(row)
+        not_built = row.reason.startswith(NOT_BUILT)
+        if gates and _MEASURED.search(row.reason) and not row.reason.startswith(TOOL):
+            found.append(where + f"{row.key} carries a measured miss on the accuracy gate {', '.join(gates)};"
+                                 " leave the part out instead")
+            continue
+        signoff = [gate for gate in gates if not gate.startswith(PROJECT + ":")]
+        project = [gate for gate in gates if gate.startswith(PROJECT + ":")]
+        if signoff and not row.reason.startswith(TOOL):
+            found.append(where + f"{row.key} is an accuracy gate ({', '.join(signoff)});"
+                                 " leave the part out instead")
+            continue
+        if project and not not_built:
+            found.append(where + f"{row.key} is an accuracy gate ({', '.join(project)});"
+                                 f" only {NOT_BUILT!r} of a part without code may stand")
+            continue
+        if not_built:
+            problem = _not_built_problem(row, root)
+            if problem:
+                found.append(where + problem)
     return found

@@ -1,12 +1,16 @@
+from pathlib import Path
+
 import pytest
 
 from quietline import pending
 
+ROOT = Path(__file__).resolve().parents[1]
+
 
 def test_project_list_holds_no_accuracy_gate():
-    rows = pending.read("signoff/pending")
+    rows = pending.read(ROOT / "signoff" / "pending")
     assert rows
-    assert pending.problems(rows) == []
+    assert pending.problems(rows, ROOT) == []
 
 
 def write(tmp_path, text):
@@ -15,35 +19,165 @@ def write(tmp_path, text):
     return path
 
 
+def judge(tmp_path, text, code=()):
+    """problems() of a list holding text, in a tree under tmp_path that holds the files code."""
+    tree = tmp_path / "tree"
+    tree.mkdir(parents=True, exist_ok=True)
+    for name in code:
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        (tree / name).write_text("")
+    return pending.problems(pending.read(write(tree.parent, text)), tree)
+
+
+# signoff's own accuracy checks
+
 def test_a_missed_arc_may_not_stand(tmp_path):
-    rows = pending.read(write(tmp_path, "hdll:arcs:sky130_fd_sc_hdll__buf_8/tt_025C_1v80/delay/A-X/fall  6% over\n"))
-    assert "accuracy gate" in pending.problems(rows)[0]
+    found = judge(tmp_path, "hdll:arcs:sky130_fd_sc_hdll__buf_8/tt_025C_1v80/delay/A-X/fall  6% over\n")
+    assert len(found) == 1 and "accuracy gate" in found[0]
 
 
 def test_kit_median_may_not_stand(tmp_path):
-    rows = pending.read(write(tmp_path, "hd:reference:tt_025C_1v80/extracted  11% median\n"))
-    assert pending.problems(rows)
+    assert judge(tmp_path, "hd:reference:tt_025C_1v80/extracted  11% median\n")
 
 
-def test_unseen_point_miss_may_not_stand(tmp_path):
-    rows = pending.read(write(tmp_path, "quietline:verify:hd_buf_8_ring  held-out worst 7%\n"))
-    assert pending.problems(rows)
+@pytest.mark.parametrize("text", [
+    "*:arcs:x  6% over\n",
+    "h*:reference:tt_025C_1v80/extracted  11%\n",
+    "hd*:arcs:x  waiting for the kit\n",
+    "*:reference:x  not built yet\n",
+])
+def test_wildcard_config_on_a_signoff_gate_may_not_stand(tmp_path, text):
+    assert "accuracy gate" in judge(tmp_path, text)[0]
 
 
-def test_not_built_part_and_missing_cell_may_stand(tmp_path):
-    text = ("quietline:verify:held_out  not built yet: the unseen-point check\n"
-            "hd:liberty:sky130_fd_sc_hd__mux2_1/tt_025C_1v80/present  not characterised yet\n")
-    assert pending.problems(pending.read(write(tmp_path, text))) == []
+@pytest.mark.parametrize("text", [
+    "hd:arcs:sky130_fd_sc_hd__buf_8/tt_025C_1v80  tool: signoff cannot read the arc\n",
+    "h*:reference:tt_025C_1v80/extracted  tool: the kit's reference run stops\n",
+])
+def test_tool_row_on_a_signoff_gate_stands(tmp_path, text):
+    assert judge(tmp_path, text) == []
 
+
+def test_tool_row_may_say_what_was_seen(tmp_path):
+    assert judge(tmp_path, "hd:arcs:x  tool: signoff reads the arc 6% over, its ramp is not the kit's\n") == []
+    assert judge(tmp_path, "hd:arcs:x  6% over\n")
+
+
+def test_tool_is_no_exception_for_the_projects_gates(tmp_path):
+    assert "accuracy gate" in judge(tmp_path, "quietline:verify:held_out  tool: ngspice stops\n")[0]
+
+
+def test_missing_cell_stands(tmp_path):
+    text = ("hd:liberty:sky130_fd_sc_hd__mux2_1/tt_025C_1v80/present  not characterised yet\n"
+            "h*:liberty:*/ss_n40C_1v44/present  not characterised yet\n")
+    assert judge(tmp_path, text) == []
+
+
+# the project's own accuracy gates
+
+@pytest.mark.parametrize("text", [
+    "quietline:review:DR-1  held-out worst 7%\n",
+    "quietline:review:DR-1  not built yet: held-out worst 7%\n",
+    "quietline:verify:hd_buf_8_ring  held-out worst 7%\n",
+    "quietline:paths:timed  not built yet: 12 ps over\n",
+    "quiet*:playback:hd_inv_2  not built yet; 10.5 % off\n",
+    "quietline:review:DR-11  m1 off by 2.2 %\n",
+    "quietline:review:DR-2  not built yet: glitch 25mV over\n",
+    "quietline:review:DR-5  0.4 V\n",
+    "quietline:review:DR-3  3 fF short\n",
+])
+def test_measured_miss_on_an_accuracy_key_may_not_stand_even_without_code(tmp_path, text):
+    found = judge(tmp_path, text)
+    assert len(found) == 1 and "measured miss" in found[0]
+
+
+def test_not_built_accuracy_rows_without_code_stand(tmp_path):
+    text = ("quietline:review:DR-1  not built yet: held-out points at N = 40\n"
+            "quietline:verify:held_out  not built yet: the unseen-point check\n"
+            "quietline:paths:timed  not built yet: whole paths against direct runs\n")
+    assert judge(tmp_path, text) == []
+
+
+@pytest.mark.parametrize("text", [
+    "quietline:verify:held_out  waiting for the surrogate\n",
+    "quiet*:verify:held_out  waiting for the surrogate\n",
+    "*:paths:timed  not characterised yet\n",
+    "quietline:review:DR-2  waiting for the SPEF writer\n",
+])
+def test_accuracy_row_needs_not_built_yet(tmp_path, text):
+    assert "accuracy gate" in judge(tmp_path, text)[0]
+
+
+@pytest.mark.parametrize("key, code", [
+    ("quietline:verify:*", "quietline/verify.py"),
+    ("quietline:verify:held_out", "quietline/verify.py"),
+    ("quiet*:verify:held_out", "quietline/verify.py"),
+    ("quietline:paths:timed", "quietline/paths.py"),
+    ("quietline:review:DR-1", "quietline/verify.py"),
+    ("quietline:review:DR-9", "quietline/verify.py"),
+    ("quietline:playback:hd_inv_2", "quietline/reduction.py"),
+    ("quietline:drivers:reduction", "quietline/reduction.py"),
+    ("quietline:tools:opensta", "tcl/sta_spef.tcl"),
+    ("quietline:fault:sdf_min_max", "tests/faults/sdf_min_max.patch"),
+    ("quietline:review2:case-2", "quietline/surrogate.py"),
+])
+def test_not_built_yet_stands_only_without_code(tmp_path, key, code):
+    text = f"{key}  not built yet\n"
+    assert judge(tmp_path / "without", text) == []
+    found = judge(tmp_path / "with", text, [code])
+    assert len(found) == 1
+    assert f"has code in {code}; list what fails instead" in found[0]
+
+
+def test_idealised_checks_have_code():
+    found = pending.problems([pending.Row(1, "quietline:idealised:moments", "quietline", "idealised", "moments",
+                                          "not built yet")], ROOT)
+    assert "has code in quietline/idealised.py" in found[0]
+
+
+@pytest.mark.parametrize("key", ["quietline:review:DR-*", "quietline:review:*", "quietline:review",
+                                 "quietline:review:DR-1?"])
+def test_review_wildcard_stands_only_while_no_finding_it_covers_has_code(tmp_path, key):
+    text = f"{key}  not built yet\n"
+    assert judge(tmp_path / "none", text) == []
+    # DR-11, the moment check, is built in quietline/idealised.py
+    found = judge(tmp_path / "idealised", text, ["quietline/idealised.py"])
+    assert len(found) == 1 and "quietline/idealised.py" in found[0]
+
+
+def test_review_wildcard_may_not_carry_a_miss(tmp_path):
+    assert "measured miss" in judge(tmp_path, "quietline:review:DR-*  not built yet: worst 7%\n")[0]
+
+
+@pytest.mark.parametrize("text", [
+    "quietline:ladder:study  not built yet\n",
+    "quietline:drivers:slopes  not built yet\n",
+    "quietline:review:DR-10  not built yet\n",
+    "hd:liberty:x/tt_025C_1v80/present  not built yet\n",
+])
+def test_not_built_yet_of_an_unknown_check_may_not_stand(tmp_path, text):
+    found = judge(tmp_path, text)
+    assert len(found) == 1 and "not built yet" in found[0]
+
+
+def test_table_names_a_part_for_every_gate():
+    for check in pending.PROJECT_GATES:
+        assert check in pending.PARTS
+    for item in pending.REVIEW_GATES:
+        assert f"review:{item}" in pending.PARTS
+
+
+# the list itself
 
 def test_duplicate_row_fails(tmp_path):
-    text = "quietline:ladder:study  not built yet\nquietline:ladder:study  not built yet\n"
-    assert "twice" in pending.problems(pending.read(write(tmp_path, text)))[0]
+    text = "quietline:wires:layouts  not built yet\nquietline:wires:layouts  not built yet\n"
+    found = judge(tmp_path, text)
+    assert len(found) == 1 and "twice" in found[0]
 
 
 @pytest.mark.parametrize("text", ["quietline:ladder:study\n", "no key here at all\n", "a:b:c:d:e reason\n"])
 def test_garbled_row_fails(tmp_path, text):
-    with pytest.raises(pending.PendingError):
+    with pytest.raises(pending.PendingError, match="not a key and a reason"):
         pending.read(write(tmp_path, text))
 
 
