@@ -18,6 +18,10 @@ TOPOLOGIES = {
 PAPER_N = {"two": 1, "three": 2, "ring": 1}
 # a window of 2 RC gets RC/5000, finer than the RC/2000 of the study's specification
 STEPS_PER_WINDOW = 10000
+# the T-ladder of every production deck, and the end-loaded ladder of the paper's tables 1 to 3
+T_LADDER = "t"
+END_LOADED = "end_loaded"
+FORMS = (T_LADDER, END_LOADED)
 
 
 class BusError(Exception):
@@ -26,17 +30,24 @@ class BusError(Exception):
 
 @dataclass(frozen=True)
 class Bus:
-    """An N-step T-ladder bus: R/(2N), a node with C/N to ground and Cc/N to each neighbour, R/(2N)."""
+    """An N-step ladder bus.
+
+    A T-ladder step is R/(2N), a node with C/N to ground and Cc/N to each neighbour, R/(2N). An
+    end-loaded step is R/N with C/(2N) and Cc/(2N) at both of its ends.
+    """
 
     topology: str
     steps: int
     opposite: bool = False
+    form: str = T_LADDER
 
     def __post_init__(self):
         if self.topology not in TOPOLOGIES:
             raise BusError(f"unknown topology {self.topology!r}; the topologies are {', '.join(TOPOLOGIES)}")
         if self.steps < 1:
             raise BusError("a ladder needs at least one step")
+        if self.form not in FORMS:
+            raise BusError(f"unknown ladder form {self.form!r}; the forms are {', '.join(FORMS)}")
 
     @property
     def lines(self):
@@ -75,6 +86,8 @@ class Bus:
 
 def ladder(bus):
     """Elements of every line and the coupling between neighbours, valued by rline, cline and ccline."""
+    if bus.form == END_LOADED:
+        return end_loaded_ladder(bus)
     n = bus.steps
     lines = []
     for line in bus.lines:
@@ -87,6 +100,26 @@ def ladder(bus):
     for first, second in bus.pairs:
         for m in range(1, n + 1):
             lines.append(f"cc{first}_{second}_{m} {bus.node(first, m)} {bus.node(second, m)} {{ccline/{n}}}")
+    return "\n".join(lines)
+
+
+def end_loaded_ladder(bus):
+    """Each step is R/N between two nodes, with C/(2N) to ground and Cc/(2N) to each neighbour at
+    both of them. The observed end of an opposite-end bus then couples straight to the aggressors'
+    ideal sources, so it jumps at t = 0."""
+    n = bus.steps
+    lines = []
+    for line in bus.lines:
+        chain = [bus.node(line, 0)] + [bus.node(line, m) for m in range(1, n)] + [bus.node(line, "e")]
+        for m, (a, b) in enumerate(zip(chain, chain[1:])):
+            lines.append(f"r{line}_{m} {a} {b} {{rline/{n}}}")
+            for end, node in enumerate((a, b)):
+                lines.append(f"cg{line}_{m}_{end} {node} 0 {{cline/(2*{n})}}")
+    for first, second in bus.pairs:
+        for m in range(n):
+            for end, index in enumerate((m, m + 1)):
+                a, b = (bus.node(line, "e" if index == n else index) for line in (first, second))
+                lines.append(f"cc{first}_{second}_{m}_{end} {a} {b} {{ccline/(2*{n})}}")
     return "\n".join(lines)
 
 
@@ -121,6 +154,17 @@ def drive_steps(drive):
     return (0, 1) if drive == GLITCH else modes.steps(drive)
 
 
+def glitch_peak(values, k, case):
+    """Largest excursion of a held victim towards its aggressors' edge, over E.
+
+    Signed, so that a glitch drive whose aggressors moved the wrong way shows as a small or
+    negative peak instead of an equal one.
+    """
+    if case.e1 or not case.e2:
+        raise BusError("a glitch peak needs a held victim and switching aggressors")
+    return values[f"vmax_{k}"] / case.e2 if case.e2 > 0 else values[f"vmin_{k}"] / case.e2
+
+
 @dataclass(frozen=True)
 class Point:
     """One ideal-source case of a bus: topology, drive end, drive, eta and terminations."""
@@ -148,10 +192,12 @@ def window(bus, case, paper_n, rc, factor=6):
     return max(2.0, factor * ((case.rt + 0.5) * (p + case.ct) + case.ct)) * rc
 
 
-def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False, moments=False, factor=6):
+def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False, moments=False, factor=6,
+               peak_time=False):
     """One deck of ideal-source transients, one a case, measured at the victim's far end.
 
-    With moments, the integrals of (1 - v/E1) and t (1 - v/E1) over the window are measured too.
+    With moments, the integrals of (1 - v/E1) and t (1 - v/E1) over the window are measured too,
+    and with peak_time the time of a held victim's largest value.
     """
     rc = resistance * capacitance
     probe = f"v({bus.far(bus.observed)})"
@@ -174,13 +220,18 @@ def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False,
                          f"meas tran m1_{k} integ weighted_{k} from=0 to={stop:.6e}"]
                 measures[f"m0_{k}"] = "time"
                 measures[f"m1_{k}"] = "moment"
+        if peak_time and not case.e1:
+            runs.append(f"meas tran tpeak_{k} {'max_at' if case.e2 > 0 else 'min_at'} {probe}")
+            measures[f"tpeak_{k}"] = "time"
         runs.append(f"meas tran vmax_{k} max {probe}")
         runs.append(f"meas tran vmin_{k} min {probe}")
         runs.append(f"meas tran vend_{k} find {probe} at={stop * 0.999:.6e}")
         measures[f"vmax_{k}"] = measures[f"vmin_{k}"] = "volt"
         settle[f"vend_{k}"] = case.e1
+    form = "end-loaded" if bus.form == END_LOADED else "T"
     text = Template((DECKS / "ideal_bus.sp").read_text()).safe_substitute(
-        title=f"ideal {bus.topology} bus, N = {bus.steps}, {'opposite-end' if bus.opposite else 'same-direction'}",
+        title=f"ideal {bus.topology} bus, {form} ladder, N = {bus.steps}, "
+              f"{'opposite-end' if bus.opposite else 'same-direction'}",
         rline=f"{resistance:g}",
         cline=f"{capacitance:g}",
         ladder=ladder(bus),
@@ -190,7 +241,7 @@ def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False,
     return Deck(name=name, template=text, values=values, measures=measures, settle=settle, vdd=1.0, rerun=rerun)
 
 
-_ELEMENT = re.compile(r"^(r|cg|cc)(\d+)_(\d+)(?:_\d+)? \S+ \S+ \{(.+)\}$", re.M)
+_ELEMENT = re.compile(r"^(r|cg|cc)(\d+)_(\d+)(?:_\d+)* \S+ \S+ \{(.+)\}$", re.M)
 
 
 def totals(text, params):

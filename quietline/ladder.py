@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 from . import analytic, modes
-from .bus import DRIVES, GLITCH, PAPER_N, Bus, Point, drive_steps, ideal_deck
+from .bus import DRIVES, END_LOADED, GLITCH, PAPER_N, T_LADDER, Bus, Point, drive_steps, glitch_peak, ideal_deck
 from .nldm import Library, TableError
 
 RESISTANCE = 1e3
@@ -15,6 +15,9 @@ PAPER_REFERENCE = 10
 CANDIDATES = (1, 2, 3, 5, 10, 20)
 REFERENCE = 40
 ALL_STEPS = sorted(set(PAPER_STEPS) | {PAPER_REFERENCE} | set(CANDIDATES) | {REFERENCE})
+PAPER_LADDER_STEPS = sorted(set(PAPER_STEPS) | {PAPER_REFERENCE, REFERENCE})
+# a printed entry agrees when it lies within rounding of one decimal and this margin
+AGREEMENT_POINTS = 0.15
 
 # the paper's 4 % claim on delay, here applied to slew too, and a glitch bound at 1.8 V
 DELAY_PERCENT = 4.0
@@ -22,6 +25,9 @@ GLITCH_MV = 5.0
 SUPPLY = 1.8
 # an exact delay below this share of RC is zero for the table, as in the paper
 ZERO_DELAY_RC = 0.002
+# an initial jump of the observed end past these shares of the step leaves no delay or slew
+JUMP_DELAY = 0.5
+JUMP_SLEW = 0.2
 
 # Until the wire model and the reduced drivers land, the production range is built from the
 # design's met1 figures (0.893 ohm/um, 7.4 aF/um for the middle wire and 46 aF/um for the edge
@@ -83,6 +89,20 @@ def exact_jump(point):
     return e2 * analytic.opposite_peak(PAPER_N[point.topology], point.eta, point.topology == "ring")
 
 
+def end_loaded_jump(point):
+    """The initial jump at the observed end of an end-loaded ladder, for any N: its end node holds
+    C/(2N) to ground and n Cc/(2N) straight to the aggressors' ideal sources."""
+    if not point.opposite or point.rt > 0:
+        return 0.0
+    _, e2 = drive_steps(point.drive)
+    coupling = analytic.effective(PAPER_N[point.topology], point.eta, point.topology == "ring")
+    share = coupling[0] * coupling[1]
+    return e2 * share / (1 + share)
+
+
+JUMPS = {T_LADDER: exact_jump, END_LOADED: end_loaded_jump}
+
+
 def paper_points():
     points = []
     for direction, mode, _ in PAPER_TABLES.values():
@@ -106,25 +126,27 @@ def production_points(drivers):
     return points
 
 
-def driver_range(build):
+def driver_range(build, kits=("hd", "hdll")):
     """R_T and C_T pairs of the production range from the driver libraries in build/lib.
 
     R_drv of a cell is the slope of its delay against load at the two largest loads and the
-    smallest input transition; C_in is the receiver inv_2's pin capacitance.
+    smallest input transition; C_in is the receiver inv_2's pin capacitance. Both are taken in the
+    units that each library's header declares.
     """
-    # the libraries repeat the kits' units, 1ns and 1pf, so a delay slope is in kOhm
     resistances, capacitances = [], []
-    for kit_name in ("hd", "hdll"):
+    for kit_name in kits:
         try:
             library = Library(Path(build) / "lib" / kit_name / "tt_025C_1v80.lib")
+            time_unit, cap_unit = library.units()
+            for cell in library.cells():
+                if cell.endswith("__inv_2"):
+                    capacitances.append(library.capacitance(cell, "A") * cap_unit)
+                for output, related in library.arcs(cell):
+                    for name in ("cell_rise", "cell_fall"):
+                        slope = library.table(cell, output, related, name).load_slope()
+                        resistances.append(slope * time_unit / cap_unit)
         except TableError as error:
             raise LadderError(f"{error}; the production range takes its drivers from build/lib") from None
-        for cell in library.cells():
-            if cell.endswith("__inv_2"):
-                capacitances.append(library.capacitance(cell, "A") * 1e-12)
-            for output, related in library.arcs(cell):
-                for name in ("cell_rise", "cell_fall"):
-                    resistances.append(library.table(cell, output, related, name).load_slope() * 1e3)
     if not resistances or not capacitances:
         raise LadderError("no driver table or receiver capacitance found in build/lib")
     strong, weak = min(resistances), max(resistances)
@@ -138,7 +160,7 @@ def driver_range(build):
         "r_drv_ohm": [float(strong), float(weak)], "c_in_farad": [small, large]}
 
 
-def decks(points):
+def decks(points, form=T_LADDER, all_steps=ALL_STEPS):
     """One deck for each topology, drive end and ladder size, holding every point of that group."""
     groups = {}
     for point in points:
@@ -146,11 +168,12 @@ def decks(points):
         if point not in groups[(point.topology, point.opposite)]:
             groups[(point.topology, point.opposite)].append(point)
     result = []
+    prefix = "ladder" if form == T_LADDER else "ladder.end_loaded"
     for (topology, opposite), members in sorted(groups.items()):
-        for steps in ALL_STEPS:
-            bus = Bus(topology, steps, opposite)
-            name = f"ladder.{topology}.{'opposite' if opposite else 'same'}.N{steps}"
-            rerun = topology == "three" and not opposite and steps == REFERENCE
+        for steps in all_steps:
+            bus = Bus(topology, steps, opposite, form)
+            name = f"{prefix}.{topology}.{'opposite' if opposite else 'same'}.N{steps}"
+            rerun = form == T_LADDER and topology == "three" and not opposite and steps == REFERENCE
             deck = ideal_deck(bus, [point.case() for point in members], name, RESISTANCE, CAPACITANCE, rerun=rerun)
             result.append(((topology, opposite, steps), members, deck))
     return result
@@ -163,13 +186,14 @@ def figures(values, k, case):
         result["delay"] = values[f"t50_{k}"] / RC
         result["slew"] = (values[f"t80_{k}"] - values[f"t20_{k}"]) / RC
     else:
-        result["glitch"] = max(abs(values[f"vmax_{k}"]), abs(values[f"vmin_{k}"]))
+        result["glitch"] = glitch_peak(values, k, case)
     return result
 
 
-def run(pool, points):
+def run(pool, points, form=T_LADDER, all_steps=ALL_STEPS):
+    """Figures of every point at every ladder size, keyed by (point, N)."""
     results = {}
-    built = decks(points)
+    built = decks(points, form, all_steps)
     outputs = pool.run([deck for _, _, deck in built])
     for (key, members, _), values in zip(built, outputs):
         topology, opposite, steps = key
@@ -178,14 +202,14 @@ def run(pool, points):
     return results
 
 
-def delay_computable(point, results):
-    if exact_jump(point) >= 0.5:
+def delay_computable(point, results, jump=exact_jump):
+    if jump(point) >= JUMP_DELAY:
         return False
     return results[(point, REFERENCE)]["delay"] >= ZERO_DELAY_RC
 
 
-def slew_computable(point, results):
-    if exact_jump(point) >= 0.2:
+def slew_computable(point, results, jump=exact_jump):
+    if jump(point) >= JUMP_SLEW:
         return False
     return results[(point, REFERENCE)]["slew"] >= ZERO_DELAY_RC
 
@@ -195,13 +219,15 @@ def percent(value, reference):
     return 100.0 * (reference - value) / reference
 
 
-def paper_table(results, table):
+def paper_table(results, table, form=T_LADDER):
+    """Rows of one of the paper's tables recomputed on one ladder form: the errors of N = 1, 2, 3
+    and 5 against N = 10, then N = 10 against N = 40; None where the delay is not computable."""
     direction, mode, printed = PAPER_TABLES[table]
     rows = []
     for n in (1, 2):
         for eta in PAPER_ETAS:
             point = Point(TOPOLOGY_OF_N[n], direction == "opposite", mode, eta)
-            if not delay_computable(point, results):
+            if not delay_computable(point, results, JUMPS[form]):
                 ours = None
             else:
                 reference = results[(point, PAPER_REFERENCE)]["delay"]
@@ -209,6 +235,29 @@ def paper_table(results, table):
                 ours.append(percent(reference, results[(point, REFERENCE)]["delay"]))
             rows.append({"n": n, "eta": eta, "ours": ours, "paper": printed[n][eta]})
     return rows
+
+
+def agreement(rows):
+    """Printed entries that a ladder reproduces: (agreeing, compared, largest difference, where).
+
+    A dash agrees only with a dash. The largest difference is over entries printed on both sides.
+    """
+    agreeing = compared = 0
+    largest = (0.0, None)
+    for row in rows:
+        if row["ours"] is None or row["paper"] is None:
+            compared += len(PAPER_STEPS)
+            if row["ours"] is None and row["paper"] is None:
+                agreeing += len(PAPER_STEPS)
+            continue
+        for steps, ours, paper in zip(PAPER_STEPS, row["ours"], row["paper"]):
+            compared += 1
+            difference = abs(ours - paper)
+            if difference <= 0.05 + AGREEMENT_POINTS:
+                agreeing += 1
+            if difference > largest[0]:
+                largest = (difference, f"n = {row['n']}, eta {row['eta']:g}, N = {steps}")
+    return agreeing, compared, largest[0], largest[1]
 
 
 def candidate_errors(results, points):
@@ -220,6 +269,7 @@ def candidate_errors(results, points):
             reference = results[(point, REFERENCE)]
             figure = results[(point, steps)]
             if "glitch" in reference:
+                # the glitch is a share of the step, so the error at a 1.8 V step is in mV
                 error = abs(figure["glitch"] - reference["glitch"]) * SUPPLY * 1e3
                 if error > worst["glitch"][0]:
                     worst["glitch"] = (error, point)
@@ -255,36 +305,56 @@ def describe(point):
     return "none" if point is None else point.label()
 
 
-def report(results, errors, chosen, drivers, info, run_name):
-    lines = [
-        "# Lumped-ladder study",
-        "",
-        f"Written by `python -m quietline` (quietline/ladder.py) in the run {run_name}.",
-        "",
-        "Every figure below comes from ideal-source ngspice transients of N-step T-ladders with R = 1 kOhm,",
-        "C = 1 pF and steps at t = 0, observed at the victim's far end. A dash marks an entry whose exact",
-        "delay is zero: an exact initial jump of half the step or more, or an N = 40 delay under 0.002 RC.",
-        "",
-    ]
+def _entries(values, count):
+    return " / ".join("-" for _ in range(count)) if values is None else " / ".join(f"{value:.1f}" for value in values)
+
+
+def paper_section(results, end_loaded):
+    """The paper's six tables beside both ladders, and how many printed entries each reproduces."""
+    lines = []
+    totals = {T_LADDER: {}, END_LOADED: {}}
     for table, (direction, mode, _) in PAPER_TABLES.items():
+        rows = {T_LADDER: paper_table(results, table, T_LADDER), END_LOADED: paper_table(end_loaded, table, END_LOADED)}
         lines += [
-            f"## Table {table}: {direction} direction, {mode.replace('_', '-')} drive",
+            f"### Table {table}: {direction} direction, {mode.replace('_', '-')} drive",
             "",
-            "Delay error in % against N = 10, ours and the paper's, and N = 10 against N = 40.",
-            "",
-            "| n | eta | N=1 | N=2 | N=3 | N=5 | paper N=1 | paper N=2 | paper N=3 | paper N=5 | N=10 vs N=40 |",
-            "|---|---|---|---|---|---|---|---|---|---|---|",
+            "| n | eta | T-ladder N = 1 / 2 / 3 / 5 | end-loaded N = 1 / 2 / 3 / 5 | paper N = 1 / 2 / 3 / 5 | "
+            "N = 10 against N = 40, T / end-loaded |",
+            "|---|---|---|---|---|---|",
         ]
-        for row in paper_table(results, table):
-            ours = ["-"] * 5 if row["ours"] is None else [f"{value:.1f}" for value in row["ours"]]
-            paper = ["-"] * 4 if row["paper"] is None else [f"{value:.1f}" for value in row["paper"]]
-            lines.append(f"| {row['n']} | {row['eta']:g} | " + " | ".join(ours[:4] + paper + ours[4:]) + " |")
+        for t_row, end_row in zip(rows[T_LADDER], rows[END_LOADED]):
+            references = [row["ours"][4] if row["ours"] is not None else None for row in (t_row, end_row)]
+            check = " / ".join("-" if value is None else f"{value:.1f}" for value in references)
+            lines.append(f"| {t_row['n']} | {t_row['eta']:g} | {_entries(t_row['ours'] and t_row['ours'][:4], 4)} | "
+                         f"{_entries(end_row['ours'] and end_row['ours'][:4], 4)} | {_entries(t_row['paper'], 4)} | {check} |")
         lines.append("")
+        for form in rows:
+            totals[form][table] = agreement(rows[form])
     lines += [
+        "### Agreement with the printed tables",
+        "",
+        f"An entry agrees when it lies within {0.05 + AGREEMENT_POINTS:.2f} point of the printed one, and a dash only "
+        "with a dash.",
+        "",
+        "| table | T-ladder agrees | end-loaded agrees | largest T-ladder difference | largest end-loaded difference |",
+        "|---|---|---|---|---|",
+    ]
+    for table in PAPER_TABLES:
+        t_agree, compared, t_largest, t_where = totals[T_LADDER][table]
+        end_agree, _, end_largest, end_where = totals[END_LOADED][table]
+        lines.append(f"| {table} | {t_agree} of {compared} | {end_agree} of {compared} | "
+                     f"{t_largest:.1f} at {t_where or 'none'} | {end_largest:.1f} at {end_where or 'none'} |")
+    return lines, totals
+
+
+def production_section(errors, chosen, drivers, info):
+    """The production range and each candidate's worst errors against N = 40."""
+    lines = [
         "## Production ladder size",
         "",
         "The production range holds the paper's cases against N = 40, all three topologies with both drive",
-        f"ends, eta {', '.join(f'{eta:g}' for eta in PRODUCTION_ETAS)} per neighbour, and these (R_T, C_T) pairs besides (0, 0):",
+        f"ends, eta {', '.join(f'{eta:g}' for eta in PRODUCTION_ETAS)} per neighbour, and these (R_T, C_T) pairs "
+        "besides (0, 0), all on the T-ladder:",
         "",
         "| R_T | C_T | from |",
         "|---|---|---|",
@@ -306,22 +376,54 @@ def report(results, errors, chosen, drivers, info, run_name):
                      f"{describe(worst['delay'][1])} | {'yes' if passes(worst) else 'no'} |")
     lines += ["", f"The production ladder size is N = {chosen}: the smallest candidate under {DELAY_PERCENT:g} % "
               f"on delay and slew and {GLITCH_MV:g} mV on glitch peaks.", ""]
+    return lines
+
+
+def report(results, end_loaded, errors, chosen, drivers, info, run_name):
+    lines = [
+        "# Lumped-ladder study",
+        "",
+        f"Written by `python -m quietline` (quietline/ladder.py) in the run {run_name}.",
+        "",
+        "Every figure below comes from ideal-source ngspice transients with R = 1 kOhm, C = 1 pF and steps at",
+        "t = 0, observed at the victim's far end. Two ladders are run. The T-ladder, which every production deck",
+        "uses, has R/(2N), a node with C/N and Cc/N, and R/(2N) in each step. The end-loaded ladder has R/N with",
+        "C/(2N) and Cc/(2N) at both ends of each step.",
+        "",
+        "## The paper's tables",
+        "",
+        "Delay error in % of N-step ladders against N = 10 of the same ladder, positive where the ladder is",
+        "faster, as the coupled RC lines paper prints it in section 7. A dash marks an entry whose delay is not",
+        "computable: an initial jump of the observed end of half the step or more, or an N = 40 delay under",
+        "0.002 RC. The T-ladder takes the exact jump of the distributed line. The end-loaded ladder takes its own",
+        "jump, n eta/(1 + n eta) for in-phase opposite drive, which does not depend on N.",
+        "",
+    ]
+    section, _ = paper_section(results, end_loaded)
+    lines += section
+    lines += [""] + production_section(errors, chosen, drivers, info)
     return "\n".join(lines)
+
+
+def write(folder, chosen, errors, text):
+    """The study's outputs; a second study in the same build replaces the first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "production_n").write_text(f"{chosen}\n")
+    (folder / "report.md").write_text(text)
+    summary = {str(steps): {key: value[0] for key, value in worst.items()} for steps, worst in errors.items()}
+    (folder / "errors.json").write_text(json.dumps({"chosen": chosen, "errors": summary}, indent=1) + "\n")
 
 
 def study(pool, build="build", run_name="of this build"):
     drivers, info = driver_range(build)
-    points = list(dict.fromkeys(paper_points() + production_points(drivers)))
+    paper = paper_points()
+    points = list(dict.fromkeys(paper + production_points(drivers)))
     results = run(pool, points)
+    end_loaded = run(pool, [point for point in paper if point.drive != GLITCH], END_LOADED, PAPER_LADDER_STEPS)
     errors = candidate_errors(results, points)
     chosen = select(errors)
-    folder = Path(build) / "ladder"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "production_n").write_text(f"{chosen}\n")
-    text = report(results, errors, chosen, drivers, info, run_name)
-    (folder / "report.md").write_text(text)
-    summary = {str(steps): {key: value[0] for key, value in worst.items()} for steps, worst in errors.items()}
-    (folder / "errors.json").write_text(json.dumps({"chosen": chosen, "errors": summary}, indent=1) + "\n")
+    write(Path(build) / "ladder", chosen, errors, report(results, end_loaded, errors, chosen, drivers, info, run_name))
     return chosen, errors
 
 

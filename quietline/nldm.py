@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from .drivers import DriverError, unit_scale
 from .kit import floats
 
 
@@ -61,6 +62,17 @@ class Library:
         except Exception as error:
             raise TableError(f"{path} could not be parsed: {error}") from None
         self.path = path
+
+    def units(self):
+        """Time and capacitance units in seconds and farads, as the header declares them."""
+        try:
+            time_unit = unit_scale(str(self.group["time_unit"]).strip('"'))
+            load = self.group["capacitive_load_unit"]
+            scale, name = float(load[0]), str(load[1]).strip('"').lower()
+            cap_unit = scale * unit_scale(f"1{name[0]}f")
+        except (DriverError, TypeError, IndexError, ValueError, KeyError) as error:
+            raise TableError(f"{self.path} declares no readable time_unit and capacitive_load_unit: {error}") from None
+        return time_unit, cap_unit
 
     def cells(self):
         return [str(group.args[0]).strip('"') for group in self.group.get_groups("cell")]

@@ -73,3 +73,59 @@ def test_opposite_end_ladder_gives_the_exact_peak(opposite_peaks, topology, n, i
     # the same ring without the 2c substitution would give the two-line value, far outside 2 %
     if infinite:
         assert abs(measured - analytic.opposite_peak(1, 1)) > 0.1
+
+
+@pytest.mark.parametrize("topology", ["two", "three", "ring"])
+@pytest.mark.parametrize("steps", [1, 4])
+def test_end_loaded_totals_equal_the_inputs(topology, steps):
+    line_bus = Bus(topology, steps, form=bus.END_LOADED)
+    totals = bus.totals(bus.ladder(line_bus), PARAMS)
+    for line in line_bus.lines:
+        assert totals[("r", line)] == pytest.approx(1000.0)
+        assert totals[("cg", line)] == pytest.approx(1e-12)
+    for first, second in line_bus.pairs:
+        assert totals[("cc", first, second)] == pytest.approx(0.4e-12)
+
+
+def test_end_loaded_step_has_half_capacitors_at_both_ends():
+    text = bus.ladder(Bus("two", 2, form=bus.END_LOADED))
+    assert "r1_0 l1_0 l1_1 {rline/2}" in text and "r1_1 l1_1 l1_e {rline/2}" in text
+    assert "cg1_0_0 l1_0 0 {cline/(2*2)}" in text and "cg1_1_1 l1_e 0 {cline/(2*2)}" in text
+    assert "cc1_2_0_0 l1_0 l2_0 {ccline/(2*2)}" in text and "cc1_2_1_1 l1_e l2_e {ccline/(2*2)}" in text
+
+
+def test_unknown_ladder_form_fails():
+    with pytest.raises(BusError, match="unknown ladder form"):
+        Bus("two", 3, form="pi")
+
+
+def test_window_by_hand():
+    # ring at eta 1 is n = 1 with 2 Cc: p = 1 + 2 * 2 = 5; (R_T + 1/2)(p + C_T) + C_T = 0.75 * 5.5 + 0.5
+    case = Case(eta=1.0, e1=1, e2=-1, rt=0.25, ct=0.5)
+    assert bus.window(Bus("ring", 3), case, 1, 1e-9) == pytest.approx(6 * 4.625e-9)
+    assert bus.window(Bus("two", 3), case, 1, 1e-9) == pytest.approx(6 * (0.75 * 3.5 + 0.5) * 1e-9)
+    assert bus.window(Bus("two", 3), Case(eta=0.01, e1=1, e2=1), 1, 1e-9, factor=2) == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("values, peak", [({"vmax_0": 0.3, "vmin_0": -0.01}, 0.3),
+                                          ({"vmax_0": 0.001, "vmin_0": -0.3}, 0.001)])
+def test_glitch_peak_follows_the_aggressors_edge(values, peak):
+    # a deck whose aggressors moved the wrong way shows a small peak, not an equal one
+    assert bus.glitch_peak(values, 0, Case(eta=1, e1=0, e2=1)) == pytest.approx(peak)
+    falling = {"vmax_0": -values["vmin_0"], "vmin_0": -values["vmax_0"]}
+    assert bus.glitch_peak(falling, 0, Case(eta=1, e1=0, e2=-1)) == pytest.approx(peak)
+
+
+def test_glitch_drive_raises_the_aggressors():
+    assert bus.drive_steps(bus.GLITCH) == (0, 1)
+    with pytest.raises(BusError):
+        bus.glitch_peak({"vmax_0": 0.3, "vmin_0": 0.0}, 0, Case(eta=1, e1=1, e2=1))
+
+
+def test_glitch_deck_gives_a_positive_peak(tmp_path):
+    pool = Pool(build=tmp_path, workers=1, log=lambda text: None)
+    case = bus.Point("two", False, bus.GLITCH, 1.0).case()
+    values = pool.run([bus.ideal_deck(Bus("two", 5), [case], "glitch.sense")])[0]
+    # the same-direction two-line peak at eta 1 is about 0.25 E (the paper's printed value)
+    assert 0.2 < bus.glitch_peak(values, 0, case) < 0.3
+    assert values["vmin_0"] > -1e-3

@@ -1,6 +1,6 @@
 import pytest
 
-from quietline import ladder, modes
+from quietline import bus, ladder, modes
 from quietline.bus import Bus, ideal_deck
 from quietline.bus import Point
 from quietline.pool import Pool
@@ -110,3 +110,192 @@ def test_production_n_file(tmp_path):
         ladder.production_n(tmp_path)
     (tmp_path / "ladder" / "production_n").write_text("5\n")
     assert ladder.production_n(tmp_path) == 5
+
+
+def point_results(point, reference, **figures):
+    results = {(point, steps): dict(figures) for steps in ladder.CANDIDATES}
+    results[(point, ladder.REFERENCE)] = dict(reference)
+    return results
+
+
+@pytest.mark.parametrize("delay, computable", [(0.00199, False), (0.00201, True)])
+def test_zero_delay_limit_of_two_thousandths(delay, computable):
+    point = Point("two", False, modes.QUIET, 1.0)
+    results = point_results(point, {"delay": delay, "slew": delay}, delay=1.0, slew=1.0)
+    assert ladder.delay_computable(point, results) is computable
+    assert ladder.slew_computable(point, results) is computable
+
+
+@pytest.mark.parametrize("eta, computable", [(3.99, True), (4.01, False)])
+def test_jump_of_half_the_step(eta, computable):
+    # two lines, opposite drive: n (sqrt(p) - 1)/(n sqrt(p) + 1) is one half at p = 9, eta = 4
+    point = Point("two", True, modes.IN_PHASE, eta)
+    assert (ladder.exact_jump(point) < 0.5) is computable
+    results = point_results(point, {"delay": 0.1, "slew": 0.1}, delay=0.1, slew=0.1)
+    assert ladder.delay_computable(point, results) is computable
+
+
+@pytest.mark.parametrize("eta, computable", [(0.62, True), (0.63, False)])
+def test_slew_jump_of_a_fifth_of_the_step(eta, computable):
+    # one fifth at sqrt(p) = 1.5, p = 2.25, eta = 0.625
+    point = Point("two", True, modes.IN_PHASE, eta)
+    results = point_results(point, {"delay": 0.1, "slew": 0.1}, delay=0.1, slew=0.1)
+    assert ladder.slew_computable(point, results) is computable
+    assert ladder.delay_computable(point, results)
+
+
+def test_end_loaded_jump_by_hand():
+    assert ladder.end_loaded_jump(Point("two", True, modes.IN_PHASE, 0.4)) == pytest.approx(0.4 / 1.4)
+    assert ladder.end_loaded_jump(Point("three", True, modes.IN_PHASE, 0.4)) == pytest.approx(0.8 / 1.8)
+    assert ladder.end_loaded_jump(Point("ring", True, modes.OUT_PHASE, 1.0)) == pytest.approx(-2 / 3)
+    assert ladder.end_loaded_jump(Point("two", False, modes.IN_PHASE, 1.0)) == 0.0
+    # the paper's dashes of table 1 are where this jump reaches half the step: n eta = 1
+    assert ladder.end_loaded_jump(Point("two", True, modes.IN_PHASE, 1.0)) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("kind", ["slew", "glitch"])
+def test_slew_and_glitch_worsts_in_both_orders(kind):
+    first = Point("two", False, modes.QUIET if kind == "slew" else bus.GLITCH, 1.0)
+    second = Point("three", False, modes.QUIET if kind == "slew" else bus.GLITCH, 1.0)
+    base = {"delay": 1.0, "slew": 1.0} if kind == "slew" else {"glitch": 0.100}
+    results = {}
+    for point in (first, second):
+        results.update(point_results(point, base, **base))
+    smaller, larger = ({"slew": 1.02}, {"slew": 1.03}) if kind == "slew" else ({"glitch": 0.102}, {"glitch": 0.105})
+    results[(first, 3)] = dict(base, **smaller)
+    results[(second, 3)] = dict(base, **larger)
+    for order in ([first, second], [second, first]):
+        worst = ladder.candidate_errors(results, order)[3][kind]
+        assert worst[1] == second
+        # a glitch is a share of the step: 0.005 E at 1.8 V is 9 mV
+        assert worst[0] == pytest.approx(3.0 if kind == "slew" else 9.0)
+
+
+LIBERTY = """library (test) {{
+  time_unit : "1{time}";
+  capacitive_load_unit ({load}, {cap});
+  cell ("{prefix}__inv_2") {{
+    pin ("A") {{ direction : input; capacitance : {pin_cap}; }}
+    pin ("Y") {{
+      direction : output;
+      timing () {{
+        related_pin : "A";
+        cell_rise (t) {{ index_1 ("{slews}"); index_2 ("{loads}"); values ("{rise}", "{rise}"); }}
+        cell_fall (t) {{ index_1 ("{slews}"); index_2 ("{loads}"); values ("{fall}", "{fall}"); }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def write_library(build, kit_name, rise_ohm, fall_ohm, pin_farad, units=("ns", "pf")):
+    time, cap = units
+    seconds = {"ns": 1e-9, "ps": 1e-12}[time]
+    farads = {"pf": 1e-12, "ff": 1e-15}[cap]
+    loads = [0.001e-12 / farads, 0.01e-12 / farads]
+
+    def row(ohm):
+        return ", ".join(f"{(1e-11 + ohm * load * farads) / seconds:.9g}" for load in loads)
+
+    path = build / "lib" / kit_name / "tt_025C_1v80.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(LIBERTY.format(time=time, load=1, cap=cap, prefix=f"sky130_fd_sc_{kit_name}",
+                                   pin_cap=pin_farad / farads, slews=f"{0.01e-9 / seconds:g}, {0.1e-9 / seconds:g}",
+                                   loads=", ".join(f"{load:g}" for load in loads), rise=row(rise_ohm), fall=row(fall_ohm)))
+
+
+def test_driver_range_by_hand(tmp_path):
+    write_library(tmp_path, "hd", 500.0, 2000.0, 4e-15)
+    write_library(tmp_path, "hdll", 4000.0, 800.0, 5e-15)
+    pairs, info = ladder.driver_range(tmp_path)
+    assert info["r_drv_ohm"] == pytest.approx([500.0, 4000.0])
+    assert info["c_in_farad"] == pytest.approx([4e-15, 5e-15])
+    long_ohm, short_ohm = ladder.MET1_OHM_PER_UM * 2000, ladder.MET1_OHM_PER_UM * 200
+    assert pairs[0] == pytest.approx((500 / long_ohm, 4e-15 / (ladder.MET1_EDGE_F_PER_UM * 2000)), rel=1e-5)
+    assert pairs[1] == pytest.approx((4000 / long_ohm, 5e-15 / (ladder.MET1_MIDDLE_F_PER_UM * 2000)), rel=1e-5)
+    assert pairs[2] == pytest.approx((500 / short_ohm, 4e-15 / (ladder.MET1_EDGE_F_PER_UM * 200)), rel=1e-5)
+
+
+def test_driver_range_in_both_orders(tmp_path):
+    write_library(tmp_path / "a", "hd", 500.0, 2000.0, 4e-15)
+    write_library(tmp_path / "a", "hdll", 4000.0, 800.0, 5e-15)
+    write_library(tmp_path / "b", "hd", 4000.0, 800.0, 5e-15)
+    write_library(tmp_path / "b", "hdll", 500.0, 2000.0, 4e-15)
+    assert ladder.driver_range(tmp_path / "a") == ladder.driver_range(tmp_path / "b")
+
+
+def test_driver_range_reads_the_units_of_the_header(tmp_path):
+    write_library(tmp_path / "a", "hd", 500.0, 2000.0, 4e-15)
+    write_library(tmp_path / "a", "hdll", 4000.0, 800.0, 5e-15)
+    write_library(tmp_path / "b", "hd", 500.0, 2000.0, 4e-15, units=("ps", "ff"))
+    write_library(tmp_path / "b", "hdll", 4000.0, 800.0, 5e-15, units=("ps", "ff"))
+    first, second = ladder.driver_range(tmp_path / "a"), ladder.driver_range(tmp_path / "b")
+    assert second[1]["r_drv_ohm"] == pytest.approx(first[1]["r_drv_ohm"])
+    assert second[1]["c_in_farad"] == pytest.approx(first[1]["c_in_farad"])
+
+
+def test_driver_range_without_a_library_fails(tmp_path):
+    write_library(tmp_path, "hd", 500.0, 2000.0, 4e-15)
+    with pytest.raises(ladder.LadderError, match="hdll"):
+        ladder.driver_range(tmp_path)
+
+
+def test_report_states_the_driver_range_in_ohm_and_femtofarad():
+    info = {"r_drv_ohm": [403.2, 4007.0], "c_in_farad": [4.70e-15, 5.08e-15]}
+    text = "\n".join(ladder.production_section({}, 20, [], info))
+    assert "R_drv spans 403 to 4007 Ohm and the receiver's C_in 4.70 to 5.08 fF." in text
+
+
+def test_a_second_study_in_the_same_build_replaces_the_first(tmp_path):
+    errors = {20: worst(delay=1.0)}
+    ladder.write(tmp_path / "ladder", 20, errors, "first")
+    ladder.write(tmp_path / "ladder", 10, errors, "second")
+    assert ladder.production_n(tmp_path) == 10
+    assert (tmp_path / "ladder" / "report.md").read_text() == "second"
+
+
+def test_agreement_counts_entries_and_dashes():
+    rows = [{"n": 1, "eta": 0.4, "ours": [33.1, 2.5, 0.6, 0.1, 0.2], "paper": (33.0, 2.9, 0.6, 0.1)},
+            {"n": 1, "eta": 1, "ours": None, "paper": None},
+            {"n": 1, "eta": 4, "ours": [1.0, 1.0, 1.0, 1.0, 0.0], "paper": None}]
+    agreeing, compared, largest, where = ladder.agreement(rows)
+    assert (agreeing, compared) == (7, 12)
+    assert largest == pytest.approx(0.4) and where == "n = 1, eta 0.4, N = 2"
+
+
+@pytest.fixture(scope="module")
+def end_loaded_runs(tmp_path_factory):
+    pool = Pool(build=tmp_path_factory.mktemp("build"), workers=2, log=lambda text: None)
+    table_one = Point("two", True, modes.IN_PHASE, 0.4)
+    same = Point("three", False, modes.QUIET, 1.0)
+    glitch = Point("two", True, bus.GLITCH, 0.4)
+    results = {}
+    for form in (bus.T_LADDER, bus.END_LOADED):
+        results[form] = ladder.run(pool, [table_one, same, glitch], form, (1, 3, 10))
+    return results, table_one, same, glitch
+
+
+def test_end_loaded_ladder_reproduces_table_one(end_loaded_runs):
+    results, point, _, _ = end_loaded_runs
+    end_loaded = results[bus.END_LOADED]
+    error = ladder.percent(end_loaded[(point, 1)]["delay"], end_loaded[(point, 10)]["delay"])
+    assert error == pytest.approx(33.0, abs=0.2)
+    # the T-ladder gives 6.9 % there, far from the printed value
+    t_ladder = results[bus.T_LADDER]
+    assert ladder.percent(t_ladder[(point, 1)]["delay"], t_ladder[(point, 10)]["delay"]) < 10
+
+
+def test_both_ladders_give_the_same_same_direction_delay(end_loaded_runs):
+    results, _, point, _ = end_loaded_runs
+    for steps in (1, 3, 10):
+        assert results[bus.END_LOADED][(point, steps)]["delay"] == pytest.approx(
+            results[bus.T_LADDER][(point, steps)]["delay"], rel=1e-3)
+
+
+def test_end_loaded_jump_against_the_ladder(end_loaded_runs):
+    # a held victim's observed end jumps at once and then decays, so its peak is the jump
+    results, _, _, point = end_loaded_runs
+    for steps in (1, 3, 10):
+        assert results[bus.END_LOADED][(point, steps)]["glitch"] == pytest.approx(
+            ladder.end_loaded_jump(Point("two", True, modes.IN_PHASE, 0.4)), abs=0.002)
