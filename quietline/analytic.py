@@ -114,8 +114,8 @@ class Pade:
     d: float
     t50: float
     slope: float
-    fallback: bool = False
-    negative_delay: bool = False
+    fallback: bool
+    negative_delay: bool
 
 
 def pade(m0, m1):

@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from . import analytic, modes
-from .bus import GLITCH, Bus, Point, ideal_deck
+from .bus import GLITCH, Bus, Point, glitch_peak, ideal_deck
 
 RESISTANCE = 1e3
 CAPACITANCE = 1e-12
@@ -51,8 +51,12 @@ def moment_points():
 
 
 def peak_points():
-    return [Point(topology, opposite, GLITCH, eta) for topology in TOPOLOGIES for opposite in (True, False)
-            for eta in ETAS]
+    """Held victims: both drive ends without terminations, and same-direction drive at eta 1 with
+    the terminated case of the moment check."""
+    points = [Point(topology, opposite, GLITCH, eta) for topology in TOPOLOGIES for opposite in (True, False)
+              for eta in ETAS]
+    rt, ct = TERMINATIONS[1]
+    return points + [Point(topology, False, GLITCH, 1.0, rt, ct) for topology in TOPOLOGIES]
 
 
 def measured(values, name):
@@ -75,7 +79,8 @@ def run(pool, points, moments):
         # the three-line same-direction moment deck is this step's convergence re-run
         rerun = moments and topology == "three" and not opposite
         deck = ideal_deck(Bus(topology, STEPS, opposite), [point.case() for point in members], name,
-                          RESISTANCE, CAPACITANCE, rerun=rerun, moments=moments, factor=12 if moments else 6)
+                          RESISTANCE, CAPACITANCE, rerun=rerun, moments=moments, factor=12 if moments else 6,
+                          peak_time=not moments and not opposite)
         built.append((members, deck))
     outputs = pool.run([deck for _, deck in built])
     results = {}
@@ -89,7 +94,11 @@ def run(pool, points, moments):
                     "slope": (measured(values, f"t80_{k}") - measured(values, f"t20_{k}")) / RC,
                 }
             else:
-                results[point] = {"peak": max(abs(measured(values, f"vmax_{k}")), abs(measured(values, f"vmin_{k}")))}
+                for tag in ("vmax", "vmin"):
+                    measured(values, f"{tag}_{k}")
+                results[point] = {"peak": glitch_peak(values, k, point.case())}
+                if not point.opposite:
+                    results[point]["time"] = measured(values, f"tpeak_{k}") / RC
     return results
 
 
@@ -146,83 +155,98 @@ def reported(pool):
     return same_peaks
 
 
+def _worst(rows, error):
+    """The row with the largest error, and that error."""
+    worst = max(rows, key=error)
+    return worst, error(worst)
+
+
 def report(moment_rows, moment_results, peak_rows, same_peaks, run_name):
+    moment_error = lambda row: max(abs(row[1] - row[3]) / abs(row[3]), abs(row[2] - row[4]) / abs(row[4]))
+    worst_moment, moment_share = _worst(moment_rows, moment_error)
     lines = [
         "# Idealised checks of the analytic core",
         "",
         f"Written by `python -m quietline` (quietline/idealised.py) in the run {run_name}.",
         "",
         "Every measured figure comes from an ideal-source ngspice transient of an N = 40 T-ladder bus with",
-        "R = 1 kOhm and C = 1 pF. Moments are the integrals of (1 - v/E) and t (1 - v/E) at the victim's far end.",
+        "R = 1 kOhm and C = 1 pF, observed at the victim's far end. Times are in RC and voltages in E.",
         "",
-        "## Gated: moments within 1 %",
+        "## Gated checks",
         "",
-        "| case | m0 measured | m0 core | m1 measured | m1 core | worst error |",
-        "|---|---|---|---|---|---|",
+        "| check | cases | bound | worst error | worst case |",
+        "|---|---|---|---|---|",
+        f"| moments m0 and m1, as integrals of (1 - v/E) and t (1 - v/E) | {len(moment_rows)} | 1 % | "
+        f"{moment_share:.3%} | {worst_moment[0]} |",
     ]
-    for label, m0, m1, core_m0, core_m1 in moment_rows:
-        error = max(abs(m0 - core_m0) / abs(core_m0), abs(m1 - core_m1) / abs(core_m1))
-        lines.append(f"| {label} | {m0:.4f} | {core_m0:.4f} | {m1:.4f} | {core_m1:.4f} | {error:.3%} |")
+    worst_peak, peak_error = _worst(peak_rows, lambda row: abs(row[1] - row[2]))
     lines += [
+        f"| exact opposite-drive peak | {len(peak_rows)} | 2 % or 0.005 E | {peak_error:.4f} E | {worst_peak[0]} |",
         "",
-        "## Gated: exact opposite-drive peak within 2 % or 0.005 E",
-        "",
-        "| case | measured v/E | exact v/E | error |",
-        "|---|---|---|---|",
+        "| opposite-drive peak | measured | exact |",
+        "|---|---|---|",
     ]
     for label, value, exact in peak_rows:
-        lines.append(f"| {label} | {value:.4f} | {exact:.4f} | {value - exact:+.4f} |")
+        lines.append(f"| {label.split(' R_T')[0]} | {value:.4f} | {exact:.4f} |")
     lines += [
         "",
         "## Reported: the paper's printed values at eta = 1",
         "",
-        "| figure | topology | paper | formula | N = 40 ladder | paper against ladder |",
-        "|---|---|---|---|---|---|",
+        "| figure | topology | paper | formula | N = 40 ladder |",
+        "|---|---|---|---|---|",
     ]
     for label, value, exact in peak_rows:
         for topology, printed in PAPER_OPPOSITE_PEAK.items():
             if label.startswith(f"{topology} opposite-end glitch eta 1 "):
-                lines.append(f"| opposite-drive peak v/E | {topology} | {printed:.2f} | {exact:.4f} (exact) | "
-                             f"{value:.4f} | {printed - value:+.4f} |")
+                lines.append(f"| opposite-drive peak | {topology} | {printed:.2f} | {exact:.4f} (exact) | {value:.4f} |")
     for point, figure in same_peaks.items():
-        if point.eta == 1.0:
+        if point.eta == 1.0 and point.rt == 0 and point.ct == 0:
             n, infinite = TOPOLOGIES[point.topology]
             simple = analytic.line_dominated_peak(n, 1.0, infinite).value
-            lines.append(f"| same-direction peak v/E | {point.topology} | {PAPER_SAME_PEAK[point.topology]:.2f} | "
-                         f"{simple:.4f} (equation 15) | {figure['peak']:.4f} | "
-                         f"{PAPER_SAME_PEAK[point.topology] - figure['peak']:+.4f} |")
+            lines.append(f"| same-direction peak | {point.topology} | {PAPER_SAME_PEAK[point.topology]:.2f} | "
+                         f"{simple:.4f} (equation 15) | {figure['peak']:.4f} |")
     for mode, printed in PAPER_THREE_LINE_DELAY.items():
         point = Point("three", False, mode, 1.0)
         core = analytic.pade(*core_moments(point))
-        ladder = moment_results[point]["t50"]
-        lines.append(f"| three-line delay / RC | {mode.replace('_', '-')} | {printed:.2f} | {core.t50:.4f} (Pade) | "
-                     f"{ladder:.4f} | {printed - ladder:+.4f} |")
+        lines.append(f"| three-line delay | {mode.replace('_', '-')} | {printed:.2f} | {core.t50:.4f} (Pade) | "
+                     f"{moment_results[point]['t50']:.4f} |")
     lines += [
         "",
-        "## Reported: Pade delay and slope against the ladder",
+        "## Reported: Pade delay and slope",
         "",
-        "| case | t50 Pade | t50 ladder | error | 20-80 Pade | 20-80 ladder | error | flags |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for point, figure in moment_results.items():
-        core = analytic.pade(*core_moments(point))
-        flags = ", ".join(name for name, on in (("fallback", core.fallback), ("negative d", core.negative_delay)) if on)
-        lines.append(f"| {point.label()} | {core.t50:.4f} | {figure['t50']:.4f} | "
-                     f"{(core.t50 - figure['t50']) / figure['t50']:+.1%} | {core.slope:.4f} | {figure['slope']:.4f} | "
-                     f"{(core.slope - figure['slope']) / figure['slope']:+.1%} | {flags or '-'} |")
-    lines += [
+        "Errors of the single-pole fit against the ladder, worst over the eta values 0.4, 1 and 4 of each",
+        "topology and mode, same-direction drive without terminations.",
         "",
-        "## Reported: same-direction peak formulas against the ladder",
-        "",
-        "| case | equation 14 | equation 15 | N = 40 ladder | equation 14 error |",
+        "| topology | mode | worst t50 error | worst 20-80 error | flagged fits |",
         "|---|---|---|---|---|",
+    ]
+    for topology in TOPOLOGIES:
+        for mode in MODE_E2:
+            t50_errors, slope_errors, flags = [], [], 0
+            for point, figure in moment_results.items():
+                if (point.topology, point.drive, point.opposite, point.rt, point.ct) != (topology, mode, False, 0, 0):
+                    continue
+                core = analytic.pade(*core_moments(point))
+                t50_errors.append((core.t50 - figure["t50"]) / figure["t50"])
+                slope_errors.append((core.slope - figure["slope"]) / figure["slope"])
+                flags += core.fallback or core.negative_delay
+            lines.append(f"| {topology} | {mode.replace('_', '-')} | {max(t50_errors, key=abs):+.1%} | "
+                         f"{max(slope_errors, key=abs):+.1%} | {flags} |")
+    lines += [
+        "",
+        "## Reported: same-direction peak and its time",
+        "",
+        "Equations 13 and 14 keep the dominant pole of each mode, equation 15 is their line-dominated limit.",
+        "",
+        "| case | peak, equation 14 | peak, equation 15 | peak, ladder | time, equation 14 | time, ladder |",
+        "|---|---|---|---|---|---|",
     ]
     for point, figure in same_peaks.items():
         n, infinite = TOPOLOGIES[point.topology]
-        full = analytic.same_direction_peak(n, point.eta, point.rt, point.ct, infinite).value
+        full = analytic.same_direction_peak(n, point.eta, point.rt, point.ct, infinite)
         simple = analytic.line_dominated_peak(n, point.eta, infinite).value
-        lines.append(f"| {point.label()} | {full:.4f} | {simple:.4f} | {figure['peak']:.4f} | "
-                     f"{full - figure['peak']:+.4f} |")
+        lines.append(f"| {point.topology} eta {point.eta:g} R_T {point.rt:g} C_T {point.ct:g} | {full.value:.4f} | "
+                     f"{simple:.4f} | {figure['peak']:.4f} | {full.time:.4f} | {figure['time']:.4f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,6 @@
 import math
 
+import mpmath
 import pytest
 import sympy as sp
 
@@ -183,13 +184,14 @@ def test_single_pole_peak_without_terminations(n, eta):
     assert peak.time * 1.04 == pytest.approx(analytic.line_dominated_peak(n, eta).time, rel=1e-12)
 
 
+def far_end(t):
+    """Far end of a bare RC line after a unit step: 1 - (4/pi) sum (-1)^k/(2k+1) exp(-(2k+1)^2 pi^2 t/4)."""
+    return 1 - 4 / math.pi * sum((-1) ** k / (2 * k + 1) * math.exp(-(2 * k + 1) ** 2 * math.pi ** 2 * t / 4)
+                                 for k in range(60))
+
+
 @pytest.mark.parametrize("n, eta", [(1, 1), (2, 1), (1, 2)])
 def test_single_pole_peak_against_the_exact_series(n, eta):
-    # far end of a bare RC line: 1 - (4/pi) sum (-1)^k/(2k+1) exp(-(2k+1)^2 pi^2 t/4)
-    def far_end(t):
-        return 1 - 4 / math.pi * sum((-1) ** k / (2 * k + 1) * math.exp(-(2 * k + 1) ** 2 * math.pi ** 2 * t / 4)
-                                     for k in range(60))
-
     p = analytic.odd_mode_ratio(n, eta)
     times = [0.002 * i for i in range(1, 1500)]
     noise = [n / (n + 1) * (far_end(t) - far_end(t / p)) for t in times]
@@ -199,19 +201,29 @@ def test_single_pole_peak_against_the_exact_series(n, eta):
     assert peak.time == pytest.approx(times[top], rel=0.1)
 
 
-def test_dominant_pole_fit_near_the_exact_pole():
-    for rt, ct in [(0, 0), (0.5, 0), (1, 1), (3, 0.2)]:
-        # the first root of (1 - R_T C_T w^2) cos w = (R_T + C_T) w sin w, with sigma1 = w^2
-        low, high = 1e-9, math.pi / 2
-        for _ in range(100):
-            middle = (low + high) / 2
-            if (1 - rt * ct * middle ** 2) * math.cos(middle) - (rt + ct) * middle * math.sin(middle) > 0:
-                low = middle
-            else:
-                high = middle
-        residue, pole = analytic.dominant_pole(rt, ct)
-        assert pole == pytest.approx(low ** 2, rel=0.05)
-        assert residue < -1
+@pytest.mark.parametrize("rt, ct", [(0, 0), (0.5, 0), (1, 1), (3, 0.2), (0, 1), (0.5, 0.3), (2, 0.05)])
+def test_dominant_pole_fit_near_the_exact_pole(rt, ct):
+    # the first root of (1 - R_T C_T w^2) cos w = (R_T + C_T) w sin w, with sigma1 = w^2
+    low, high = 1e-9, math.pi / 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        if (1 - rt * ct * middle ** 2) * math.cos(middle) - (rt + ct) * middle * math.sin(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    pole = low ** 2
+
+    # the exact residue of the step response at s = -sigma1 is 1/(s D'(s)), with
+    # D(s) = (1 + R_T C_T s) cosh q + (R_T q + C_T s/q) sinh q and q = sqrt(s)
+    def denominator(s):
+        q = mpmath.sqrt(s)
+        return (1 + rt * ct * s) * mpmath.cosh(q) + (rt * q + ct * s / q) * mpmath.sinh(q)
+
+    exact = float(mpmath.re(1 / (-pole * mpmath.diff(denominator, mpmath.mpc(-pole, 0)))))
+    residue, fitted = analytic.dominant_pole(rt, ct)
+    # the fits' own errors: up to 1.8 % on the residue and 4 % on the pole over these cases
+    assert residue == pytest.approx(exact, rel=0.02)
+    assert fitted == pytest.approx(pole, rel=0.041)
 
 
 def test_heavy_terminations_leave_no_glitch():

@@ -1,6 +1,6 @@
 import pytest
 
-from quietline import analytic, idealised, modes
+from quietline import analytic, bus, idealised, modes
 from quietline.bus import Point
 from quietline.idealised import IdealisedError
 
@@ -54,12 +54,25 @@ def test_missing_or_garbled_measure_fails(values):
         idealised.measured(values, "m0_0")
 
 
-def test_check_takes_e2_from_its_own_table():
-    # a check that asked quietline.modes for E2 could not see a swapped mode
+def test_check_takes_e2_from_its_own_table(monkeypatch):
+    # with in-phase and out-phase swapped in quietline.modes, as the mode_swap fault does, the deck
+    # drives the wrong edge while the core's figure stays the hand value, so the check sees it
     point = Point("three", False, modes.OUT_PHASE, 1.0)
-    assert idealised.core_moments(point) == analytic.same_direction_moments(2, 1.0, 0.0, 0.0, 1.0, -1.0)
-    assert point.case().e2 == modes.steps(modes.OUT_PHASE)[1]
-    assert idealised.MODE_E2 == {modes.IN_PHASE: 1.0, modes.QUIET: 0.0, modes.OUT_PHASE: -1.0}
+    swapped = {modes.IN_PHASE: modes.opposite, modes.OUT_PHASE: lambda edge: edge}
+    monkeypatch.setattr(modes, "aggressor_edge",
+                        lambda mode, edge: swapped[mode](edge) if mode in swapped else None)
+    assert point.case().e2 == 1
+    # three lines, out-phase, eta 1: S1 = E1 + n eta (E1 - E2) = 5, so m0 = S1/2 = 2.5 RC
+    m0, _ = idealised.core_moments(point)
+    assert m0 == pytest.approx(2.5)
+
+
+def test_terminated_case_by_hand():
+    # three lines, in-phase, eta 1, R_T 0.5, C_T 0.3: m0 = C_T (1 + R_T) + (1/2 + R_T) = 1.45 RC
+    point = Point("three", False, modes.IN_PHASE, 1.0, 0.5, 0.3)
+    assert point in idealised.moment_points()
+    assert idealised.core_moments(point)[0] == pytest.approx(1.45)
+    assert Point("three", False, idealised.GLITCH, 1.0, 0.5, 0.3) in idealised.peak_points()
 
 
 def test_every_topology_and_mode_is_checked():
@@ -67,3 +80,32 @@ def test_every_topology_and_mode_is_checked():
     assert {(p.topology, p.drive, p.opposite) for p in points} == {
         (t, m, o) for t in idealised.TOPOLOGIES for m in idealised.MODE_E2 for o in (False, True)}
     assert {p.topology for p in idealised.peak_points() if p.opposite} == set(idealised.TOPOLOGIES)
+
+
+def test_peak_time_against_the_exact_series(tmp_path):
+    # a second reference for the measured time of peak: the exact far-end response of each mode
+    # as a series, the odd mode stretched by p, on the two-line bus at eta 1
+    from quietline.pool import Pool
+    from test_analytic import far_end
+    point = Point("two", False, bus.GLITCH, 1.0)
+    deck = bus.ideal_deck(bus.Bus("two", idealised.STEPS), [point.case()], "peak.time", peak_time=True)
+    values = Pool(build=tmp_path, workers=1, log=lambda text: None).run([deck])[0]
+    p = 3.0
+    times = [0.001 * step for step in range(1, 3000)]
+    noise = [0.5 * (far_end(t) - far_end(t / p)) for t in times]
+    top = max(range(len(noise)), key=noise.__getitem__)
+    assert values["tpeak_0"] / 1e-9 == pytest.approx(times[top], rel=0.02)
+    assert bus.glitch_peak(values, 0, point.case()) == pytest.approx(noise[top], abs=0.005)
+
+
+def test_report_has_the_peak_time_beside_equation_14():
+    moment_point = Point("three", False, modes.IN_PHASE, 1.0)
+    moment_rows = [(moment_point.label(), 0.5, 0.4, 0.5, 0.4)]
+    moment_results = {Point(topology, False, mode, 1.0): {"t50": 1.0, "slope": 1.0}
+                      for topology in idealised.TOPOLOGIES for mode in modes.MODES}
+    peak_rows = [("two opposite-end glitch eta 1 R_T 0 C_T 0", 0.27, 0.268)]
+    same = {Point("two", False, bus.GLITCH, 1.0, 0.5, 0.3): {"peak": 0.11, "time": 0.9}}
+    text = idealised.report(moment_rows, moment_results, peak_rows, same, "a test")
+    full = analytic.same_direction_peak(1, 1.0, 0.5, 0.3)
+    assert f"| two eta 1 R_T 0.5 C_T 0.3 | {full.value:.4f} |" in text
+    assert f"| {full.time:.4f} | 0.9000 |" in text
