@@ -4,6 +4,7 @@ from string import Template
 
 from . import analytic, kit, logic, modes
 from .bus import PAPER_N, Bus, ladder
+from .ladder import REFERENCE, LadderError, production_n
 from .drivers import Conditions, port_nodes
 from .nldm import Library
 from .pool import Deck
@@ -78,9 +79,42 @@ def cell_instance(name, ports, view, nodes, index):
     return f"x{index} {' '.join(mapped)} {name}", sense, pin, output.name
 
 
-def production_deck(kit_name, cell, topology, eta, length_um, wire, steps, build="build",
+def ladder_steps(build, steps=None):
+    """The ladder size of a production deck: the study's production N, or N = 40 for the direct
+    reference runs. Any other N is refused."""
+    try:
+        chosen = production_n(build)
+    except LadderError as error:
+        raise ProductionError(f"{error}; every production deck takes its N from the ladder study") from None
+    if steps is None:
+        return chosen
+    if steps not in (chosen, REFERENCE):
+        raise ProductionError(f"a production deck with N = {steps} is refused; the ladder study chose "
+                              f"N = {chosen}, and N = {REFERENCE} is the reference")
+    return steps
+
+
+def window_timing(topology, eta, r_drv, resistance, ground, receiver_pin, line_delay, ramp):
+    """Lead and length of each event window, in seconds.
+
+    The lead leaves room for the largest aggressor shift, the difference of the rise and fall
+    delays. The length is ten out-phase Elmore delays of the victim from the analytic core, and
+    at least WINDOW_MIN, past the lead and the ramp.
+    """
+    m0, _ = analytic.same_direction_moments(PAPER_N[topology], eta, r_drv / resistance, receiver_pin / ground,
+                                            1.0, -1.0, infinite=topology == "ring")
+    elmore = m0 * resistance * ground
+    lead = LEAD + abs(line_delay[modes.RISE] - line_delay[modes.FALL])
+    return lead, max(WINDOW_MIN, WINDOW_ELMORES * elmore) + lead + ramp
+
+
+def production_deck(kit_name, cell, topology, eta, length_um, wire, steps=None, build="build",
                     corner="tt_025C_1v80", opposite=False, transition=REFERENCE_TRANSITION):
-    """One transient of a bus driven by a kit cell with the eight event windows of the design."""
+    """One transient of a bus driven by a kit cell with the eight event windows of the design.
+
+    N comes from the ladder study; a caller may name it only to confirm it, or ask for the
+    reference N = 40."""
+    steps = ladder_steps(build, steps)
     library = kit.KitLibrary(kit_name, corner)
     conditions = Conditions.from_header(library.header)
     driver = library.cell(cell)
@@ -112,12 +146,7 @@ def production_deck(kit_name, cell, topology, eta, length_um, wire, steps, build
     # window length from the analytic core's out-phase Elmore delay of the victim
     slope = max(tables.table(driver.name, output, pin, name).load_slope() for name in ("cell_rise", "cell_fall"))
     r_drv = slope * conditions.time_unit / conditions.cap_unit
-    m0, _ = analytic.same_direction_moments(PAPER_N[topology], eta, r_drv / resistance, receiver_pin / ground,
-                                            1.0, -1.0, infinite=topology == "ring")
-    elmore = m0 * resistance * ground
-    shift_limit = abs(line_delay[modes.RISE] - line_delay[modes.FALL])
-    lead = LEAD + shift_limit
-    length = max(WINDOW_MIN, WINDOW_ELMORES * elmore) + lead + ramp
+    lead, length = window_timing(topology, eta, r_drv, resistance, ground, receiver_pin, line_delay, ramp)
 
     def input_edge(line_edge):
         if sense == "positive_unate":

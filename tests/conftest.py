@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from quietline import drivers, kit
@@ -6,6 +9,15 @@ from quietline.pool import Pool
 
 SMALL_GRID = ([0.05, 0.2], [0.005, 0.05])
 CORNER = "tt_025C_1v80"
+LADDER_REPORT = Path(__file__).parent.parent / "reports" / "ladder.md"
+
+
+def recorded_production_n():
+    """The production N of the ladder study's committed report, which the unit tests cannot rerun."""
+    found = re.search(r"^The production ladder size is N = (\d+):", LADDER_REPORT.read_text(), re.M)
+    if not found:
+        raise AssertionError(f"{LADDER_REPORT} names no production ladder size")
+    return int(found.group(1))
 
 
 @pytest.fixture(scope="session")
@@ -20,4 +32,6 @@ def small_build(tmp_path_factory):
                for cell in cells]
     library = kit.KitLibrary("hd", CORNER)
     LibertyWriter(library.header, "small").write(build / "lib" / "hd" / f"{CORNER}.lib", results)
+    (build / "ladder").mkdir()
+    (build / "ladder" / "production_n").write_text(f"{recorded_production_n()}\n")
     return build, pool
