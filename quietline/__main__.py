@@ -1,39 +1,192 @@
 import argparse
 import datetime
 import json
+import os
 import subprocess
 import sys
+import tempfile
 import time
+import tomllib
 from pathlib import Path
 
-from . import drivers, idealised, kit, ladder, liberty, nldm, production
+from . import bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, production
 from .pool import Pool, SimulationError
 
 FIRST_CELLS = ("inv_2", "buf_8")
 CORNER = "tt_025C_1v80"
+
+# the commands that read the kits, and so check PDK_ROOT before their first step
+KIT_COMMANDS = ("models", "sample", "drivers")
+
+# every error a step raises on purpose; each ends the command with one line and exit status 1
+STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
+               production.ProductionError, idealised.IdealisedError, bus.BusError, logic.FunctionError,
+               modes.ModeError, OSError)
 
 
 def log(text):
     print(text, flush=True)
 
 
-def build_libraries(kits, cells, corner, build, workers=None, keep_netlists=False):
+def check_pdk_root():
+    """PDK_ROOT must name a folder that holds sky130A."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise kit.KitError("PDK_ROOT is not set; it must name the folder that holds the sky130A kit")
+    if not (Path(root) / "sky130A").is_dir():
+        raise kit.KitError(f"PDK_ROOT={root} is not a folder holding sky130A")
+
+
+def kit_cell_order(kit_name):
+    """The cells of signoff/KIT.toml [library] cells in their order, following its include when the
+    configuration itself has no [library] cells."""
+    path, seen = Path("signoff") / f"{kit_name}.toml", []
+    while True:
+        if path in seen:
+            raise kit.KitError(f"{path} includes itself; the cell order is read from [library] cells")
+        seen.append(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise kit.KitError(f"{path} is missing; its [library] cells fix the order of the library") from None
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise kit.KitError(f"{path} cannot be read: {error}") from None
+        library = data.get("library", {})
+        cells = library.get("cells") if isinstance(library, dict) else None
+        if cells is not None:
+            if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+                raise kit.KitError(f"[library] cells of {path} is not a list of cell names")
+            return [kit.full_name(kit_name, cell) for cell in cells]
+        include = data.get("include")
+        if not isinstance(include, str):
+            raise kit.KitError(f"{path} has no [library] cells and includes no file that has them")
+        path = Path(include)
+
+
+def cell_folder(build, kit_name, corner):
+    """build/lib/KIT/CORNER/, which holds a cell file CELL.json for each characterised cell."""
+    return Path(build) / "lib" / kit_name / corner
+
+
+def library_path(build, kit_name, corner):
+    return Path(build) / "lib" / kit_name / f"{corner}.lib"
+
+
+def cell_files(folder):
+    return sorted(folder.glob("*.json")) if folder.is_dir() else []
+
+
+def library_cells(path):
+    """Names of the cells in a written library, for the log only."""
+    try:
+        return list(kit.split_liberty(path.read_text())[1])
+    except (OSError, UnicodeDecodeError, kit.KitError):
+        return []
+
+
+def drop_other_cells(kit_name, folder, names, command):
+    """models and sample write the library from their own cells only: the other cell files go."""
+    dropped = [path for path in cell_files(folder) if path.stem not in names]
+    for path in dropped:
+        path.unlink()
+    if dropped:
+        log(f"{kit_name}: dropped the cell files of {', '.join(path.stem for path in dropped)} from {folder}; "
+            f"{command} writes the library from its own cells only")
+
+
+def earlier_cells(kit_name, folder, names, build, corner):
+    """Reads the cell files that drivers keeps from earlier runs, so that a damaged one fails the
+    command before any characterisation, and logs which cells are kept."""
+    kept = []
+    for path in cell_files(folder):
+        if path.stem in names:
+            continue
+        _, digest, _ = drivers.read_cell_file(path)
+        netlist = kit.extracted_path(kit_name, path.stem, build)
+        if netlist.is_file() and kit.file_hash(netlist) != digest:
+            kept.append(f"{path.stem} (made from a netlist other than the present {netlist})")
+        else:
+            kept.append(path.stem)
+    if kept:
+        log(f"{kit_name}: kept from earlier runs: {', '.join(kept)}")
+    else:
+        log(f"{kit_name}: no cell kept from earlier runs")
+    known = set(names) | {path.stem for path in cell_files(folder)}
+    existing = library_path(build, kit_name, corner)
+    lost = [name for name in library_cells(existing) if name not in known] if existing.is_file() else []
+    if lost:
+        log(f"{kit_name}: {existing} holds {', '.join(lost)} without a cell file in {folder}; "
+            f"the new library leaves them out")
+
+
+def prepare_netlists(kit_name, names, build, keep_netlists):
+    """Extracts the netlists into build/extracted, or with keep_netlists compares the kept ones with
+    a fresh extraction into a temporary folder and goes on with the kept ones."""
+    start = time.monotonic()
+    if not keep_netlists:
+        kit.extract(kit_name, names, build=build)
+        log(f"{kit_name}: extracted {len(names)} netlists in {time.monotonic() - start:.1f} s")
+        return
+    kept = [kit.extracted_path(kit_name, name, build) for name in names]
+    for path in kept:
+        if not path.is_file():
+            raise drivers.DriverError(f"{path} is missing; --keep-netlists characterises the netlists "
+                                      f"already in {Path(build) / 'extracted'}")
+    with tempfile.TemporaryDirectory(prefix="quietline-extract-") as folder:
+        fresh = kit.extract(kit_name, names, build=folder)
+        differing = 0
+        for path, fresh_path in zip(kept, fresh):
+            if path.read_bytes() != Path(fresh_path).read_bytes():
+                differing += 1
+                log(f"{path} differs from a fresh extraction of the kit layout; kept as asked")
+    log(f"{kit_name}: kept {len(names)} netlists, {differing} of them differing from a fresh extraction, "
+        f"compared in {time.monotonic() - start:.1f} s")
+
+
+def write_library(kit_name, corner, build, order):
+    """The kit's library and its summary, from every cell file present: the cells of the kit's
+    signoff list in its order, then any other by name."""
+    entries = {}
+    for path in cell_files(cell_folder(build, kit_name, corner)):
+        result, _, summary = drivers.read_cell_file(path)
+        entries[result.name] = (result, summary)
+    names = [name for name in order if name in entries] + sorted(name for name in entries if name not in order)
+    library = kit.KitLibrary(kit_name, corner)
+    writer = liberty.LibertyWriter(library.header, f"quietline_{kit.kit(kit_name).prefix}{corner}")
+    path = writer.write(library_path(build, kit_name, corner), [entries[name][0] for name in names])
+    summary_path = path.with_suffix(".json")
+    partial = summary_path.with_name(summary_path.name + ".part")
+    partial.write_text(json.dumps({name: entries[name][1] for name in names}, indent=1) + "\n")
+    partial.replace(summary_path)
+    log(f"wrote {path} with {len(names)} cells: {', '.join(names)}")
+    return path
+
+
+def build_libraries(kits, cells, corner, build, workers=None, keep_netlists=False, only=False, command="drivers"):
+    """Characterises the cells of each kit into cell files and writes each kit's library.
+
+    With only (models and sample) the library holds these cells alone; otherwise (drivers) the cells
+    merge with those that earlier runs left in build/lib/KIT/CORNER/.
+    """
     pool = Pool(build=build, workers=workers, log=log)
     written = []
     for kit_name in kits:
-        names = [kit.full_name(kit_name, cell) for cell in cells]
-        if not keep_netlists:
-            start = time.monotonic()
-            kit.extract(kit_name, names, build=build)
-            log(f"{kit_name}: extracted {len(names)} netlists in {time.monotonic() - start:.1f} s")
-        results, summary = [], {}
+        names = list(dict.fromkeys(kit.full_name(kit_name, cell) for cell in cells))
+        order = kit_cell_order(kit_name)
+        folder = cell_folder(build, kit_name, corner)
+        if only:
+            drop_other_cells(kit_name, folder, names, command)
+        else:
+            earlier_cells(kit_name, folder, names, build, corner)
+        prepare_netlists(kit_name, names, build, keep_netlists)
+        characterised = []
         for index, name in enumerate(names):
             start = time.monotonic()
             loads_before = pool.loads
+            digest = kit.file_hash(kit.extracted_path(kit_name, name, build))
             result = drivers.characterise(kit_name, name, corner, pool, build=build,
                                           rerun_first=(index == 0), log=log)
-            results.append(result)
-            summary[name] = {
+            summary = {
                 "rounds": result.rounds,
                 "decks": result.decks,
                 "ngspice_runs": pool.loads - loads_before,
@@ -41,13 +194,11 @@ def build_libraries(kits, cells, corner, build, workers=None, keep_netlists=Fals
                 "worst_between_share": max(result.worst_between.values()),
                 "seconds": round(time.monotonic() - start, 1),
             }
-            log(f"{name}: {result.rounds} rounds, {result.decks} decks, {summary[name]['seconds']} s")
-        library = kit.KitLibrary(kit_name, corner)
-        writer = liberty.LibertyWriter(library.header, f"quietline_{kit.kit(kit_name).prefix}{corner}")
-        path = writer.write(Path(build) / "lib" / kit_name / f"{corner}.lib", results)
-        (path.with_suffix(".json")).write_text(json.dumps(summary, indent=1) + "\n")
-        log(f"wrote {path}")
-        written.append(path)
+            characterised.append((result, digest, summary))
+            log(f"{name}: {result.rounds} rounds, {result.decks} decks, {summary['seconds']} s")
+        for result, digest, summary in characterised:
+            drivers.write_cell_file(folder / f"{result.name}.json", result, digest, summary)
+        written.append(write_library(kit_name, corner, build, order))
     return written
 
 
@@ -76,43 +227,77 @@ def idealised_checks(build, workers, command, which="all"):
     log(f"idealised checks ({which}) passed, {time.monotonic() - start:.0f} s")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="quietline")
-    sub = parser.add_subparsers(dest="command", required=True)
+def worker_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more, not {value}")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="quietline")
+    sub = top.add_subparsers(dest="command", required=True)
     for name, text in (("models", "every step of the method on its defaults"),
                        ("sample", "the fixed CI sample"),
-                       ("drivers", "driver Liberty of chosen cells"),
+                       ("drivers", "driver Liberty of chosen cells, merged into the kit's library"),
                        ("ladder", "the lumped-ladder study on the libraries in build/lib"),
                        ("idealised", "moment and exact-peak checks of the analytic core")):
         command = sub.add_parser(name, help=text)
-        command.add_argument("--build", default="build")
-        command.add_argument("--workers", type=int, default=None)
+        command.add_argument("--build", default="build", help="the build folder (default: build)")
+        command.add_argument("--workers", type=worker_count, default=None,
+                             help="ngspice runs at once, 1 or more (default: one a CPU the process may use)")
         if name == "idealised":
             command.add_argument("--check", choices=("all", "moments", "peaks"), default="all")
         if name not in ("ladder", "idealised"):
-            command.add_argument("--kit", action="append", choices=sorted(kit.KITS), required=name == "drivers")
+            command.add_argument("--kit", action="append", choices=sorted(kit.KITS), required=name == "drivers",
+                                 help="a kit to characterise; repeat for more" +
+                                      ("" if name == "drivers" else " (default: hdll and hd)"))
             command.add_argument("--keep-netlists", action="store_true",
-                                 help="characterise the netlists already in build/extracted")
+                                 help="characterise the netlists already in build/extracted, after comparing "
+                                      "them with a fresh extraction")
         if name == "drivers":
-            command.add_argument("--cell", action="append", required=True)
-    args = parser.parse_args(argv)
+            command.add_argument("--cell", action="append", required=True,
+                                 help="a cell to characterise, with or without the kit prefix; repeat for more")
+    return top
+
+
+def run(args):
+    if args.command in KIT_COMMANDS:
+        check_pdk_root()
+    if args.command == "idealised":
+        idealised_checks(args.build, args.workers, f"python -m quietline idealised --check {args.check}", args.check)
+        return
+    if args.command == "ladder":
+        ladder_study(args.build, args.workers, "python -m quietline ladder")
+        return
+    kits = list(dict.fromkeys(args.kit or ("hdll", "hd")))
+    if args.command in ("models", "sample") and args.kit:
+        log(f"{args.command} --kit {' --kit '.join(kits)} leaves out the ladder study, which reads both kits' "
+            f"libraries (python -m quietline ladder runs it), and the idealised checks, which read no kit "
+            f"(python -m quietline idealised runs them)")
+    cells = args.cell if args.command == "drivers" else FIRST_CELLS
+    build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists,
+                    only=args.command != "drivers", command=args.command)
+    if args.command in ("models", "sample") and not args.kit:
+        ladder_study(args.build, args.workers, f"python -m quietline {args.command}")
+        idealised_checks(args.build, args.workers, f"python -m quietline {args.command}")
+
+
+def main(argv=None):
     try:
-        if args.command == "idealised":
-            idealised_checks(args.build, args.workers, f"python -m quietline idealised --check {args.check}", args.check)
-            return 0
-        if args.command != "ladder":
-            kits = args.kit or ("hdll", "hd")
-            cells = args.cell if args.command == "drivers" else FIRST_CELLS
-            build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists)
-        if args.command in ("models", "sample", "ladder") and not getattr(args, "kit", None):
-            ladder_study(args.build, args.workers, f"python -m quietline {args.command}")
-        if args.command in ("models", "sample") and not args.kit:
-            idealised_checks(args.build, args.workers, f"python -m quietline {args.command}")
-    except (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
-            production.ProductionError, idealised.IdealisedError) as error:
-        print(f"quietline: {error}", file=sys.stderr)
-        return 1
-    return 0
+        args = parser().parse_args(argv)
+        try:
+            run(args)
+        except STEP_ERRORS as error:
+            print(f"quietline: {error}", file=sys.stderr, flush=True)
+            return 1
+        return 0
+    except KeyboardInterrupt:
+        print("quietline: interrupted", file=sys.stderr, flush=True)
+        return 130
 
 
 if __name__ == "__main__":

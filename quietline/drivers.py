@@ -1,3 +1,4 @@
+import json
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -129,7 +130,7 @@ def drive_strength(cell):
 
 
 def midpoints(axis):
-    return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
+    return [(lower + upper) / 2 for lower, upper in zip(axis, axis[1:])]
 
 
 def merged(axis, extra):
@@ -217,35 +218,36 @@ def arc_deck(cell, netlist, arc, slews, loads, conditions, corner, tag, rerun=Fa
     for level, name in ((0, "low"), (vdd, "high")):
         runs.append(f"alter @vin[pwl] = [ 0 {level:g} 1 {level:g} ]")
         runs.append("op")
-        for k in range(len(loads)):
-            runs.append(f"let leak_{name}_{k} = i(vp_{k})")
-            runs.append(f"print leak_{name}_{k}")
-            measures[f"leak_{name}_{k}"] = "current"
+        for load_index in range(len(loads)):
+            runs.append(f"let leak_{name}_{load_index} = i(vp_{load_index})")
+            runs.append(f"print leak_{name}_{load_index}")
+            measures[f"leak_{name}_{load_index}"] = "current"
         runs.append("destroy all")
-    for j, slew in enumerate(slews):
+    for slew_index, slew in enumerate(slews):
         ramp = conditions.ramp(slew)
         window = window_length(cell, slew, loads, conditions)
-        windows[j] = window
-        values[f"max_step_{j}"] = f"{window / STEPS_PER_WINDOW:.6e}"
+        windows[slew_index] = window
+        values[f"max_step_{slew_index}"] = f"{window / STEPS_PER_WINDOW:.6e}"
         pwl = [0, 0, LEAD, 0, LEAD + ramp, vdd, window + LEAD, vdd, window + LEAD + ramp, 0]
         runs.append("alter @vin[pwl] = [ " + " ".join(f"{value:.6e}" for value in pwl) + " ]")
-        runs.append(f"tran ${{max_step_{j}}} {2 * window:.6e} 0 ${{max_step_{j}}}")
-        for w in (0, 1):
-            start, end = w * window, (w + 1) * window - LEAD / 2
-            input_edge = "rise" if w == 0 else "fall"
-            output_up = rising_out == (w == 0)
+        runs.append(f"tran ${{max_step_{slew_index}}} {2 * window:.6e} 0 ${{max_step_{slew_index}}}")
+        # edge 0 is the window in which the input rises, edge 1 the one in which it falls
+        for edge in (0, 1):
+            start, end = edge * window, (edge + 1) * window - LEAD / 2
+            input_edge = "rise" if edge == 0 else "fall"
+            output_up = rising_out == (edge == 0)
             output_edge = "rise" if output_up else "fall"
             first, second = (vlow, vhigh) if output_up else (vhigh, vlow)
-            for k in range(len(loads)):
-                point = f"{w}_{j}_{k}"
+            for load_index in range(len(loads)):
+                point = f"{edge}_{slew_index}_{load_index}"
                 runs += [
                     f"meas tran d{point} trig v(ain) val={vin:.6g} td={start:.6e} {input_edge}=1 "
-                    f"targ v(y_{k}) val={vout:.6g} td={start:.6e} {output_edge}=1",
-                    f"meas tran t{point} trig v(y_{k}) val={first:.6g} td={start:.6e} {output_edge}=1 "
-                    f"targ v(y_{k}) val={second:.6g} td={start:.6e} {output_edge}=1",
-                    f"meas tran q{point} integ i(va_{k}) from={start:.6e} to={end:.6e}",
-                    f"meas tran e{point} integ i(vp_{k}) from={start:.6e} to={end:.6e}",
-                    f"meas tran s{point} find v(y_{k}) at={end:.6e}",
+                    f"targ v(y_{load_index}) val={vout:.6g} td={start:.6e} {output_edge}=1",
+                    f"meas tran t{point} trig v(y_{load_index}) val={first:.6g} td={start:.6e} {output_edge}=1 "
+                    f"targ v(y_{load_index}) val={second:.6g} td={start:.6e} {output_edge}=1",
+                    f"meas tran q{point} integ i(va_{load_index}) from={start:.6e} to={end:.6e}",
+                    f"meas tran e{point} integ i(vp_{load_index}) from={start:.6e} to={end:.6e}",
+                    f"meas tran s{point} find v(y_{load_index}) at={end:.6e}",
                 ]
                 measures.update({f"d{point}": "time", f"t{point}": "time",
                                  f"q{point}": "charge", f"e{point}": "charge"})
@@ -272,17 +274,17 @@ def _side_tag(side):
 def point_values(slews, loads, windows, values, conditions):
     """Raw figures of one deck by (slew, load) point, in Liberty units but for charge and energy."""
     points = {}
-    for local, load in enumerate(loads):
-        for j, slew in enumerate(slews):
-            entry = {"window": windows[j] - LEAD / 2}
-            for w in (0, 1):
-                point = f"{w}_{j}_{local}"
-                entry[f"delay{w}"] = values[f"d{point}"] / conditions.time_unit
-                entry[f"transition{w}"] = conditions.transition(values[f"t{point}"])
-                entry[f"charge{w}"] = values[f"q{point}"]
-                entry[f"energy{w}"] = values[f"e{point}"] * conditions.vdd
+    for load_index, load in enumerate(loads):
+        for slew_index, slew in enumerate(slews):
+            entry = {"window": windows[slew_index] - LEAD / 2}
+            for edge in (0, 1):
+                point = f"{edge}_{slew_index}_{load_index}"
+                entry[f"delay{edge}"] = values[f"d{point}"] / conditions.time_unit
+                entry[f"transition{edge}"] = conditions.transition(values[f"t{point}"])
+                entry[f"charge{edge}"] = values[f"q{point}"]
+                entry[f"energy{edge}"] = values[f"e{point}"] * conditions.vdd
             points[(slew, load)] = entry
-    leakage = {state: [values[f"leak_{state}_{local}"] * conditions.vdd for local in range(len(loads))]
+    leakage = {state: [values[f"leak_{state}_{load_index}"] * conditions.vdd for load_index in range(len(loads))]
                for state in ("low", "high")}
     return points, leakage
 
@@ -340,36 +342,37 @@ def allowed(value):
 
 def interpolation_misses(table, slews, loads, fine_slews, fine_loads):
     """Slew and load intervals whose midpoints bilinear interpolation misses; and the worst share."""
-    s_index = {value: i for i, value in enumerate(fine_slews)}
-    l_index = {value: i for i, value in enumerate(fine_loads)}
+    slew_row = {value: row for row, value in enumerate(fine_slews)}
+    load_column = {value: column for column, value in enumerate(fine_loads)}
     bad_slews, bad_loads, worst = set(), set(), 0.0
 
-    def value(s, l):
-        return table[s_index[s], l_index[l]]
+    def value(slew, load):
+        return table[slew_row[slew], load_column[load]]
 
-    for i in range(len(slews) - 1):
-        s0, s1 = slews[i], slews[i + 1]
-        sm = (s0 + s1) / 2
-        for j in range(len(loads) - 1):
-            l0, l1 = loads[j], loads[j + 1]
-            lm = (l0 + l1) / 2
-            corners = value(s0, l0), value(s0, l1), value(s1, l0), value(s1, l1)
+    for slew_interval in range(len(slews) - 1):
+        slew_low, slew_high = slews[slew_interval], slews[slew_interval + 1]
+        slew_middle = (slew_low + slew_high) / 2
+        for load_interval in range(len(loads) - 1):
+            load_low, load_high = loads[load_interval], loads[load_interval + 1]
+            load_middle = (load_low + load_high) / 2
+            corners = (value(slew_low, load_low), value(slew_low, load_high),
+                       value(slew_high, load_low), value(slew_high, load_high))
             tests = [
-                ((sm, l0), (corners[0] + corners[2]) / 2, "s"),
-                ((sm, l1), (corners[1] + corners[3]) / 2, "s"),
-                ((s0, lm), (corners[0] + corners[1]) / 2, "l"),
-                ((s1, lm), (corners[2] + corners[3]) / 2, "l"),
-                ((sm, lm), sum(corners) / 4, "sl"),
+                ((slew_middle, load_low), (corners[0] + corners[2]) / 2, "slew"),
+                ((slew_middle, load_high), (corners[1] + corners[3]) / 2, "slew"),
+                ((slew_low, load_middle), (corners[0] + corners[1]) / 2, "load"),
+                ((slew_high, load_middle), (corners[2] + corners[3]) / 2, "load"),
+                ((slew_middle, load_middle), sum(corners) / 4, "slew and load"),
             ]
-            for (s, l), estimate, axes in tests:
-                truth = value(s, l)
+            for (slew, load), estimate, axes in tests:
+                truth = value(slew, load)
                 share = abs(estimate - truth) / allowed(truth)
                 worst = max(worst, share)
                 if share > REFINE_SHARE:
-                    if "s" in axes:
-                        bad_slews.add(i)
-                    if "l" in axes:
-                        bad_loads.add(j)
+                    if "slew" in axes:
+                        bad_slews.add(slew_interval)
+                    if "load" in axes:
+                        bad_loads.add(load_interval)
     return bad_slews, bad_loads, float(worst)
 
 
@@ -399,23 +402,24 @@ def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False,
         else:
             fine_slews, fine_loads = slews, loads
         decks, layout = [], []
-        for n, arc in enumerate(arcs):
-            for b, (block_slews, block_loads) in enumerate(missing_blocks(stores[n], fine_slews, fine_loads)):
-                for g, group in enumerate(load_groups(block_loads)):
+        for arc_index, arc in enumerate(arcs):
+            blocks = missing_blocks(stores[arc_index], fine_slews, fine_loads)
+            for block_index, (block_slews, block_loads) in enumerate(blocks):
+                for group_index, group in enumerate(load_groups(block_loads)):
                     first = rerun_first and round_index == 0 and not decks
                     deck, windows = arc_deck(view.name, netlist, arc, block_slews, group, conditions, corner,
-                                             f"r{round_index}b{b}g{g}", rerun=first)
+                                             f"r{round_index}b{block_index}g{group_index}", rerun=first)
                     decks.append(deck)
-                    layout.append((n, block_slews, group, windows))
+                    layout.append((arc_index, block_slews, group, windows))
         results = pool.run(decks)
         decks_run += len(decks)
-        for (n, block_slews, group, windows), values in zip(layout, results):
+        for (arc_index, block_slews, group, windows), values in zip(layout, results):
             points, leakage = point_values(block_slews, group, windows, values, conditions)
-            stores[n].update(points)
+            stores[arc_index].update(points)
             for state in leakage:
-                leaks[n][state] += leakage[state]
-        per_arc = [arc_values(stores[n], leaks[n], arc, fine_slews, fine_loads, conditions)
-                   for n, arc in enumerate(arcs)]
+                leaks[arc_index][state] += leakage[state]
+        per_arc = [arc_values(stores[arc_index], leaks[arc_index], arc, fine_slews, fine_loads, conditions)
+                   for arc_index, arc in enumerate(arcs)]
         merged_arcs = _slowest(arcs, per_arc)
         if grid is not None:
             worst = {}
@@ -423,10 +427,10 @@ def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False,
         new_slews, new_loads, worst = set(), set(), {}
         for key, tables in merged_arcs.items():
             for name in TIMING_TABLES:
-                bad_s, bad_l, share = interpolation_misses(tables[name], slews, loads, fine_slews, fine_loads)
+                bad_slews, bad_loads, share = interpolation_misses(tables[name], slews, loads, fine_slews, fine_loads)
                 worst[f"{key[0]}-{key[1]}/{name}"] = share
-                new_slews |= {(slews[i] + slews[i + 1]) / 2 for i in bad_s}
-                new_loads |= {(loads[i] + loads[i + 1]) / 2 for i in bad_l}
+                new_slews |= {(slews[interval] + slews[interval + 1]) / 2 for interval in bad_slews}
+                new_loads |= {(loads[interval] + loads[interval + 1]) / 2 for interval in bad_loads}
         log(f"{view.name}: round {round_index}, grid {len(slews)}x{len(loads)}, "
             f"worst between-point share {max(worst.values()):.2f}, adding {len(new_slews)} slews and {len(new_loads)} loads")
         if not new_slews and not new_loads:
@@ -434,11 +438,12 @@ def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False,
         slews, loads = merged(slews, new_slews), merged(loads, new_loads)
     else:
         raise DriverError(f"{view.name}: the grid still misses between points after {REFINE_ROUNDS} rounds")
-    keep_s = [fine_slews.index(value) for value in slews]
-    keep_l = [fine_loads.index(value) for value in loads]
+    slew_rows = [fine_slews.index(value) for value in slews]
+    load_columns = [fine_loads.index(value) for value in loads]
     tables = []
     for (pin, output), data in merged_arcs.items():
-        picked = {name: data[name][np.ix_(keep_s, keep_l)] for name in TIMING_TABLES + ("rise_power", "fall_power")}
+        picked = {name: data[name][np.ix_(slew_rows, load_columns)]
+                  for name in TIMING_TABLES + ("rise_power", "fall_power")}
         tables.append(ArcTables(pin, output, data["sense"], slews, loads, **picked))
     capacitance = _pin_capacitance(arcs, per_arc, fine_slews, conditions)
     leakage = _leakage(view, arcs, per_arc)
@@ -482,11 +487,11 @@ REFERENCE_SLEW = 0.05
 
 def _pin_capacitance(arcs, per_arc, fine_slews, conditions):
     """Charge drawn over the swing at the smallest load and the slew nearest 50 ps, per input pin."""
-    j = int(np.argmin([abs(np.log(slew / REFERENCE_SLEW)) for slew in fine_slews]))
+    reference = int(np.argmin([abs(np.log(slew / REFERENCE_SLEW)) for slew in fine_slews]))
     result = {}
     for arc, data in zip(arcs, per_arc):
-        rise = abs(data["input_rise_charge"][j, 0]) / conditions.vdd / conditions.cap_unit
-        fall = abs(data["input_fall_charge"][j, 0]) / conditions.vdd / conditions.cap_unit
+        rise = abs(data["input_rise_charge"][reference, 0]) / conditions.vdd / conditions.cap_unit
+        fall = abs(data["input_fall_charge"][reference, 0]) / conditions.vdd / conditions.cap_unit
         previous = result.get(arc.pin)
         if previous is None or rise + fall > previous[0] + previous[1]:
             result[arc.pin] = (rise, fall)
@@ -502,3 +507,143 @@ def _leakage(view, arcs, per_arc):
             state[arc.pin] = level
             states[tuple(sorted(state.items()))] = data[key]
     return sorted(states.items())
+
+
+# A cell file holds one characterised cell: the CellResult with its tables as lists, the SHA-256 of
+# the extracted netlist it was made from, and the cell's entry of the corner summary.
+CELL_FILE_FORMAT = 1
+TABLE_NAMES = TIMING_TABLES + ("rise_power", "fall_power")
+
+
+def result_data(result):
+    """A CellResult as plain JSON data, tables as lists of rows."""
+    return {
+        "name": result.name,
+        "area": float(result.area),
+        "pins": [{"name": pin.name, "direction": pin.direction, "function": pin.function} for pin in result.pins],
+        "functions": dict(result.functions),
+        "capacitance": {pin: [float(rise), float(fall)] for pin, (rise, fall) in result.capacitance.items()},
+        "leakage": [{"state": [[name, int(level)] for name, level in state], "watts": float(watts)}
+                    for state, watts in result.leakage],
+        "arcs": [
+            {"pin": arc.pin, "output": arc.output, "sense": arc.sense,
+             "slews": [float(value) for value in arc.slews], "loads": [float(value) for value in arc.loads],
+             **{name: np.asarray(getattr(arc, name), dtype=float).tolist() for name in TABLE_NAMES}}
+            for arc in result.arcs
+        ],
+        "rounds": int(result.rounds),
+        "decks": int(result.decks),
+        "worst_between": {key: float(value) for key, value in result.worst_between.items()},
+    }
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise DriverError(f"{what} is not a finite number ({value!r})")
+    return float(value)
+
+
+def _text(value, what):
+    if not isinstance(value, str):
+        raise DriverError(f"{what} is not a string ({value!r})")
+    return value
+
+
+def _table_of(data, name, rows, columns, what):
+    try:
+        table = np.array(data[name], dtype=float)
+    except KeyError:
+        raise DriverError(f"{what} has no {name}") from None
+    except (TypeError, ValueError):
+        raise DriverError(f"{what}: {name} is not a table of numbers") from None
+    if table.shape != (rows, columns):
+        raise DriverError(f"{what}: {name} is {table.shape}, not {rows} slews by {columns} loads")
+    if not np.all(np.isfinite(table)):
+        raise DriverError(f"{what}: {name} holds a value that is not finite")
+    return table
+
+
+def result_from_data(data):
+    """The CellResult that result_data wrote; a missing or malformed field raises DriverError."""
+    try:
+        name = _text(data["name"], "name")
+        pins = [kit.Pin(_text(pin["name"], "pin name"), _text(pin["direction"], "pin direction"),
+                        _text(pin["function"], "pin function")) for pin in data["pins"]]
+        functions = {_text(pin, "output"): _text(text, "function") for pin, text in data["functions"].items()}
+        capacitance = {}
+        for pin, pair in data["capacitance"].items():
+            if not isinstance(pair, list) or len(pair) != 2:
+                raise DriverError(f"capacitance of {pin} is not a rise and fall pair")
+            capacitance[pin] = (_number(pair[0], f"rise capacitance of {pin}"),
+                                _number(pair[1], f"fall capacitance of {pin}"))
+        leakage = []
+        for entry in data["leakage"]:
+            state = tuple((_text(pin, "leakage state pin"), int(_number(level, "leakage state level")))
+                          for pin, level in entry["state"])
+            leakage.append((state, _number(entry["watts"], "leakage")))
+        arcs = []
+        for arc in data["arcs"]:
+            what = f"arc {arc['pin']}->{arc['output']}"
+            slews = [_number(value, f"{what} slew") for value in arc["slews"]]
+            loads = [_number(value, f"{what} load") for value in arc["loads"]]
+            tables = {table: _table_of(arc, table, len(slews), len(loads), what) for table in TABLE_NAMES}
+            arcs.append(ArcTables(_text(arc["pin"], "arc pin"), _text(arc["output"], "arc output"),
+                                  _text(arc["sense"], "arc sense"), slews, loads, **tables))
+        if not arcs:
+            raise DriverError("the cell has no arc")
+        return CellResult(
+            name=name,
+            area=_number(data["area"], "area"),
+            pins=pins,
+            functions=functions,
+            capacitance=capacitance,
+            leakage=leakage,
+            arcs=arcs,
+            rounds=int(_number(data["rounds"], "rounds")),
+            decks=int(_number(data["decks"], "decks")),
+            worst_between={_text(key, "worst-between key"): _number(value, f"worst between share {key}")
+                           for key, value in data["worst_between"].items()},
+        )
+    except KeyError as error:
+        raise DriverError(f"field {error} is missing") from None
+    except (TypeError, ValueError, AttributeError) as error:
+        raise DriverError(f"a field has the wrong form ({error})") from None
+
+
+def write_cell_file(path, result, netlist_sha256, summary):
+    """The cell file of one characterised cell, written whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {"format": CELL_FILE_FORMAT, "netlist_sha256": netlist_sha256, "summary": summary,
+            "result": result_data(result)}
+    partial = path.with_suffix(".part")
+    partial.write_text(json.dumps(data, indent=1) + "\n")
+    partial.replace(path)
+    return path
+
+
+def read_cell_file(path):
+    """The CellResult, netlist SHA-256 and summary entry of a cell file; DriverError naming the path
+    when the file cannot be read, is not the format written here, or is of another cell."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise DriverError(f"cell file {path} cannot be read: {error}") from None
+    try:
+        if not isinstance(data, dict):
+            raise DriverError("it is not a JSON object")
+        if data.get("format") != CELL_FILE_FORMAT:
+            raise DriverError(f"its format is {data.get('format')!r}, not {CELL_FILE_FORMAT}")
+        digest = data.get("netlist_sha256")
+        if not isinstance(digest, str) or not re.fullmatch(r"[0-9a-f]{64}", digest):
+            raise DriverError("it has no netlist SHA-256")
+        summary = data.get("summary")
+        if not isinstance(summary, dict):
+            raise DriverError("it has no summary")
+        result = result_from_data(data.get("result"))
+        if result.name != path.stem:
+            raise DriverError(f"it holds {result.name}, not {path.stem}")
+    except DriverError as error:
+        raise DriverError(f"cell file {path} cannot be read: {error}") from None
+    return result, digest, summary

@@ -45,39 +45,39 @@ class LibertyWriter:
         return {grid: index for index, grid in enumerate(grids)}
 
     def header_text(self, templates):
-        h = self.header
+        header = self.header
         lines = [
             f'library ("{self.name}") {{',
             '    technology("cmos");',
             '    delay_model : "table_lookup";',
             '    bus_naming_style : "%s[%d]";',
-            f'    time_unit : "{h.time_unit}";',
-            f'    voltage_unit : "{h.voltage_unit}";',
-            f'    leakage_power_unit : "{h.leakage_power_unit}";',
+            f'    time_unit : "{header.time_unit}";',
+            f'    voltage_unit : "{header.voltage_unit}";',
+            f'    leakage_power_unit : "{header.leakage_power_unit}";',
             '    current_unit : "1mA";',
-            f'    pulling_resistance_unit : "{h.pulling_resistance_unit}";',
-            f'    capacitive_load_unit({h.capacitive_load_unit[0]:g}, "{h.capacitive_load_unit[1]}");',
-            f'    default_operating_conditions : "{h.operating_conditions}";',
-            f'    operating_conditions ("{h.operating_conditions}") {{',
-            f"        voltage : {h.nom_voltage:g};",
-            f"        process : {h.nom_process:g};",
-            f"        temperature : {h.nom_temperature:g};",
+            f'    pulling_resistance_unit : "{header.pulling_resistance_unit}";',
+            f'    capacitive_load_unit({header.capacitive_load_unit[0]:g}, "{header.capacitive_load_unit[1]}");',
+            f'    default_operating_conditions : "{header.operating_conditions}";',
+            f'    operating_conditions ("{header.operating_conditions}") {{',
+            f"        voltage : {header.nom_voltage:g};",
+            f"        process : {header.nom_process:g};",
+            f"        temperature : {header.nom_temperature:g};",
             '        tree_type : "balanced_tree";',
             "    }",
-            f"    nom_process : {h.nom_process:g};",
-            f"    nom_temperature : {h.nom_temperature:g};",
-            f"    nom_voltage : {h.nom_voltage:g};",
+            f"    nom_process : {header.nom_process:g};",
+            f"    nom_temperature : {header.nom_temperature:g};",
+            f"    nom_voltage : {header.nom_voltage:g};",
         ]
-        for name, volts in h.voltage_map.items():
+        for name, volts in header.voltage_map.items():
             lines.append(f'    voltage_map("{name}", {volts:g});')
         for kind in ("rise", "fall"):
             lines += [
-                f"    input_threshold_pct_{kind} : {h.input_threshold * 100:g};",
-                f"    output_threshold_pct_{kind} : {h.output_threshold * 100:g};",
-                f"    slew_lower_threshold_pct_{kind} : {h.slew_lower * 100:g};",
-                f"    slew_upper_threshold_pct_{kind} : {h.slew_upper * 100:g};",
+                f"    input_threshold_pct_{kind} : {header.input_threshold * 100:g};",
+                f"    output_threshold_pct_{kind} : {header.output_threshold * 100:g};",
+                f"    slew_lower_threshold_pct_{kind} : {header.slew_lower * 100:g};",
+                f"    slew_upper_threshold_pct_{kind} : {header.slew_upper * 100:g};",
             ]
-        lines.append(f"    slew_derate_from_library : {h.slew_derate:g};")
+        lines.append(f"    slew_derate_from_library : {header.slew_derate:g};")
         lines += [
             "    default_cell_leakage_power : 0;",
             "    default_fanout_load : 1;",
@@ -112,12 +112,11 @@ class LibertyWriter:
             ]
         if leakages:
             lines.append(f"        cell_leakage_power : {np.mean(leakages):.7g};")
-        pg_pins = [pin for pin in PG_TYPES]
-        for pg in pg_pins:
+        for supply in PG_TYPES:
             lines += [
-                f'        pg_pin ("{pg}") {{',
-                f'            pg_type : "{PG_TYPES[pg]}";',
-                f'            voltage_name : "{pg}";',
+                f'        pg_pin ("{supply}") {{',
+                f'            pg_type : "{PG_TYPES[supply]}";',
+                f'            voltage_name : "{supply}";',
                 "        }",
             ]
         for pin in cell.pins:

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 
@@ -6,6 +7,7 @@ import pytest
 
 from quietline import drivers, kit
 from quietline.drivers import Arc, Conditions, interpolation_misses, missing_blocks
+from quietline.liberty import LibertyWriter
 
 HD = Conditions(vdd=1.8, temperature=25, derate=1.0, lower=0.2, upper=0.8, input_threshold=0.5,
                 output_threshold=0.5, time_unit=1e-9, cap_unit=1e-12)
@@ -153,6 +155,9 @@ def test_mixed_senses_are_refused():
         drivers._slowest(arcs, [tables, tables])
 
 
+INV_2_PORTS = ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n"
+
+
 class CurvedCell:
     """A stand-in for the pool: answers every measure of an NLDM deck from a smooth model of an
     inverter whose delay bends at small slews, and counts the decks, as model loads."""
@@ -186,12 +191,19 @@ class CurvedCell:
         return values
 
 
-def test_model_loads_per_cell(tmp_path):
-    netlist = tmp_path / "extracted" / "sky130_fd_sc_hd__inv_2.spice"
+@pytest.fixture(scope="module")
+def curved_inv_2(tmp_path_factory):
+    build = tmp_path_factory.mktemp("curved")
+    netlist = build / "extracted" / "sky130_fd_sc_hd__inv_2.spice"
     netlist.parent.mkdir()
-    netlist.write_text(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n")
+    netlist.write_text(INV_2_PORTS)
     pool = CurvedCell()
-    result = drivers.characterise("hd", "inv_2", "tt_025C_1v80", pool, build=tmp_path, log=lambda text: None)
+    result = drivers.characterise("hd", "inv_2", "tt_025C_1v80", pool, build=build, log=lambda text: None)
+    return result, pool
+
+
+def test_model_loads_per_cell(curved_inv_2):
+    result, pool = curved_inv_2
     # One model load a deck, and every deck holds a whole slew sweep. A model load of the
     # expanded corner section takes under half a second, so 32 of them cost a cell some 15 s.
     assert len(pool.decks) == result.decks
@@ -208,3 +220,138 @@ def test_model_loads_per_cell(tmp_path):
     assert arc.sense == "negative_unate"
     assert arc.cell_fall.shape == (len(arc.slews), len(arc.loads))
     assert set(kit.KitLibrary("hd", "tt_025C_1v80").cell("inv_2").index_1) <= set(arc.slews)
+
+
+def test_window_sized_from_the_largest_load():
+    # LEAD + ramp + WINDOW_TAUS times the guessed resistance times (largest load + self capacitance)
+    cell, slew = "sky130_fd_sc_hd__buf_8", 0.2
+    resistance = drivers.OHMS_PER_DRIVE / 8
+    self_farads = drivers.SELF_FARADS_PER_DRIVE * 8
+
+    def by_hand(largest_pf):
+        return drivers.LEAD + HD.ramp(slew) + drivers.WINDOW_TAUS * resistance * (largest_pf * 1e-12 + self_farads)
+
+    assert drivers.window_length(cell, slew, [0.005], HD) == pytest.approx(by_hand(0.005), rel=1e-12)
+    assert drivers.window_length(cell, slew, [0.02], HD) == pytest.approx(by_hand(0.02), rel=1e-12)
+    for loads in ([0.005, 0.02], [0.02, 0.005]):
+        assert drivers.window_length(cell, slew, loads, HD) == pytest.approx(by_hand(0.02), rel=1e-12)
+    # the two loads give windows far enough apart that taking the smaller could not pass
+    assert by_hand(0.02) > 1.3 * by_hand(0.005)
+
+
+def test_point_window_is_the_span_of_the_energy_integral():
+    arc = Arc("A", "Y", "negative_unate", {})
+    slews, loads = [0.05, 0.2, 0.9], [0.005, 0.02]
+    deck, windows = drivers.arc_deck("sky130_fd_sc_hd__inv_2", INV_2_PORTS, arc, slews, loads, HD,
+                                     "tt_025C_1v80", "t")
+    spans = {}
+    for point, start, end in re.findall(r"^meas tran e(\d+_\d+_\d+) integ i\(vp_\d+\) from=(\S+) to=(\S+)$",
+                                        deck.template, re.M):
+        spans[point] = float(end) - float(start)
+    assert len(spans) == 2 * len(slews) * len(loads)
+    values = {name: 1e-12 for name in deck.measures}
+    points, _ = drivers.point_values(slews, loads, windows, values, HD)
+    for point, span in spans.items():
+        _, slew_index, load_index = map(int, point.split("_"))
+        # the deck writes its times to seven digits
+        assert points[(slews[slew_index], loads[load_index])]["window"] == pytest.approx(span, rel=1e-5)
+
+
+def test_power_of_an_arc_by_hand_with_unequal_leakage():
+    slews, loads = [0.05, 0.2], [0.005, 0.02]
+    window = {0.05: 400e-12, 0.2: 600e-12}
+    energy = {0: 30e-15, 1: 50e-15}  # joules drawn from the supply in the input's rising and falling windows
+    points = {}
+    for slew in slews:
+        for load in loads:
+            entry = {"window": window[slew]}
+            for edge in (0, 1):
+                entry[f"delay{edge}"] = 0.1
+                entry[f"transition{edge}"] = 0.2
+                entry[f"charge{edge}"] = 1e-15
+                entry[f"energy{edge}"] = energy[edge] + load * 1e-12 * 1.8**2 * (edge == 1)
+            points[(slew, load)] = entry
+    # medians: 2 uW with the input low, 8 uW with it high; their mean is 5 uW
+    leakage = {"low": [1e-6, 3e-6, 2e-6], "high": [8e-6]}
+    arc = Arc("A", "Y", "negative_unate", {})
+    tables = drivers.arc_values(points, leakage, arc, slews, loads, HD)
+    assert tables["leakage_input_low"] == pytest.approx(2e-6)
+    assert tables["leakage_input_high"] == pytest.approx(8e-6)
+    # negative unate: the output rises in the window where the input falls; the load's charge
+    # C Vdd^2 comes out of the rise, and the mean leakage times the window out of both
+    for row, slew in enumerate(slews):
+        leak_energy = 5e-6 * window[slew]
+        for column, load in enumerate(loads):
+            rise = (50e-15 - leak_energy) / 1e-12
+            fall = (30e-15 - leak_energy) / 1e-12
+            assert tables["rise_power"][row, column] == pytest.approx(rise, rel=1e-9)
+            assert tables["fall_power"][row, column] == pytest.approx(fall, rel=1e-9)
+    assert tables["rise_power"][1, 0] == pytest.approx((50e-15 - 3e-15) / 1e-12)
+    # a positive-unate arc takes its rise from the first window
+    positive = drivers.arc_values(points, leakage, Arc("A", "X", "positive_unate", {}), slews, loads, HD)
+    assert positive["fall_power"][0, 1] == pytest.approx(
+        (50e-15 + 0.02e-12 * 1.8**2 - 5e-6 * 400e-12) / 1e-12, rel=1e-9)
+    assert positive["rise_power"][0, 1] == pytest.approx(
+        (30e-15 - 0.02e-12 * 1.8**2 - 5e-6 * 400e-12) / 1e-12, rel=1e-9)
+
+
+def charges(rise_pf, fall_pf, fine_slews, reference):
+    """Input charge tables whose row at the reference slew gives these capacitances on HD; the other
+    rows hold far larger charges, so a wrong row could not pass."""
+    rise = np.full((len(fine_slews), 2), 1e-12)
+    fall = np.full((len(fine_slews), 2), -1e-12)
+    rise[reference, 0] = rise_pf * 1.8 * 1e-12
+    fall[reference, 0] = -fall_pf * 1.8 * 1e-12
+    return {"input_rise_charge": rise, "input_fall_charge": fall}
+
+
+def test_pin_capacitance_keeps_the_state_with_the_larger_sum_in_both_orders():
+    fine_slews = [0.01, 0.03, 0.05, 0.2]
+    reference = fine_slews.index(0.05)
+    arcs = [Arc("A", "Y", "negative_unate", {"B": 0}), Arc("A", "Y", "negative_unate", {"B": 1})]
+    # lopsided: sum 4 fF, rise less fall 2 fF; balanced: sum 5 fF, rise less fall 0
+    lopsided = charges(0.003, 0.001, fine_slews, reference)
+    balanced = charges(0.0025, 0.0025, fine_slews, reference)
+    for order in ((lopsided, balanced), (balanced, lopsided)):
+        result = drivers._pin_capacitance(arcs, list(order), fine_slews, HD)
+        assert set(result) == {"A"}
+        assert result["A"] == pytest.approx((0.0025, 0.0025))
+
+
+def test_cell_file_gives_back_the_same_library(curved_inv_2, tmp_path):
+    result, _ = curved_inv_2
+    path = tmp_path / f"{result.name}.json"
+    digest = "0" * 64
+    drivers.write_cell_file(path, result, digest, {"rounds": result.rounds})
+    again, read_digest, summary = drivers.read_cell_file(path)
+    assert (read_digest, summary) == (digest, {"rounds": result.rounds})
+    assert again.leakage == result.leakage and again.capacitance == result.capacitance
+    assert again.worst_between == result.worst_between
+    writer = LibertyWriter(kit.KitLibrary("hd", "tt_025C_1v80").header, "round_trip")
+    assert writer.text([again]) == writer.text([result])
+
+
+def damaged(data):
+    data["result"]["arcs"][0]["cell_rise"] = data["result"]["arcs"][0]["cell_rise"][:-1]
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda data: data["result"].pop("capacitance"), "field 'capacitance' is missing"),
+    (damaged, "slews by"),
+    (lambda data: data.update(netlist_sha256="abc"), "no netlist SHA-256"),
+    (lambda data: data["result"].update(name="sky130_fd_sc_hd__buf_8"), "holds sky130_fd_sc_hd__buf_8"),
+    (lambda data: data["result"]["leakage"][0].update(watts="NaN"), "not a finite number"),
+])
+def test_damaged_cell_file_names_its_path(curved_inv_2, tmp_path, change, says):
+    result, _ = curved_inv_2
+    path = tmp_path / f"{result.name}.json"
+    drivers.write_cell_file(path, result, "0" * 64, {})
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(drivers.DriverError, match=re.escape(str(path))) as error:
+        drivers.read_cell_file(path)
+    assert says in str(error.value)
+    path.write_text('{"format": 1, "netlist')
+    with pytest.raises(drivers.DriverError, match=re.escape(str(path))):
+        drivers.read_cell_file(path)

@@ -1,0 +1,279 @@
+"""The command line, with every step that would run ngspice or signoff replaced, so that it runs in
+seconds. The libraries are written by the real LibertyWriter with the hd kit header."""
+import hashlib
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from quietline import __main__ as cli
+from quietline import bus, drivers, idealised, kit, ladder, logic, modes, nldm, production
+from quietline.drivers import ArcTables, CellResult
+from quietline.pool import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNER = "tt_025C_1v80"
+INV_2, BUF_8, NAND3_1 = "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nand3_1"
+
+
+def small_cell(name, scale):
+    """A one-arc cell on a two-by-two grid; scale tells one characterisation from another."""
+    slews, loads = [0.05, 0.2], [0.005, 0.05]
+    table = np.array([[0.1, 0.2], [0.15, 0.25]]) * scale
+    arc = ArcTables("A", "Y", "negative_unate", slews, loads, cell_rise=table, cell_fall=0.8 * table,
+                    rise_transition=1.5 * table, fall_transition=1.2 * table, rise_power=0.01 * table,
+                    fall_power=0.02 * table)
+    return CellResult(name=name, area=3.75, pins=[kit.Pin("A", "input"), kit.Pin("Y", "output", "!A")],
+                      functions={"Y": "!A"}, capacitance={"A": (0.002 * scale, 0.0021 * scale)},
+                      leakage=[((("A", 0),), 1e-9 * scale), ((("A", 1),), 2e-9 * scale)], arcs=[arc],
+                      rounds=2, decks=3, worst_between={"A-Y/cell_rise": 0.25})
+
+
+def layout_netlist(name):
+    return f".subckt {name} A VGND VNB VPB VPWR Y\n* as the kit layout extracts it\n.ends\n"
+
+
+class Project:
+    """Replaces the pool, extraction, characterisation, ladder study and idealised checks, and
+    records what each was asked to do."""
+
+    def __init__(self, tmp_path, monkeypatch):
+        self.build = tmp_path / "build"
+        self.scale = {}
+        self.characterised, self.extracted, self.steps = [], [], []
+        self.fail_with = None
+        project = self
+
+        class FakePool:
+            def __init__(self, build, workers=None, log=None):
+                project.steps.append("pool")
+                self.loads = 0
+
+        def extract(kit_name, cells, build="build"):
+            project.extracted.append((kit_name, list(cells), Path(build)))
+            paths = []
+            for cell in cells:
+                path = kit.extracted_path(kit_name, cell, build)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(layout_netlist(kit.full_name(kit_name, cell)))
+                paths.append(path)
+            return paths
+
+        def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False, log=print, grid=None):
+            if project.fail_with is not None:
+                raise project.fail_with
+            name = kit.full_name(kit_name, cell)
+            project.characterised.append(name)
+            pool.loads += 3
+            return small_cell(name, project.scale.get(name, 1.0))
+
+        monkeypatch.chdir(ROOT)
+        monkeypatch.setattr(cli, "Pool", FakePool)
+        monkeypatch.setattr(kit, "extract", extract)
+        monkeypatch.setattr(drivers, "characterise", characterise)
+        monkeypatch.setattr(cli, "ladder_study", lambda *args: self.steps.append("ladder"))
+        monkeypatch.setattr(cli, "idealised_checks", lambda *args: self.steps.append("idealised"))
+
+    def run(self, *argv):
+        return cli.main([*argv, "--build", str(self.build)])
+
+    @property
+    def folder(self):
+        return self.build / "lib" / "hd" / CORNER
+
+    def library(self):
+        """Cell names of the written hd library in order, and the cell_rise table of each."""
+        group = parse_liberty((self.build / "lib" / "hd" / f"{CORNER}.lib").read_text())
+        tables = {}
+        for cell in group.get_groups("cell"):
+            timing = cell.get_groups("pin", "Y")[0].get_groups("timing")[0]
+            tables[str(cell.args[0]).strip('"')] = np.array(timing.get_groups("cell_rise")[0].get_array("values"))
+        return tables
+
+    def summary(self):
+        return json.loads((self.build / "lib" / "hd" / f"{CORNER}.json").read_text())
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    return Project(tmp_path, monkeypatch)
+
+
+def test_workers_below_one_are_refused(project, capsys):
+    for workers in ("0", "-3"):
+        with pytest.raises(SystemExit) as stop:
+            project.run("drivers", "--kit", "hd", "--cell", "inv_2", "--workers", workers)
+        assert stop.value.code == 2
+        assert f"argument --workers: must be 1 or more, not {int(workers)}" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        project.run("ladder", "--workers", "two")
+    assert "argument --workers: 'two' is not a whole number" in capsys.readouterr().err
+    assert project.steps == []
+
+
+@pytest.mark.parametrize("command", [["models"], ["sample", "--kit", "hd"], ["drivers", "--kit", "hd", "--cell", "inv_2"]])
+def test_pdk_root_is_checked_before_any_step(project, monkeypatch, capsys, tmp_path, command):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert project.run(*command) == 1
+    captured = capsys.readouterr()
+    assert captured.err == "quietline: PDK_ROOT is not set; it must name the folder that holds the sky130A kit\n"
+    assert captured.out == ""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert project.run(*command) == 1
+    assert capsys.readouterr().err == f"quietline: PDK_ROOT={tmp_path} is not a folder holding sky130A\n"
+    assert (project.steps, project.extracted, project.characterised) == ([], [], [])
+    assert not project.build.exists()
+
+
+def test_interrupt_ends_with_one_line_and_130(project, capsys):
+    project.fail_with = KeyboardInterrupt()
+    assert project.run("drivers", "--kit", "hd", "--cell", "inv_2") == 130
+    assert capsys.readouterr().err == "quietline: interrupted\n"
+
+
+@pytest.mark.parametrize("error", [
+    SimulationError("deck.sp", "ngspice exited with status 1"), kit.KitError("kit"), drivers.DriverError("driver"),
+    ladder.LadderError("ladder"), nldm.TableError("table"), production.ProductionError("production"),
+    idealised.IdealisedError("idealised"), bus.BusError("bus"), logic.FunctionError("function"),
+    modes.ModeError("mode"), PermissionError(13, "Permission denied", "build/lib"),
+])
+def test_step_errors_end_with_one_message_and_status_1(project, capsys, error):
+    project.fail_with = error
+    assert project.run("drivers", "--kit", "hd", "--cell", "inv_2") == 1
+    err = capsys.readouterr().err
+    assert err == f"quietline: {error}\n"
+    assert "Traceback" not in err
+
+
+def test_models_with_a_kit_names_the_steps_it_leaves_out(project, capsys):
+    assert project.run("models", "--kit", "hd") == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if "leaves out" in line]
+    assert len(lines) == 1
+    assert "ladder study" in lines[0] and "reads both kits' libraries" in lines[0]
+    assert "idealised checks" in lines[0]
+    assert "ladder" not in project.steps and "idealised" not in project.steps
+    assert project.characterised == [INV_2, BUF_8]
+
+
+def test_models_on_both_kits_runs_every_step(project, capsys):
+    assert project.run("models") == 0
+    assert "leaves out" not in capsys.readouterr().out
+    assert project.steps[-2:] == ["ladder", "idealised"]
+    assert [kit_name for kit_name, _, _ in project.extracted] == ["hdll", "hd"]
+
+
+def test_drivers_merge_into_the_kit_library(project, capsys):
+    assert project.run("drivers", "--kit", "hd", "--cell", "buf_8") == 0
+    assert list(project.library()) == [BUF_8]
+    assert "no cell kept from earlier runs" in capsys.readouterr().out
+
+    # inv_2 joins, ahead of buf_8 as signoff/hd.limits.toml lists them; buf_8 is kept as it was
+    project.scale[INV_2] = 2.0
+    assert project.run("drivers", "--kit", "hd", "--cell", "inv_2") == 0
+    tables = project.library()
+    assert list(tables) == [INV_2, BUF_8]
+    assert tables[INV_2] == pytest.approx(2.0 * small_cell(INV_2, 1.0).arcs[0].cell_rise)
+    assert tables[BUF_8] == pytest.approx(small_cell(BUF_8, 1.0).arcs[0].cell_rise)
+    assert f"hd: kept from earlier runs: {BUF_8}\n" in capsys.readouterr().out
+
+    # a second run of inv_2 replaces it; buf_8 stays
+    project.scale[INV_2] = 3.0
+    assert project.run("drivers", "--kit", "hd", "--cell", "sky130_fd_sc_hd__inv_2") == 0
+    tables = project.library()
+    assert list(tables) == [INV_2, BUF_8]
+    assert tables[INV_2] == pytest.approx(3.0 * small_cell(INV_2, 1.0).arcs[0].cell_rise)
+    assert project.characterised == [BUF_8, INV_2, INV_2]
+
+    # the summary holds the library's cells, in its order
+    summary = project.summary()
+    assert list(summary) == [INV_2, BUF_8]
+    assert summary[INV_2]["ngspice_runs"] == 3 and summary[INV_2]["grid"] == [2, 2]
+
+    # each cell file names the netlist it was made from by its SHA-256
+    data = json.loads((project.folder / f"{INV_2}.json").read_text())
+    assert data["netlist_sha256"] == hashlib.sha256(layout_netlist(INV_2).encode()).hexdigest()
+    assert data["result"]["arcs"][0]["cell_rise"] == (3.0 * small_cell(INV_2, 1.0).arcs[0].cell_rise).tolist()
+
+
+def test_cells_outside_the_kit_list_follow_by_name(project):
+    for cell in ("o21ai_1", "buf_8", "and2_0"):
+        assert project.run("drivers", "--kit", "hd", "--cell", cell) == 0
+    assert list(project.library()) == [BUF_8, "sky130_fd_sc_hd__and2_0", "sky130_fd_sc_hd__o21ai_1"]
+    assert list(project.summary()) == list(project.library())
+
+
+def test_sample_drops_the_other_cells_and_says_so(project, capsys):
+    assert project.run("drivers", "--kit", "hd", "--cell", "nand3_1") == 0
+    assert project.run("sample", "--kit", "hd") == 0
+    out = capsys.readouterr().out
+    assert f"hd: dropped the cell files of {NAND3_1} from {project.folder}" in out
+    assert list(project.library()) == [INV_2, BUF_8]
+    assert sorted(path.name for path in project.folder.iterdir()) == [f"{BUF_8}.json", f"{INV_2}.json"]
+    assert list(project.summary()) == [INV_2, BUF_8]
+
+
+def test_a_damaged_cell_file_fails_with_its_path(project, capsys):
+    assert project.run("drivers", "--kit", "hd", "--cell", "buf_8") == 0
+    damaged = project.folder / f"{BUF_8}.json"
+    damaged.write_text(damaged.read_text()[:200])
+    library = (project.build / "lib" / "hd" / f"{CORNER}.lib").read_text()
+    capsys.readouterr()
+    assert project.run("drivers", "--kit", "hd", "--cell", "inv_2") == 1
+    err = capsys.readouterr().err
+    assert err.startswith(f"quietline: cell file {damaged} cannot be read: ")
+    assert len(err.splitlines()) == 1
+    # nothing is characterised, and the library stays as it was
+    assert project.characterised == [BUF_8]
+    assert (project.build / "lib" / "hd" / f"{CORNER}.lib").read_text() == library
+
+
+def test_a_library_cell_without_a_cell_file_is_named(project, capsys):
+    path = project.build / "lib" / "hd" / f"{CORNER}.lib"
+    assert project.run("drivers", "--kit", "hd", "--cell", "buf_8") == 0
+    (project.folder / f"{BUF_8}.json").unlink()
+    capsys.readouterr()
+    assert project.run("drivers", "--kit", "hd", "--cell", "inv_2") == 0
+    assert f"hd: {path} holds {BUF_8} without a cell file in {project.folder}; the new library leaves them out" \
+        in capsys.readouterr().out
+    assert list(project.library()) == [INV_2]
+
+
+def test_a_kept_netlist_that_differs_is_reported_and_used(project, capsys):
+    kept_inv = kit.extracted_path("hd", INV_2, project.build)
+    kept_buf = kit.extracted_path("hd", BUF_8, project.build)
+    kept_inv.parent.mkdir(parents=True)
+    kept_inv.write_text(layout_netlist(INV_2).replace("* as", "* changed by hand, not as"))
+    kept_buf.write_text(layout_netlist(BUF_8))
+    assert project.run("sample", "--kit", "hd", "--keep-netlists") == 0
+    out = capsys.readouterr().out
+    assert f"{kept_inv} differs from a fresh extraction of the kit layout; kept as asked" in out
+    assert str(kept_buf) not in out
+    # the fresh extraction went to a temporary folder; the kept netlists are characterised
+    ((kit_name, cells, folder),) = project.extracted
+    assert kit_name == "hd" and cells == [INV_2, BUF_8] and folder != project.build and not folder.exists()
+    assert "changed by hand" in kept_inv.read_text()
+    data = json.loads((project.folder / f"{INV_2}.json").read_text())
+    assert data["netlist_sha256"] == kit.file_hash(kept_inv)
+
+
+def test_a_missing_kept_netlist_fails_with_its_path(project, capsys):
+    kept = kit.extracted_path("hd", INV_2, project.build)
+    kept.parent.mkdir(parents=True)
+    kept.write_text(layout_netlist(INV_2))
+    assert project.run("drivers", "--kit", "hd", "--cell", "inv_2", "--cell", "buf_8", "--keep-netlists") == 1
+    missing = kit.extracted_path("hd", BUF_8, project.build)
+    assert re.fullmatch(rf"quietline: {re.escape(str(missing))} is missing; .*\n", capsys.readouterr().err)
+    assert project.characterised == []
+
+
+def test_a_kept_cell_made_from_another_netlist_is_marked(project, capsys):
+    assert project.run("drivers", "--kit", "hd", "--cell", "buf_8") == 0
+    netlist = kit.extracted_path("hd", BUF_8, project.build)
+    netlist.write_text(netlist.read_text() + "* edited since\n")
+    capsys.readouterr()
+    assert project.run("drivers", "--kit", "hd", "--cell", "inv_2") == 0
+    assert (f"hd: kept from earlier runs: {BUF_8} (made from a netlist other than the present {netlist})\n"
+            in capsys.readouterr().out)
