@@ -92,9 +92,9 @@ def ladder(bus):
     lines = []
     for line in bus.lines:
         chain = [bus.node(line, 0)] + [bus.node(line, m) for m in range(1, n + 1)] + [bus.node(line, "e")]
-        for m, (a, b) in enumerate(zip(chain, chain[1:])):
+        for m, (start, stop) in enumerate(zip(chain, chain[1:])):
             share = "2*" if m in (0, n) else ""
-            lines.append(f"r{line}_{m} {a} {b} {{rline/({share}{n})}}")
+            lines.append(f"r{line}_{m} {start} {stop} {{rline/({share}{n})}}")
         for m in range(1, n + 1):
             lines.append(f"cg{line}_{m} {bus.node(line, m)} 0 {{cline/{n}}}")
     for first, second in bus.pairs:
@@ -111,15 +111,15 @@ def end_loaded_ladder(bus):
     lines = []
     for line in bus.lines:
         chain = [bus.node(line, 0)] + [bus.node(line, m) for m in range(1, n)] + [bus.node(line, "e")]
-        for m, (a, b) in enumerate(zip(chain, chain[1:])):
-            lines.append(f"r{line}_{m} {a} {b} {{rline/{n}}}")
-            for end, node in enumerate((a, b)):
+        for m, (start, stop) in enumerate(zip(chain, chain[1:])):
+            lines.append(f"r{line}_{m} {start} {stop} {{rline/{n}}}")
+            for end, node in enumerate((start, stop)):
                 lines.append(f"cg{line}_{m}_{end} {node} 0 {{cline/(2*{n})}}")
     for first, second in bus.pairs:
         for m in range(n):
-            for end, index in enumerate((m, m + 1)):
-                a, b = (bus.node(line, "e" if index == n else index) for line in (first, second))
-                lines.append(f"cc{first}_{second}_{m}_{end} {a} {b} {{ccline/(2*{n})}}")
+            for end, position in enumerate((m, m + 1)):
+                one, other = (bus.node(line, "e" if position == n else position) for line in (first, second))
+                lines.append(f"cc{first}_{second}_{m}_{end} {one} {other} {{ccline/(2*{n})}}")
     return "\n".join(lines)
 
 
@@ -154,7 +154,7 @@ def drive_steps(drive):
     return (0, 1) if drive == GLITCH else modes.steps(drive)
 
 
-def glitch_peak(values, k, case):
+def glitch_peak(values, index, case):
     """Largest excursion of a held victim towards its aggressors' edge, over E.
 
     Signed, so that a glitch drive whose aggressors moved the wrong way shows as a small or
@@ -162,7 +162,7 @@ def glitch_peak(values, k, case):
     """
     if case.e1 or not case.e2:
         raise BusError("a glitch peak needs a held victim and switching aggressors")
-    return values[f"vmax_{k}"] / case.e2 if case.e2 > 0 else values[f"vmin_{k}"] / case.e2
+    return values[f"vmax_{index}"] / case.e2 if case.e2 > 0 else values[f"vmin_{index}"] / case.e2
 
 
 @dataclass(frozen=True)
@@ -202,32 +202,32 @@ def ideal_deck(bus, cases, name, resistance=1e3, capacitance=1e-12, rerun=False,
     rc = resistance * capacitance
     probe = f"v({bus.far(bus.observed)})"
     runs, measures, settle, values = [], {}, {}, {}
-    for k, case in enumerate(cases):
+    for index, case in enumerate(cases):
         for key in ("eta", "rt", "ct", "e1", "e2"):
             runs.append(f"alterparam {key}={getattr(case, key):.9g}")
         runs.append("reset")
         stop = window(bus, case, PAPER_N[bus.topology], rc, factor)
-        values[f"max_step_{k}"] = f"{stop / STEPS_PER_WINDOW:.6e}"
-        runs.append(f"tran ${{max_step_{k}}} {stop:.6e} 0 ${{max_step_{k}}}")
+        values[f"max_step_{index}"] = f"{stop / STEPS_PER_WINDOW:.6e}"
+        runs.append(f"tran ${{max_step_{index}}} {stop:.6e} 0 ${{max_step_{index}}}")
         if case.e1:
             for share in (0.2, 0.5, 0.8):
-                tag = f"t{round(share * 100)}_{k}"
+                tag = f"t{round(share * 100)}_{index}"
                 runs.append(f"meas tran {tag} when {probe}={share * case.e1:.9g} cross=last")
                 measures[tag] = "time"
             if moments:
-                runs += [f"let rest_{k} = 1 - {probe}/{case.e1:.9g}", f"let weighted_{k} = time * rest_{k}",
-                         f"meas tran m0_{k} integ rest_{k} from=0 to={stop:.6e}",
-                         f"meas tran m1_{k} integ weighted_{k} from=0 to={stop:.6e}"]
-                measures[f"m0_{k}"] = "time"
-                measures[f"m1_{k}"] = "moment"
+                runs += [f"let rest_{index} = 1 - {probe}/{case.e1:.9g}", f"let weighted_{index} = time * rest_{index}",
+                         f"meas tran m0_{index} integ rest_{index} from=0 to={stop:.6e}",
+                         f"meas tran m1_{index} integ weighted_{index} from=0 to={stop:.6e}"]
+                measures[f"m0_{index}"] = "time"
+                measures[f"m1_{index}"] = "moment"
         if peak_time and not case.e1:
-            runs.append(f"meas tran tpeak_{k} {'max_at' if case.e2 > 0 else 'min_at'} {probe}")
-            measures[f"tpeak_{k}"] = "time"
-        runs.append(f"meas tran vmax_{k} max {probe}")
-        runs.append(f"meas tran vmin_{k} min {probe}")
-        runs.append(f"meas tran vend_{k} find {probe} at={stop * 0.999:.6e}")
-        measures[f"vmax_{k}"] = measures[f"vmin_{k}"] = "volt"
-        settle[f"vend_{k}"] = case.e1
+            runs.append(f"meas tran tpeak_{index} {'max_at' if case.e2 > 0 else 'min_at'} {probe}")
+            measures[f"tpeak_{index}"] = "time"
+        runs.append(f"meas tran vmax_{index} max {probe}")
+        runs.append(f"meas tran vmin_{index} min {probe}")
+        runs.append(f"meas tran vend_{index} find {probe} at={stop * 0.999:.6e}")
+        measures[f"vmax_{index}"] = measures[f"vmin_{index}"] = "volt"
+        settle[f"vend_{index}"] = case.e1
     form = "end-loaded" if bus.form == END_LOADED else "T"
     text = Template((DECKS / "ideal_bus.sp").read_text()).safe_substitute(
         title=f"ideal {bus.topology} bus, {form} ladder, N = {bus.steps}, "

@@ -85,20 +85,20 @@ def run(pool, points, moments):
     outputs = pool.run([deck for _, deck in built])
     results = {}
     for (members, _), values in zip(built, outputs):
-        for k, point in enumerate(members):
+        for index, point in enumerate(members):
             if moments:
                 results[point] = {
-                    "m0": measured(values, f"m0_{k}") / RC,
-                    "m1": measured(values, f"m1_{k}") / RC**2,
-                    "t50": measured(values, f"t50_{k}") / RC,
-                    "slope": (measured(values, f"t80_{k}") - measured(values, f"t20_{k}")) / RC,
+                    "m0": measured(values, f"m0_{index}") / RC,
+                    "m1": measured(values, f"m1_{index}") / RC**2,
+                    "t50": measured(values, f"t50_{index}") / RC,
+                    "slope": (measured(values, f"t80_{index}") - measured(values, f"t20_{index}")) / RC,
                 }
             else:
                 for tag in ("vmax", "vmin"):
-                    measured(values, f"{tag}_{k}")
-                results[point] = {"peak": glitch_peak(values, k, point.case())}
+                    measured(values, f"{tag}_{index}")
+                results[point] = {"peak": glitch_peak(values, index, point.case())}
                 if not point.opposite:
-                    results[point]["time"] = measured(values, f"tpeak_{k}") / RC
+                    results[point]["time"] = measured(values, f"tpeak_{index}") / RC
     return results
 
 

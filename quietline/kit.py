@@ -62,8 +62,8 @@ def kit(name):
 
 
 def full_name(kit_name, cell):
-    k = kit(kit_name)
-    return cell if cell.startswith(k.prefix) else k.prefix + cell
+    entry = kit(kit_name)
+    return cell if cell.startswith(entry.prefix) else entry.prefix + cell
 
 
 def _existing(path, what):
@@ -73,10 +73,10 @@ def _existing(path, what):
 
 
 def liberty_path(kit_name, corner):
-    k = kit(kit_name)
-    if corner not in k.corners:
-        raise KitError(f"kit {kit_name} ships no corner {corner!r}; it has {', '.join(k.corners)}")
-    return _existing(pdk_root() / k.liberty.format(corner=corner), "kit Liberty")
+    entry = kit(kit_name)
+    if corner not in entry.corners:
+        raise KitError(f"kit {kit_name} ships no corner {corner!r}; it has {', '.join(entry.corners)}")
+    return _existing(pdk_root() / entry.liberty.format(corner=corner), "kit Liberty")
 
 
 def lef_path(kit_name):

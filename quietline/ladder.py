@@ -179,14 +179,14 @@ def decks(points, form=T_LADDER, all_steps=ALL_STEPS):
     return result
 
 
-def figures(values, k, case):
-    """Delay, 20 % to 80 % time (over RC) and glitch peak (over E) of case k of a deck."""
+def figures(values, index, case):
+    """Delay, 20 % to 80 % time (over RC) and glitch peak (over E) of case index of a deck."""
     result = {}
     if case.e1:
-        result["delay"] = values[f"t50_{k}"] / RC
-        result["slew"] = (values[f"t80_{k}"] - values[f"t20_{k}"]) / RC
+        result["delay"] = values[f"t50_{index}"] / RC
+        result["slew"] = (values[f"t80_{index}"] - values[f"t20_{index}"]) / RC
     else:
-        result["glitch"] = glitch_peak(values, k, case)
+        result["glitch"] = glitch_peak(values, index, case)
     return result
 
 
@@ -197,8 +197,8 @@ def run(pool, points, form=T_LADDER, all_steps=ALL_STEPS):
     outputs = pool.run([deck for _, _, deck in built])
     for (key, members, _), values in zip(built, outputs):
         topology, opposite, steps = key
-        for k, point in enumerate(members):
-            results[(point, steps)] = figures(values, k, point.case())
+        for index, point in enumerate(members):
+            results[(point, steps)] = figures(values, index, point.case())
     return results
 
 

@@ -92,8 +92,8 @@ def evaluate(tree, values):
     operation = tree[0]
     if operation == "not":
         return not evaluate(tree[1], values)
-    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": a and b, "or": a or b, "xor": a != b}[operation]
+    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": left and right, "or": left or right, "xor": left != right}[operation]
 
 
 def arcs(function, inputs, pin):

@@ -157,8 +157,8 @@ def production_deck(kit_name, cell, topology, eta, length_um, wire, steps=None, 
     # both lines start low, so a negative-unate driver's input starts high
     first = vdd if sense == "negative_unate" else 0.0
     points = {"victim": [(0.0, first)], "aggressor": [(0.0, first)]}
-    for w, (victim_edge, aggressor_edge) in enumerate(WINDOWS):
-        start = w * length + lead
+    for window, (victim_edge, aggressor_edge) in enumerate(WINDOWS):
+        start = window * length + lead
         edges = {"victim": (victim_edge, start), "aggressor": (aggressor_edge, start)}
         if victim_edge is not None and aggressor_edge is not None and aggressor_edge != victim_edge:
             edges["aggressor"] = (aggressor_edge, start + line_delay[victim_edge] - line_delay[aggressor_edge])
@@ -181,31 +181,31 @@ def production_deck(kit_name, cell, topology, eta, length_um, wire, steps=None, 
                   f"cout{line} out{line} 0 {RECEIVER_LOAD:.6e}"]
 
     # measures of each window at the observed victim
-    v = bus.observed
-    near, far, out = f"v({bus.near(v)})", f"v({bus.far(v)})", f"v(out{v})"
+    observed = bus.observed
+    near, far, out = f"v({bus.near(observed)})", f"v({bus.far(observed)})", f"v(out{observed})"
     mid = conditions.output_threshold * vdd
     runs = [f"tran ${{max_step}} {8 * length:.6e} 0 ${{max_step}}"]
     measures, settle = {}, {}
     states = line_states()
-    for w, (victim_edge, _) in enumerate(WINDOWS):
-        begin, end = w * length, (w + 1) * length - LEAD / 4
+    for window, (victim_edge, _) in enumerate(WINDOWS):
+        begin, end = window * length, (window + 1) * length - LEAD / 4
         span = f"from={begin:.6e} to={end:.6e}"
         if victim_edge is None:
-            runs += [f"meas tran peakmax_{w} max {far} {span}", f"meas tran peakmin_{w} min {far} {span}"]
-            measures[f"peakmax_{w}"] = measures[f"peakmin_{w}"] = "volt"
+            runs += [f"meas tran peakmax_{window} max {far} {span}", f"meas tran peakmin_{window} min {far} {span}"]
+            measures[f"peakmax_{window}"] = measures[f"peakmin_{window}"] = "volt"
         else:
-            thresholds = {"in": (f"v(in{v})", mid, "cross=1"), "drv": (near, mid, "cross=last"),
+            thresholds = {"in": (f"v(in{observed})", mid, "cross=1"), "drv": (near, mid, "cross=last"),
                           "far": (far, mid, "cross=last"), "farfirst": (far, mid, "cross=1"),
                           "far49": (far, 0.49 * vdd, "cross=last"), "far51": (far, 0.51 * vdd, "cross=last"),
                           "far20": (far, conditions.lower * vdd, "cross=last"),
                           "far80": (far, conditions.upper * vdd, "cross=last"), "rx": (out, mid, "cross=last")}
             for tag, (probe, level, which) in thresholds.items():
-                runs.append(f"meas tran {tag}_{w} when {probe}={level:.6g} {which} {span}")
-                measures[f"{tag}_{w}"] = "time"
-        victim_level, _ = states[w]
-        runs += [f"meas tran sfar_{w} find {far} at={end:.6e}", f"meas tran srx_{w} find {out} at={end:.6e}"]
-        settle[f"sfar_{w}"] = victim_level * vdd
-        settle[f"srx_{w}"] = (1 - victim_level) * vdd
+                runs.append(f"meas tran {tag}_{window} when {probe}={level:.6g} {which} {span}")
+                measures[f"{tag}_{window}"] = "time"
+        victim_level, _ = states[window]
+        runs += [f"meas tran sfar_{window} find {far} at={end:.6e}", f"meas tran srx_{window} find {out} at={end:.6e}"]
+        settle[f"sfar_{window}"] = victim_level * vdd
+        settle[f"srx_{window}"] = (1 - victim_level) * vdd
 
     circuit = "\n".join([".param rline={:.6e} cline={:.6e} ccline={:.6e}".format(resistance, ground, coupling),
                          ladder(bus), "vdd vdd 0 {:g}".format(vdd)] + lines)
@@ -226,24 +226,24 @@ def production_deck(kit_name, cell, topology, eta, length_um, wire, steps=None, 
 def window_figures(values, vdd, derate):
     """Delay parts, Liberty slews and glitch peaks of the eight windows, in seconds and volts."""
     figures = {}
-    for w, (victim_edge, _) in enumerate(WINDOWS):
-        mode = WINDOW_MODES[w]
+    for window, (victim_edge, _) in enumerate(WINDOWS):
+        mode = WINDOW_MODES[window]
         if victim_edge is None:
             rail = 0.0 if mode == "glitch_low" else vdd
-            peak = values[f"peakmax_{w}"] if rail == 0.0 else values[f"peakmin_{w}"]
+            peak = values[f"peakmax_{window}"] if rail == 0.0 else values[f"peakmin_{window}"]
             figures[mode] = abs(peak - rail)
             continue
         key = f"{mode}_{victim_edge}"
-        total = values[f"far_{w}"] - values[f"in_{w}"]
-        spread = abs(values[f"far51_{w}"] - values[f"far49_{w}"])
+        total = values[f"far_{window}"] - values[f"in_{window}"]
+        spread = abs(values[f"far51_{window}"] - values[f"far49_{window}"])
         figures[key] = {
-            "driver": values[f"drv_{w}"] - values[f"in_{w}"],
-            "wire": values[f"far_{w}"] - values[f"drv_{w}"],
-            "receiver": values[f"rx_{w}"] - values[f"far_{w}"],
+            "driver": values[f"drv_{window}"] - values[f"in_{window}"],
+            "wire": values[f"far_{window}"] - values[f"drv_{window}"],
+            "receiver": values[f"rx_{window}"] - values[f"far_{window}"],
             "total": total,
-            "slew": abs(values[f"far80_{w}"] - values[f"far20_{w}"]) / derate,
+            "slew": abs(values[f"far80_{window}"] - values[f"far20_{window}"]) / derate,
             "spread": spread,
             "wide_spread": spread > max(SPREAD_PS * 1e-12, SPREAD_SHARE * abs(total)),
-            "crossings": "several" if values[f"farfirst_{w}"] != values[f"far_{w}"] else "one",
+            "crossings": "several" if values[f"farfirst_{window}"] != values[f"far_{window}"] else "one",
         }
     return figures
