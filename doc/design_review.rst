@@ -4,7 +4,8 @@ Design review findings
 The first plan was reviewed before any design work, and twelve faults were found in it. The
 plan was fixed for each. This table holds every finding with the test or run that covers it and
 its state in this tree. A finding whose part is not built yet stands in ``signoff/pending`` under
-``quietline:review:DR-N``.
+``quietline:review:DR-N``, except DR-1, DR-2 and DR-5, whose rows are those of their parts
+(``quietline:verify:held_out``, ``quietline:paths:timed`` and ``quietline:drivers:reduction``).
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,9 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
      - Not-computable entries decided by the exact jump or N = 40; N chosen against N = 40 over
        the production range; held-out points at N = 40.
      - ``quietline.ladder`` chooses N against N = 40 over the paper's cases and the production
-       range; ``tests/test_ladder.py`` holds the selection rule and the ring at eta 15.3, quiet,
-       N = 3, which fails it. Held-out points at N = 40 wait for the held-out check.
+       range; ``tests/test_ladder.py`` holds the selection rule, the ring at eta 15.3, quiet,
+       N = 3, which fails it, and the zero-delay, half-step and fifth-step limits just inside and
+       just past. Held-out points at N = 40 wait for the held-out check.
      - built but for the held-out points
    * - DR-2 SPEF path compared with the wrong circuit
      - high
@@ -117,8 +119,66 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
      - ``tests/test_pool.py`` holds the re-run bounds just inside and just past 0.5 %, 0.2 ps and
        1 mV. The first deck of each library's first cell, the ladder study's three-line
        same-direction N = 40 deck and the idealised three-line same-direction moment deck are
-       re-run in every build.
+       re-run in every build. Ideal-source decks integrate with the trapezoidal rule, because Gear
+       overshot by 0.7 % on the two-line opposite-end peak at N = 40 (0.2699 E against the exact
+       0.2679 E) and by 1 % on the jump of an end-loaded ladder; the trapezoidal rule gives 0.2680 E.
      - built for the driver decks, the ladder study and the idealised checks
+
+Review of the first landing
+===========================
+
+The first landing was tried as a new user would, its figures were checked against independently
+written decks, and its code and tests were read against the project's rules. Four of its findings
+concern this tree's parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 22 8
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - DR-13 The paper's opposite-direction tables belong to another ladder
+     - medium
+     - Tables 1 to 3 disagreed with the T-ladder by up to 70 points; table 1 at n = 1, eta 0.4,
+       N = 1 prints 33.0 % where the T-ladder gives 6.9 %.
+     - The study runs an end-loaded ladder, with C/(2N) and Cc/(2N) at both ends of each step,
+       beside the T-ladder and prints both beside the paper. Production N stays on the T-ladder.
+     - ``tests/test_ladder.py``: the end-loaded entry within 0.2 point of 33.0, both ladders equal
+       on a same-direction delay at N = 1, 3 and 10, and the end-loaded jump n eta/(1 + n eta)
+       against the ladder's own peak. ``reports/ladder.md`` counts the printed entries each ladder
+       reproduces.
+     - built
+   * - DR-19 The production N was computed but not read
+     - medium
+     - A production deck took N from its caller, and a test built one at N = 5.
+     - Every production deck reads ``build/ladder/production_n``; another N is refused, N = 40
+       is allowed as the reference of direct runs.
+     - ``tests/test_production.py``: a deck asked for N = 5 is refused, a build without the
+       study's file fails, and the bus tests take the N of ``reports/ladder.md``.
+     - built
+   * - DR-20 Cache hits skipped a tightened check
+     - low
+     - After the settle share was tightened, every cached deck still passed.
+     - The key holds the settle share, the failure messages, the re-run bounds and settings, the
+       expected measures and the settle rails. A damaged entry is moved aside and run again, an
+       entry is written only when absent, and a deck that was simulated is never logged as cached.
+     - ``tests/test_pool.py``: a changed share, pattern, bound, re-run reltol or step divisor
+       misses the cache; fourteen kinds of damage are moved aside and run again; a second write of
+       one key keeps the first record.
+     - built
+   * - DR-21 Accuracy rows could stand on the pending list
+     - medium
+     - ``quietline:review:DR-1 held-out worst 7%`` and a row with a wildcard configuration name
+       both passed the list's check.
+     - The check knows every accuracy key with wildcards, refuses a measured miss on one, and
+       takes "not built yet" only for a part whose files do not exist.
+     - ``tests/test_pending.py``: each of those rows fails, the same rows without a miss stand
+       only while their part has no code, and the project's own list passes.
+     - built
 
 Second review
 =============
