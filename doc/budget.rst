@@ -2,8 +2,8 @@ CI budget
 =========
 
 CI must finish within 60 minutes on 2 cores. The figures below are wall times printed by
-``.ci/run`` itself, for a run under ``taskset -c 0,1`` on a clean clone of commit fac03f3 with an
-empty cache, on 2026-12-19. The run ended with exit status 0.
+``.ci/run`` itself, for a run under ``taskset -c 0,1`` on a clean clone of commit 29b59ba with an
+empty cache and an empty home folder, on 2026-12-20. The run ended with exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -15,28 +15,34 @@ empty cache, on 2026-12-19. The run ended with exit status 0.
      - 0 s
      - make, rsync and patch were already installed
    * - python environment
-     - 36 s
+     - 25 s
      - a virtual environment with numpy, scipy, scikit-learn, joblib, liberty-parser, sympy and pytest
    * - unit tests
-     - 26 s
-     - 196 tests; the Liberty hand check, the production bus tests, the opposite-end peaks, the DR-1
-       ring and the pool's real run call ngspice
+     - 34 s
+     - 353 tests; the Liberty hand check, the production bus tests and their written-out deck, the
+       opposite-end peaks, the end-loaded ladder, the DR-1 ring and the pool's real runs call ngspice
    * - CI sample
-     - 560 s
-     - extraction and NLDM characterisation of inv_2 and buf_8 in both kits (about 280 s), the
-       lumped-ladder study (251 s) and the idealised checks (28 s)
+     - 528 s
+     - extraction and NLDM characterisation of inv_2 and buf_8 in both kits (about 245 s), the
+       lumped-ladder study on both ladder forms (244 s) and the idealised checks (38 s)
    * - ``signoff run signoff/hd.toml``
-     - 6 s
+     - 5 s
      - every check of the hd library
    * - ``signoff run signoff/hdll.toml``
-     - 115 s
-     - every check of the hdll library and its three faults (110 s, most of it the rebuild of buf_8)
+     - 110 s
+     - every check of the hdll library and its three faults (104 s, most of it the rebuild of buf_8)
    * - all of CI
-     - 743 s
+     - 702 s
      -
 
-An earlier run of commit 7613200, before the ladder study and the idealised checks, took 464 s in
-all, with 326 s for the driver libraries.
+The run of fac03f3 before it took 743 s in all. The ladder study now runs the 24 decks of the
+end-loaded ladder besides the 42 of the T-ladder.
+
+Each step against its line of the architecture's budget table: environment and unit tests took
+59 s of 2 min, the NLDM of the four characterised cells about 245 s of the 20 min for twelve,
+the ladder study and idealised checks 282 s of 5 min, and every ``signoff run`` with its faults
+115 s of 6 min. The wire model, reduced drivers, surrogate and writers are not built, so their
+lines were not measured.
 
 Characterisation
 ----------------
@@ -58,36 +64,39 @@ took about 7 s. The rounds, decks and times of each cell in the run of fac03f3:
      - 3
      - 21
      - 14 x 17
-     - 38 s
+     - 29 s
    * - sky130_fd_sc_hdll__buf_8
      - 2
      - 13
      - 8 x 11
-     - 55 s
+     - 46 s
    * - sky130_fd_sc_hd__inv_2
      - 3
      - 22
      - 15 x 18
-     - 39 s
+     - 36 s
    * - sky130_fd_sc_hd__buf_8
      - 3
      - 30
      - 13 x 19
-     - 145 s
+     - 130 s
 
 Lumped-ladder study
 -------------------
 
-The study runs 42 ideal-source decks, one for each topology, drive end and ladder size, with 60
-cases each. Its cost lies in the N = 20 and N = 40 decks at eta 15.3, whose windows reach 1040 RC
-in the ring. The maximum step is a ten-thousandth of the window, which is
-RC/5000 for the shortest windows. On the shelf case (ring, quiet, eta 15.3) the 50 % crossing moved
-by 0.46 % between 20,000 and 5,000 steps a window, which is why the step was not taken coarser.
+The study runs 42 ideal-source decks of the T-ladder, one for each topology, drive end and ladder
+size, with 60 cases each, and 24 small decks of the end-loaded ladder for the paper's tables. Its
+cost lies in the T-ladder's N = 20 and N = 40 decks at eta 15.3, whose windows reach 1040 RC in the
+ring. The maximum step is a ten-thousandth of the window, which is RC/5000 for the shortest
+windows. On the shelf case (ring, quiet, eta 15.3, N = 40) the 50 % crossing moved by 0.04 %
+between 5,000 and 20,000 steps a window with the trapezoidal rule, in a run of the three decks at
+29b59ba on this machine. With Gear's method the first landing had measured 0.46 %.
 
 Maximum time step
 -----------------
 
 The step of a driver deck is a thousandth of its window, and its loads are split into groups no
-wider than a factor of 4, so that the smallest loads get short windows and fine steps. With one
-window for all loads of hd inv_2 (24 ns, a 24 ps step) the first deck's re-run at ``reltol=1e-4``
+wider than a factor of 4, so that the smallest loads get short windows and fine steps. In the
+runs behind the first landing's budget (b6bfa79), with one window for all loads of hd inv_2
+(24 ns, a 24 ps step), the first deck's re-run at ``reltol=1e-4``
 and half the step moved a 10.5 ps delay by 0.56 ps, past the 0.2 ps bound, and so failed.

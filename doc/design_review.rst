@@ -6,6 +6,8 @@ plan was fixed for each. This table holds every finding with the test or run tha
 its state in this tree. A finding whose part is not built yet stands in ``signoff/pending`` under
 ``quietline:review:DR-N``, except DR-1, DR-2 and DR-5, whose rows are those of their parts
 (``quietline:verify:held_out``, ``quietline:paths:timed`` and ``quietline:drivers:reduction``).
+The figures of the failing cases are the review's own runs. The figures of the tests and runs come
+from the runs named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +111,8 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
      - medium
      - The ladder's own m1 error is 2.2 % at N = 3 and 0.8 % at N = 5, against a 1 % bound.
      - The moment check runs on N = 40 decks.
-     - The idealised moment check runs on N = 40 decks, where every m0 and m1 lies within 0.05 %
-       of the core; the ``mode_swap`` fault in ``signoff/hdll.toml`` fails it.
+     - The idealised moment check runs on N = 40 decks, where every m0 and m1 lay within 0.045 %
+       of the core in the CI run of 29b59ba; the ``mode_swap`` fault in ``signoff/hdll.toml`` fails it.
      - built
    * - DR-12 Convergence re-run bound and time step
      - medium
@@ -120,8 +122,9 @@ its state in this tree. A finding whose part is not built yet stands in ``signof
        1 mV. The first deck of each library's first cell, the ladder study's three-line
        same-direction N = 40 deck and the idealised three-line same-direction moment deck are
        re-run in every build. Ideal-source decks integrate with the trapezoidal rule, because Gear
-       overshot by 0.7 % on the two-line opposite-end peak at N = 40 (0.2699 E against the exact
-       0.2679 E) and by 1 % on the jump of an end-loaded ladder; the trapezoidal rule gives 0.2680 E.
+       overshot after the ideal step. The two-line opposite-end peak at N = 40 and eta 1 was
+       0.2699 E in the CI run of fac03f3 (Gear) against the exact 0.2679 E, and is 0.2680 E in
+       the CI run of 29b59ba (trapezoidal rule).
      - built for the driver decks, the ladder study and the idealised checks
 
 Review of the first landing

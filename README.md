@@ -2,18 +2,51 @@
 
 quiet-line predicts crosstalk delay, slew and glitch tables for capacitively coupled RC buses driven by sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins. The closed-form analysis of the coupled RC lines paper is the prior, a scikit-learn regression corrects it with the project's own ngspice runs, and the results reach OpenSTA as Liberty, SPEF and SDF. Every number in the written models comes from ngspice runs of the kits' extracted cell netlists on this machine. No table is copied from a shipped library.
 
-The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the inv_2 and buf_8 twin pairs at tt_025C_1v80 signed off by `signoff run`, the bus deck templates, and the lumped-ladder study that fixes the ladder size of every later deck. The steps that are not built yet are listed in `signoff/pending`.
+The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the inv_2 and buf_8 twin pairs at tt_025C_1v80 signed off by `signoff run`, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, and the analytic core with its idealised checks. The steps that are not built yet are listed in `signoff/pending`.
 
 ## Setting up and running
 
-Two commands set up a fresh machine and run the project from a clone.
+Two commands set up a fresh machine and run the project from a clone. Both create the virtual environment `.venv` on their first run and install the Python packages into it.
 
 | command | what it does |
 |---|---|
-| `make models` | creates `.venv`, installs the Python packages, and runs every built step on its defaults into `build/` |
-| `make test` | creates `.venv` if needed, runs the unit tests, builds the fixed CI sample and runs `signoff run` on every configuration in `signoff/` |
+| `make models` | runs every built step on its defaults into `build/` |
+| `make test` | runs the unit tests, builds the fixed CI sample and runs `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` runs the second command on a clean clone with an empty home folder, then prints `signoff/pending` and the wall time of each step.
+The CI sample, which runs the same steps as `make models`, took 528 s on 2 cores with an empty cache in the CI run of 29b59ba. `.ci/run` runs `make test` on a clean clone with an empty home folder, then prints `signoff/pending` and the wall time of each step.
+
+Each ngspice run is single-threaded, and the pool runs one for every core that the process may use. `taskset -c 0,1 make models` therefore runs two at a time, and `--workers` sets another count.
+
+| make target | what it does |
+|---|---|
+| `make unit` | the unit tests alone (`pytest -q tests`) |
+| `make sample` | the CI sample alone |
+| `make signoff` | `signoff run` on every configuration |
+| `make pending` | prints `signoff/pending` |
+| `make clean` | removes `build/`, the cache of simulated decks with it |
+
+## Command line
+
+The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A command ends with status 0 when it passed, 1 with one line `quietline: message` when a step failed, 2 on a wrong argument, and 130 with the line `quietline: interrupted` on Ctrl-C.
+
+| command | what it runs |
+|---|---|
+| `models` | extraction and NLDM characterisation of inv_2 and buf_8 in hdll and hd, then the ladder study and the idealised checks |
+| `sample` | the fixed CI sample, today the same steps as `models` |
+| `drivers --kit KIT --cell CELL` | characterises the named cells and merges them into the kit's library |
+| `ladder` | the lumped-ladder study on `build/lib/hd` and `build/lib/hdll` |
+| `idealised` | the moment and exact-peak checks of the analytic core, and its report |
+
+| option | commands | meaning |
+|---|---|---|
+| `--build DIR` | all | the build folder, `build` by default |
+| `--workers N` | all | ngspice runs at once, 1 or more; one a usable core by default |
+| `--kit KIT` | `models`, `sample`, `drivers` | hd or hdll, repeated for both; both by default, and required by `drivers` |
+| `--cell CELL` | `drivers` | a cell with or without its kit prefix, repeated for more |
+| `--keep-netlists` | `models`, `sample`, `drivers` | characterises the netlists already in `build/extracted` |
+| `--check WHICH` | `idealised` | all, moments or peaks |
+
+`models`, `sample` and `drivers` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the ladder study, which reads both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
 
 ## Tools
 
@@ -29,50 +62,59 @@ The project needs these tools on the PATH, where the machine installs them. CI i
 
 The kits are read from `$PDK_ROOT`: sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll.
 
-Python packages come from PyPI by name: numpy, scipy, scikit-learn, joblib, liberty-parser and pytest. All of them are served, so none is replaced.
+The virtual environment holds the packages of `pyproject.toml` from PyPI: numpy, scipy, scikit-learn, joblib, liberty-parser, sympy and pytest. CI installs make, rsync and patch from Debian where they are missing.
 
 ## Sign-off
 
 `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` judge the written libraries against fresh ngspice runs of the cells, which signoff extracts from the kit layouts itself. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the one list of unmet items and of parts not built yet. No release is made while it holds a row.
 
+The list holds no accuracy gate. A unit test reads it and fails on a row of signoff's arcs or reference check (a missed cell is left out of the Liberty and listed as present instead), on a row of the project's own gates with a measured miss, and on a "not built yet" row of a part that has code.
+
 ## Bus decks
 
-A bus is two lines, three lines with the victim in the middle, or a ring of four lines in which lines 1 and 3 carry the victim's drive and lines 2 and 4 the aggressors', the paper's infinite bus. Every line is an N-step T-ladder, R/(2N), a node with C/N to ground and Cc/N to the matching node of each neighbour, then R/(2N), and every line of a bus carries the same ground capacitance. Lines are driven at x = 0, or in the opposite-end variant the victim's lines are driven at x = l and observed at x = 0.
+A bus is two lines, three lines with the victim in the middle, or a ring of four lines in which lines 1 and 3 carry the victim's drive and lines 2 and 4 the aggressors', the paper's infinite bus. Every line of a bus carries the same ground capacitance. Lines are driven at x = 0, or in the opposite-end variant the victim's lines are driven at x = l and observed at x = 0.
+
+Two ladder forms are built. The T-ladder, which every production deck uses, has R/(2N), a node with C/N to ground and Cc/N to the matching node of each neighbour, then R/(2N) in each of its N steps. The end-loaded ladder has R/N with C/(2N) and Cc/(2N) at both ends of each step. It is the ladder of the paper's opposite-direction tables and is used only in the ladder study.
 
 | variant | drivers | receivers | used by |
 |---|---|---|---|
 | ideal source | steps behind R_T R | C_T C | the ladder study and the idealised checks |
 | production | the cell under study, from `build/extracted/` | the same kit's inv_2 with 5 fF on its output | the surrogate and the unseen-point check |
 
-A production transient visits eight event windows, so that one run measures every mode and both edges. Aggressor inputs are shifted by the difference of the cell's rise and fall delays from its own tables, so that the driver outputs cross 50 % together. Each window lasts ten times an Elmore estimate of the out-phase delay, 2 ns at least, and ends with a settle probe. Far-end delays are taken at the last 50 % crossing; a second crossing and a 49 % to 51 % spread wider than 5 % or 2 ps are flagged.
+Ideal-source decks integrate with the trapezoidal rule. Gear's method overshoots for some femtoseconds after an ideal step, by 0.7 % on the two-line opposite-end peak at N = 40.
+
+A production deck takes its N from `build/ladder/production_n` and refuses any other N but the reference N = 40. Its transient visits eight event windows, so that one run measures every mode and both edges. Aggressor inputs are shifted by the difference of the cell's rise and fall delays from its own tables, so that the driver outputs cross 50 % together. Each window lasts ten times an Elmore estimate of the out-phase delay, 2 ns at least, and ends with a settle probe. Far-end delays are taken at the last 50 % crossing. A second crossing, and a 49 % to 51 % spread wider than 5 % or 2 ps, are flagged.
 
 The modes are defined once, in `quietline.modes`, as the aggressors' edge relative to the victim's.
 
 ## Lumped-ladder study
 
-`python -m quietline ladder` recomputes the coupled RC lines paper's tables 1 to 6 (section 7) for N = 1, 2, 3 and 5 against N = 10, and prints them beside the paper's values with the N = 10 against N = 40 error. It then picks the production N, the smallest of 1, 2, 3, 5, 10 and 20 whose worst delay and slew error against N = 40 stays below 4 % and whose worst glitch error stays below 5 mV at 1.8 V, over the paper's cases and the production range. The range covers all three topologies with both drive ends, eta up to 15.3 per neighbour, and R_T and C_T from the strongest driver to the weakest over 200 um and 2000 um of met1. A delay whose exact value is zero does not count: one where an ideal source gives the observed end an initial jump of half the step or more, or whose N = 40 value is under 0.002 RC. A slew is left out on the same rule at a fifth of the step. `make models` and the CI sample run the study after the driver libraries, whose delay slopes and pin capacitances it reads.
+`python -m quietline ladder` recomputes the coupled RC lines paper's tables 1 to 6 (section 7) for N = 1, 2, 3 and 5 against N = 10, on both ladder forms, and prints them beside the paper's values with the N = 10 against N = 40 error and the count of printed entries that each form reproduces. A delay whose exact value is zero is printed as a dash, as in the paper: one where the observed end jumps by half the step or more at t = 0, or whose N = 40 value is under 0.002 RC. The T-ladder takes the exact jump of the distributed line, and the end-loaded ladder its own, n eta/(1 + n eta) for in-phase opposite drive.
+
+The study then picks the production N on the T-ladder. It is the smallest of 1, 2, 3, 5, 10 and 20 whose worst delay and slew error against N = 40 stays below 4 % and whose worst glitch error stays below 5 mV at 1.8 V, over the paper's cases and the production range. The range covers all three topologies with both drive ends, eta up to 15.3 per neighbour, and R_T and C_T from the strongest driver to the weakest over 200 um and 2000 um of met1, in the units that each library's header declares. A slew is left out on the same rule as a delay, with a fifth of the step as the jump. `make models` and the CI sample run the study after the driver libraries, whose delay slopes and pin capacitances it reads.
 
 ## Analytic core and idealised checks
 
-`quietline.analytic` holds the closed forms of the coupled RC lines paper, sections 3 to 5, derived afresh: the even and odd mode decomposition, the moments m0 and m1 of the victim for same-direction drive with R_T and C_T and for opposite drive, the single-pole Pade delay and 20 % to 80 % time with their flags, the exact opposite-drive peak noise, and the same-direction peak noise of equations 13 to 15. It takes the drive steps E1 and E2 as numbers and never reads `quietline.modes`.
+`quietline.analytic` holds the closed forms of the coupled RC lines paper, sections 3 to 5, derived afresh: the even and odd mode decomposition, the moments m0 and m1 of the victim for same-direction drive with R_T and C_T and for opposite drive, the single-pole Pade delay and 20 % to 80 % time with their flags, the exact opposite-drive peak noise, and the same-direction peak noise and its time of equations 13 to 15. It takes the drive steps E1 and E2 as numbers and never reads `quietline.modes`.
 
 `python -m quietline idealised` checks the core against N = 40 ideal-source decks. It fails when a check misses its bound.
 
 | check | cases | bound | gated |
 |---|---|---|---|
-| moments m0 and m1, as integrals of (1 - v/E) and t (1 - v/E) | three topologies, three modes, eta 0.4, 1 and 4, both drive ends | 1 % | yes |
+| moments m0 and m1, as integrals of (1 - v/E) and t (1 - v/E) | three topologies, three modes, eta 0.4, 1 and 4, same-direction drive with R_T = C_T = 0 and with R_T = 0.5, C_T = 0.3, opposite drive | 1 % | yes |
 | exact opposite-drive peak | three topologies, eta 0.4, 1 and 4, opposite-end decks | 2 % or 0.005 E | yes |
-| the paper's printed values, Pade delay and slope, same-direction peak formulas | as above | none | reported |
+| the paper's printed values, Pade delay and slope | as above | none | reported |
+| same-direction peak and its time, equations 13 to 15 | three topologies at eta 0.4, 1 and 4, and at eta 1 with R_T = 0.5, C_T = 0.3 | none | reported |
 
-`--check moments` and `--check peaks` run one gated check alone; the faults `mode_swap` and `drop_2c` in `signoff/hdll.toml` use them.
+`--check moments` and `--check peaks` run one gated check alone. The faults `mode_swap` and `drop_2c` in `signoff/hdll.toml` use them.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `modes`, `bus`, `production`, `ladder`, `analytic` and the deck templates in `decks/` |
+| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `modes`, `bus`, `production`, `ladder`, `analytic`, `idealised`, `pending` and the deck templates in `decks/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
-| `tests/` | unit tests, the fault scripts in `tests/faults/`, and test inputs |
+| `tests/` | unit tests, the fault scripts in `tests/faults/`, and the project's own test inputs in `tests/cases/` |
 | `doc/` | the design-review table and the CI budget |
 | `reports/` | short reports of measured figures, each naming the run that made it |
 | `build/` | everything generated, never committed |
@@ -81,10 +123,25 @@ The modes are defined once, in `quietline.modes`, as the aggressors' edge relati
 
 | file | contents |
 |---|---|
-| `build/lib/KIT/CORNER.lib` | NLDM Liberty of the characterised cells |
-| `build/lib/KIT/CORNER.json` | refinement rounds, decks and grid size of each cell |
 | `build/extracted/CELL.spice` | the extracted cell netlists that every deck inlines |
+| `build/lib/KIT/CORNER.lib` | NLDM Liberty of the characterised cells |
+| `build/lib/KIT/CORNER.json` | refinement rounds, decks, ngspice runs, grid size and wall time of each cell |
+| `build/lib/KIT/CORNER/CELL.json` | the tables of one characterised cell and the hash of the netlist it was made from |
 | `build/ladder/production_n` | the ladder size N of every production deck |
-| `build/ladder/report.md` | the paper's six tables recomputed, and the production-range errors of each candidate N |
-| `build/cache/` | measured values of every passing run, keyed by deck, models and simulator |
+| `build/ladder/report.md` | the paper's six tables on both ladders, and the production-range errors of each candidate N |
+| `build/ladder/errors.json` | the worst errors of each candidate N |
+| `build/idealised/report.md` | the idealised checks and the reported figures |
+| `build/cache/` | measured values of every passing run with the record of the run that made it, keyed by deck, models, simulator and the convergence check's settings |
 | `build/runs/workerN/` | the decks and logs of the last runs of each worker |
+| `build/signoff/NAME/` | signoff's report and logs of the last `signoff run` of each configuration |
+
+A damaged cache entry is named in the log, moved aside as `KEY.json.damaged` and simulated again.
+
+## References
+
+| short name | document |
+|---|---|
+| the coupled RC lines paper | Delay and Noise Formulas for Capacitively Coupled Distributed RC Lines (conference paper) |
+| the noise control dissertation | Design tradeoffs for noise control in signal integrity of MOS-based systems (dissertation) |
+
+Both are OCR copies of printed originals, so every equation used here was derived again and checked against an independent calculation.
