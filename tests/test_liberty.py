@@ -10,7 +10,7 @@ from conftest import CORNER, SMALL_GRID
 CELL = "sky130_fd_sc_hd__inv_2"
 SLEWS, LOADS = SMALL_GRID
 
-# one inverter, one ramp, one load, written by hand apart from the deck templates
+# one inverter, one ramp, one load, in a deck written apart from the deck templates
 HAND = """* hand check of sky130_fd_sc_hd__inv_2
 $models
 .temp 25

@@ -245,7 +245,7 @@ def test_a_kept_netlist_that_differs_is_reported_and_used(project, capsys):
     kept_inv = kit.extracted_path("hd", INV_2, project.build)
     kept_buf = kit.extracted_path("hd", BUF_8, project.build)
     kept_inv.parent.mkdir(parents=True)
-    kept_inv.write_text(layout_netlist(INV_2).replace("* as", "* changed by hand, not as"))
+    kept_inv.write_text(layout_netlist(INV_2).replace("* as", "* an edited copy, not as"))
     kept_buf.write_text(layout_netlist(BUF_8))
     assert project.run("sample", "--kit", "hd", "--keep-netlists") == 0
     out = capsys.readouterr().out
@@ -254,7 +254,7 @@ def test_a_kept_netlist_that_differs_is_reported_and_used(project, capsys):
     # the fresh extraction went to a temporary folder; the kept netlists are characterised
     ((kit_name, cells, folder),) = project.extracted
     assert kit_name == "hd" and cells == [INV_2, BUF_8] and folder != project.build and not folder.exists()
-    assert "changed by hand" in kept_inv.read_text()
+    assert "an edited copy" in kept_inv.read_text()
     data = json.loads((project.folder / f"{INV_2}.json").read_text())
     assert data["netlist_sha256"] == kit.file_hash(kept_inv)
 
