@@ -44,6 +44,8 @@ KITS = {
 }
 
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+# the six twin pairs, each in both kits
+TWIN_CELLS = ("inv_2", "nand3_1", "a22oi_1", "mux2_1", "clkbuf_4", "buf_8")
 CORNER_PROCESS = {"tt_025C_1v80": "tt", "ss_n40C_1v44": "ss", "ff_100C_1v95": "ff"}
 
 
@@ -198,6 +200,7 @@ class Pin:
     name: str
     direction: str
     function: str = ""
+    max_capacitance: float | None = None
 
 
 @dataclass
@@ -233,7 +236,8 @@ def read_cell(text, name):
     for pin in group.get_groups("pin"):
         direction = _value(pin["direction"])
         function = _value(pin["function"]) if pin.get("function") is not None else ""
-        pins.append(Pin(_value(pin.args[0]), direction, function))
+        limit = float(pin["max_capacitance"]) if pin.get("max_capacitance") is not None else None
+        pins.append(Pin(_value(pin.args[0]), direction, function, limit))
         for timing in pin.get_groups("timing"):
             for table in timing.get_groups("cell_rise"):
                 index_1 = floats(table["index_1"])

@@ -356,3 +356,12 @@ class Pool:
             return []
         jobs = (delayed(self._run_deck)(deck, index, len(decks)) for index, deck in enumerate(decks))
         return Parallel(n_jobs=min(self.workers, len(decks)), backend="threading")(jobs)
+
+    def map(self, function, items):
+        """function(item, folder) for every item, in the pool's workers, each in its own run folder.
+        For the other tools' runs, which the deck cache does not hold."""
+        items = list(items)
+        if not items:
+            return []
+        jobs = (delayed(lambda item: function(item, self._worker_folder()))(item) for item in items)
+        return Parallel(n_jobs=min(self.workers, len(items)), backend="threading")(jobs)

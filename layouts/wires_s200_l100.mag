@@ -1,0 +1,23 @@
+magic
+tech sky130A
+timestamp 1797746354
+<< checkpaint >>
+rect -630 -630 10630 712
+<< metal1 >>
+rect 0 68 10000 82
+rect 0 34 10000 48
+rect 0 0 10000 14
+<< labels >>
+rlabel metal1 0 0 0 14 0 w1
+port 1 nsew
+rlabel metal1 10000 0 10000 14 0 w1
+port 1 nsew
+rlabel metal1 0 34 0 48 0 w2
+port 2 nsew
+rlabel metal1 10000 34 10000 48 0 w2
+port 2 nsew
+rlabel metal1 0 68 0 82 0 w3
+port 3 nsew
+rlabel metal1 10000 68 10000 82 0 w3
+port 3 nsew
+<< end >>
