@@ -9,19 +9,19 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, production
+from . import bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, production, wires
 from .pool import Pool, SimulationError
 
 FIRST_CELLS = ("inv_2", "buf_8")
 CORNER = "tt_025C_1v80"
 
 # the commands that read the kits, and so check PDK_ROOT before their first step
-KIT_COMMANDS = ("models", "sample", "drivers")
+KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires")
 
 # every error a step raises on purpose; each ends the command with one line and exit status 1
 STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
                production.ProductionError, idealised.IdealisedError, bus.BusError, logic.FunctionError,
-               modes.ModeError, OSError)
+               modes.ModeError, wires.WireError, OSError)
 
 
 def log(text):
@@ -220,6 +220,28 @@ def ladder_study(build, workers, command):
         f"report in {Path(build) / 'ladder' / 'report.md'}")
 
 
+def wire_model(build, workers, command):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    model, bounds = wires.study(pool, build=build, run_name=run_name(command))
+    axes = ", ".join(f"{cell} {bound:.0f} um" for cell, (_, bound) in bounds.items())
+    log(f"wire model: largest eta {model.largest_eta():.2f}, length axes {axes}, "
+        f"{time.monotonic() - start:.0f} s; report in {Path(build) / 'wires' / 'report.md'}")
+
+
+def draw_layouts(build, workers):
+    pool = Pool(build=build, workers=workers, log=log)
+    paths = wires.draw(pool)
+    log(f"drew {len(paths)} layouts into {wires.LAYOUTS}")
+
+
+def drawn_bus(build, workers, command):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    production.drawn_comparison(pool, build=build, run_name=run_name(command))
+    log(f"drawn three-wire bus: {time.monotonic() - start:.0f} s; report in {Path(build) / 'wires' / 'drawn_bus.md'}")
+
+
 def idealised_checks(build, workers, command, which="all"):
     pool = Pool(build=build, workers=workers, log=log)
     start = time.monotonic()
@@ -243,6 +265,8 @@ def parser():
     for name, text in (("models", "every step of the method on its defaults"),
                        ("sample", "the fixed CI sample"),
                        ("drivers", "driver Liberty of chosen cells, merged into the kit's library"),
+                       ("layouts", "draws the three-wire met1 layouts into layouts/ with Magic"),
+                       ("wires", "extracts the layouts and builds the wire model"),
                        ("ladder", "the lumped-ladder study on the libraries in build/lib"),
                        ("idealised", "moment and exact-peak checks of the analytic core")):
         command = sub.add_parser(name, help=text)
@@ -273,17 +297,26 @@ def run(args):
     if args.command == "ladder":
         ladder_study(args.build, args.workers, "python -m quietline ladder")
         return
+    if args.command == "layouts":
+        draw_layouts(args.build, args.workers)
+        return
+    if args.command == "wires":
+        wire_model(args.build, args.workers, "python -m quietline wires")
+        return
     kits = list(dict.fromkeys(args.kit or ("hdll", "hd")))
     if args.command in ("models", "sample") and args.kit:
-        log(f"{args.command} --kit {' --kit '.join(kits)} leaves out the ladder study, which reads both kits' "
-            f"libraries (python -m quietline ladder runs it), and the idealised checks, which read no kit "
-            f"(python -m quietline idealised runs them)")
+        log(f"{args.command} --kit {' --kit '.join(kits)} leaves out the wire model, the ladder study and the drawn "
+            f"bus, which read both kits' libraries (python -m quietline wires and ladder run the first two), and the "
+            f"idealised checks, which read no kit (python -m quietline idealised runs them)")
     cells = args.cell if args.command == "drivers" else FIRST_CELLS
     build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists,
                     only=args.command != "drivers", command=args.command)
     if args.command in ("models", "sample") and not args.kit:
-        ladder_study(args.build, args.workers, f"python -m quietline {args.command}")
-        idealised_checks(args.build, args.workers, f"python -m quietline {args.command}")
+        command = f"python -m quietline {args.command}"
+        wire_model(args.build, args.workers, command)
+        ladder_study(args.build, args.workers, command)
+        idealised_checks(args.build, args.workers, command)
+        drawn_bus(args.build, args.workers, command)
 
 
 def main(argv=None):

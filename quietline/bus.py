@@ -84,10 +84,15 @@ class Bus:
         return self.node(line, "e")
 
 
-def ladder(bus):
-    """Elements of every line and the coupling between neighbours, valued by rline, cline and ccline."""
+def ladder(bus, grounds=None):
+    """Elements of every line and the coupling between neighbours, valued by rline, cline and ccline.
+
+    grounds names another ground-capacitance parameter for some lines, as the drawn three-wire bus
+    needs for its outer wires; every other line takes cline.
+    """
+    grounds = grounds or {}
     if bus.form == END_LOADED:
-        return end_loaded_ladder(bus)
+        return end_loaded_ladder(bus, grounds)
     n = bus.steps
     lines = []
     for line in bus.lines:
@@ -96,14 +101,14 @@ def ladder(bus):
             share = "2*" if m in (0, n) else ""
             lines.append(f"r{line}_{m} {start} {stop} {{rline/({share}{n})}}")
         for m in range(1, n + 1):
-            lines.append(f"cg{line}_{m} {bus.node(line, m)} 0 {{cline/{n}}}")
+            lines.append(f"cg{line}_{m} {bus.node(line, m)} 0 {{{grounds.get(line, 'cline')}/{n}}}")
     for first, second in bus.pairs:
         for m in range(1, n + 1):
             lines.append(f"cc{first}_{second}_{m} {bus.node(first, m)} {bus.node(second, m)} {{ccline/{n}}}")
     return "\n".join(lines)
 
 
-def end_loaded_ladder(bus):
+def end_loaded_ladder(bus, grounds):
     """Each step is R/N between two nodes, with C/(2N) to ground and Cc/(2N) to each neighbour at
     both of them. The observed end of an opposite-end bus then couples straight to the aggressors'
     ideal sources, so it jumps at t = 0."""
@@ -114,7 +119,7 @@ def end_loaded_ladder(bus):
         for m, (start, stop) in enumerate(zip(chain, chain[1:])):
             lines.append(f"r{line}_{m} {start} {stop} {{rline/{n}}}")
             for end, node in enumerate((start, stop)):
-                lines.append(f"cg{line}_{m}_{end} {node} 0 {{cline/(2*{n})}}")
+                lines.append(f"cg{line}_{m}_{end} {node} 0 {{{grounds.get(line, 'cline')}/(2*{n})}}")
     for first, second in bus.pairs:
         for m in range(n):
             for end, position in enumerate((m, m + 1)):

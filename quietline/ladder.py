@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from . import analytic, modes
+from . import analytic, modes, wires
 from .bus import DRIVES, END_LOADED, GLITCH, PAPER_N, T_LADDER, Bus, Point, drive_steps, glitch_peak, ideal_deck
 from .nldm import Library, TableError
 
@@ -29,13 +29,9 @@ ZERO_DELAY_RC = 0.002
 JUMP_DELAY = 0.5
 JUMP_SLEW = 0.2
 
-# Until the wire model and the reduced drivers land, the production range is built from the
-# design's met1 figures (0.893 ohm/um, 7.4 aF/um for the middle wire and 46 aF/um for the edge
-# wire, 113 aF/um to each neighbour at minimum spacing) and from the drivers in build/lib.
-MET1_OHM_PER_UM = 0.893
-MET1_MIDDLE_F_PER_UM = 7.4e-18
-MET1_EDGE_F_PER_UM = 46e-18
-PRODUCTION_ETAS = (1, 4, 15.3)
+# The production range takes its wires from the wire model and its drivers from build/lib; until
+# the reduced drivers land, R_drv is a delay slope of the driver libraries.
+RANGE_ETAS = (1, 4)
 LONG_UM, MIDDLE_UM = 2000, 200
 
 # the six tables of the coupled RC lines paper, section 7: delay error in % of N-step ladders
@@ -112,12 +108,17 @@ def paper_points():
     return points
 
 
-def production_points(drivers):
+def production_etas(model):
+    """eta 1 and 4 and the largest eta of the wire model's middle wire, rounded to 0.01."""
+    return RANGE_ETAS + (round(model.largest_eta(), 2),)
+
+
+def production_points(drivers, etas):
     points = []
     for topology in ("two", "three", "ring"):
         for opposite in (False, True):
             for drive in DRIVES:
-                for eta in PRODUCTION_ETAS:
+                for eta in etas:
                     for rt, ct in [(0.0, 0.0)] + drivers:
                         points.append(Point(topology, opposite, drive, eta, rt, ct))
                 for eta in PAPER_ETAS:
@@ -126,12 +127,15 @@ def production_points(drivers):
     return points
 
 
-def driver_range(build, kits=("hd", "hdll")):
-    """R_T and C_T pairs of the production range from the driver libraries in build/lib.
+def driver_range(build, model, kits=("hd", "hdll")):
+    """R_T and C_T pairs of the production range from the driver libraries in build/lib and the
+    wire model.
 
     R_drv of a cell is the slope of its delay against load at the two largest loads and the
     smallest input transition; C_in is the receiver inv_2's pin capacitance. Both are taken in the
-    units that each library's header declares.
+    units that each library's header declares. The smallest C_T takes the largest ground
+    capacitance of the model, the edge wire at its widest spacing, and the largest C_T the
+    smallest, the middle wire at its densest.
     """
     resistances, capacitances = [], []
     for kit_name in kits:
@@ -151,13 +155,17 @@ def driver_range(build, kits=("hd", "hdll")):
         raise LadderError("no driver table or receiver capacitance found in build/lib")
     strong, weak = min(resistances), max(resistances)
     small, large = min(capacitances), max(capacitances)
+    ohm_per_um = model.densest().ohm_per_um
+    most = max(row.edge_f_per_um for row in model.rows)
+    least = min(row.middle_f_per_um for row in model.rows)
     pairs = [
-        (strong / (MET1_OHM_PER_UM * LONG_UM), small / (MET1_EDGE_F_PER_UM * LONG_UM)),
-        (weak / (MET1_OHM_PER_UM * LONG_UM), large / (MET1_MIDDLE_F_PER_UM * LONG_UM)),
-        (strong / (MET1_OHM_PER_UM * MIDDLE_UM), small / (MET1_EDGE_F_PER_UM * MIDDLE_UM)),
+        (strong / (ohm_per_um * LONG_UM), small / (most * LONG_UM)),
+        (weak / (ohm_per_um * LONG_UM), large / (least * LONG_UM)),
+        (strong / (ohm_per_um * MIDDLE_UM), small / (most * MIDDLE_UM)),
     ]
     return [(round(float(rt), 6), round(float(ct), 6)) for rt, ct in pairs], {
-        "r_drv_ohm": [float(strong), float(weak)], "c_in_farad": [small, large]}
+        "r_drv_ohm": [float(strong), float(weak)], "c_in_farad": [small, large],
+        "ohm_per_um": ohm_per_um, "ground_f_per_um": [least, most]}
 
 
 def decks(points, form=T_LADDER, all_steps=ALL_STEPS):
@@ -347,14 +355,14 @@ def paper_section(results, end_loaded):
     return lines, totals
 
 
-def production_section(errors, chosen, drivers, info):
+def production_section(errors, chosen, drivers, info, etas):
     """The production range and each candidate's worst errors against N = 40."""
     lines = [
         "## Production ladder size",
         "",
         "The production range holds the paper's cases against N = 40, all three topologies with both drive",
-        f"ends, eta {', '.join(f'{eta:g}' for eta in PRODUCTION_ETAS)} per neighbour, and these (R_T, C_T) pairs "
-        "besides (0, 0), all on the T-ladder:",
+        f"ends, eta {', '.join(f'{eta:g}' for eta in etas)} per neighbour (the last the wire model's largest), "
+        "and these (R_T, C_T) pairs besides (0, 0), all on the T-ladder:",
         "",
         "| R_T | C_T | from |",
         "|---|---|---|",
@@ -366,7 +374,9 @@ def production_section(errors, chosen, drivers, info):
     lines += [
         "",
         f"R_drv spans {info['r_drv_ohm'][0]:.0f} to {info['r_drv_ohm'][1]:.0f} Ohm and the receiver's C_in "
-        f"{info['c_in_farad'][0] * 1e15:.2f} to {info['c_in_farad'][1] * 1e15:.2f} fF.",
+        f"{info['c_in_farad'][0] * 1e15:.2f} to {info['c_in_farad'][1] * 1e15:.2f} fF. The wire model gives met1 "
+        f"{info['ohm_per_um']:.4f} Ohm/um and {info['ground_f_per_um'][0] * 1e18:.2f} to "
+        f"{info['ground_f_per_um'][1] * 1e18:.2f} aF/um to ground.",
         "",
         "| N | worst delay % | worst slew % | worst glitch mV | worst delay at | meets the bounds |",
         "|---|---|---|---|---|---|",
@@ -379,7 +389,7 @@ def production_section(errors, chosen, drivers, info):
     return lines
 
 
-def report(results, end_loaded, errors, chosen, drivers, info, run_name):
+def report(results, end_loaded, errors, chosen, drivers, info, etas, run_name):
     lines = [
         "# Lumped-ladder study",
         "",
@@ -401,7 +411,7 @@ def report(results, end_loaded, errors, chosen, drivers, info, run_name):
     ]
     section, _ = paper_section(results, end_loaded)
     lines += section
-    lines += [""] + production_section(errors, chosen, drivers, info)
+    lines += [""] + production_section(errors, chosen, drivers, info, etas)
     return "\n".join(lines)
 
 
@@ -416,14 +426,20 @@ def write(folder, chosen, errors, text):
 
 
 def study(pool, build="build", run_name="of this build"):
-    drivers, info = driver_range(build)
+    try:
+        model = wires.load(build)
+    except wires.WireError as error:
+        raise LadderError(f"{error}; the production range takes its wires from the wire model") from None
+    drivers, info = driver_range(build, model)
+    etas = production_etas(model)
     paper = paper_points()
-    points = list(dict.fromkeys(paper + production_points(drivers)))
+    points = list(dict.fromkeys(paper + production_points(drivers, etas)))
     results = run(pool, points)
     end_loaded = run(pool, [point for point in paper if point.drive != GLITCH], END_LOADED, PAPER_LADDER_STEPS)
     errors = candidate_errors(results, points)
     chosen = select(errors)
-    write(Path(build) / "ladder", chosen, errors, report(results, end_loaded, errors, chosen, drivers, info, run_name))
+    write(Path(build) / "ladder", chosen, errors,
+          report(results, end_loaded, errors, chosen, drivers, info, etas, run_name))
     return chosen, errors
 
 

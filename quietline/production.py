@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from . import analytic, kit, logic, modes
+from . import analytic, kit, logic, modes, wires
 from .bus import PAPER_N, Bus, ladder
 from .ladder import REFERENCE, LadderError, production_n
 from .drivers import Conditions, port_nodes
@@ -42,13 +42,7 @@ class ProductionError(Exception):
     pass
 
 
-@dataclass
-class Wire:
-    """Per-micron resistance and ground capacitance of the bus's wires; the coupling to each
-    neighbour is eta times the ground capacitance."""
-
-    ohm_per_um: float
-    ground_f_per_um: float
+Wire = wires.Wire
 
 
 def line_states():
@@ -108,13 +102,22 @@ def window_timing(topology, eta, r_drv, resistance, ground, receiver_pin, line_d
     return lead, max(WINDOW_MIN, WINDOW_ELMORES * elmore) + lead + ramp
 
 
-def production_deck(kit_name, cell, topology, eta, length_um, wire, steps=None, build="build",
-                    corner="tt_025C_1v80", opposite=False, transition=REFERENCE_TRANSITION):
+def production_deck(kit_name, cell, topology, eta, length_um, wire=None, steps=None, build="build",
+                    corner="tt_025C_1v80", opposite=False, transition=REFERENCE_TRANSITION, drawn=False):
     """One transient of a bus driven by a kit cell with the eight event windows of the design.
 
-    N comes from the ladder study; a caller may name it only to confirm it, or ask for the
-    reference N = 40."""
+    The wire comes from the wire model in build/wires unless given. N comes from the ladder study;
+    a caller may name it only to confirm it, or ask for the reference N = 40. drawn gives the outer
+    wires of the three-line bus the edge wire's ground capacitance, as the layout has it, instead of
+    the middle wire's; it is a reported case, never a table.
+    """
     steps = ladder_steps(build, steps)
+    if drawn and topology != "three":
+        raise ProductionError("only the three-line bus has a drawn variant")
+    if wire is None or drawn:
+        model = wires.load(build)
+        wire = wire or model.bus_wire(topology, eta)
+        edge_ground = model.edge_f_per_um(topology, eta) * length_um if drawn else None
     library = kit.KitLibrary(kit_name, corner)
     conditions = Conditions.from_header(library.header)
     driver = library.cell(cell)
@@ -207,17 +210,23 @@ def production_deck(kit_name, cell, topology, eta, length_um, wire, steps=None, 
         settle[f"sfar_{window}"] = victim_level * vdd
         settle[f"srx_{window}"] = (1 - victim_level) * vdd
 
-    circuit = "\n".join([".param rline={:.6e} cline={:.6e} ccline={:.6e}".format(resistance, ground, coupling),
-                         ladder(bus), "vdd vdd 0 {:g}".format(vdd)] + lines)
+    grounds = {line: "cline_edge" for line in bus.aggressors} if drawn else {}
+    parameters = f".param rline={resistance:.6e} cline={ground:.6e} ccline={coupling:.6e}"
+    if drawn:
+        parameters += f" cline_edge={edge_ground:.6e}"
+    circuit = "\n".join([parameters, ladder(bus, grounds), "vdd vdd 0 {:g}".format(vdd)] + lines)
     inlined = "\n".join(text.strip() for text in netlists.values())
+    variant = ".drawn" if drawn else ""
     text = Template((DECKS / "production_bus.sp").read_text()).safe_substitute(
-        title=f"production {topology} bus of {driver.name}, eta {eta:g}, {length_um:g} um, N = {steps}",
+        title=f"production {topology}{variant.replace('.', ' ')} bus of {driver.name}, eta {eta:g}, "
+              f"{length_um:g} um, N = {steps}",
         temp=f"{conditions.temperature:g}",
         netlists=inlined,
         circuit=circuit,
         runs="\n".join(runs),
     )
-    deck = Deck(name=f"bus.{kit_name}.{cell}.{topology}.{'opposite' if opposite else 'same'}.eta{eta:g}.L{length_um:g}.N{steps}",
+    deck = Deck(name=f"bus.{kit_name}.{cell}.{topology}{variant}.{'opposite' if opposite else 'same'}"
+                     f".eta{eta:g}.L{length_um:g}.N{steps}",
                 template=text, values={"max_step": f"{length / STEPS_PER_WINDOW:.6e}"}, measures=measures,
                 corner=corner, settle=settle, vdd=vdd)
     return deck, {"window": length, "line_delay": line_delay, "sense": sense}
@@ -246,4 +255,52 @@ def window_figures(values, vdd, derate):
             "wide_spread": spread > max(SPREAD_PS * 1e-12, SPREAD_SHARE * abs(total)),
             "crossings": "several" if values[f"farfirst_{window}"] != values[f"far_{window}"] else "one",
         }
+    return figures
+
+
+# the drawn three-wire bus against the equal-capacitance three-line bus at one point
+DRAWN_POINT = {"cell": "buf_8", "eta": 7.5, "length_um": 1000}
+
+
+def drawn_comparison(pool, build="build", run_name="of this build", kits=("hdll", "hd")):
+    """Far-end delays, slews and glitch peaks of the three-line bus with every line at the middle
+    wire's ground capacitance, and of the drawn bus whose outer wires carry the edge value."""
+    decks, keys = [], []
+    for kit_name in kits:
+        for drawn in (False, True):
+            deck, _ = production_deck(kit_name, DRAWN_POINT["cell"], "three", DRAWN_POINT["eta"],
+                                      DRAWN_POINT["length_um"], build=build, drawn=drawn)
+            decks.append(deck)
+            keys.append((kit_name, drawn))
+    figures = {}
+    for key, values in zip(keys, pool.run(decks)):
+        conditions = Conditions.from_header(kit.KitLibrary(key[0], "tt_025C_1v80").header)
+        figures[key] = window_figures(values, conditions.vdd, conditions.derate)
+    lines = [
+        "# The drawn three-wire bus",
+        "",
+        f"Written by `python -m quietline` (quietline/production.py) in the run {run_name}.",
+        "",
+        f"Three-line buses of {DRAWN_POINT['cell']} at eta {DRAWN_POINT['eta']:g} and {DRAWN_POINT['length_um']} um, "
+        "one production deck each. The equal bus gives every line the middle wire's ground capacitance, as the "
+        "analytic core and the tables assume. The drawn bus gives its outer wires the edge wire's, as the layout has "
+        "them. Times are far-end delays from the driver's input in ps, and glitch peaks are in mV.",
+        "",
+        "| kit | figure | equal | drawn | drawn less equal |",
+        "|---|---|---|---|---|",
+    ]
+    for kit_name in kits:
+        equal, drawn = figures[(kit_name, False)], figures[(kit_name, True)]
+        for key in equal:
+            if isinstance(equal[key], dict):
+                first, second = equal[key]["total"] * 1e12, drawn[key]["total"] * 1e12
+                lines.append(f"| {kit_name} | {key.replace('_', ' ')} delay | {first:.1f} | {second:.1f} | "
+                             f"{second - first:+.1f} |")
+            else:
+                first, second = equal[key] * 1e3, drawn[key] * 1e3
+                lines.append(f"| {kit_name} | {key.replace('_', ' ')} peak | {first:.1f} | {second:.1f} | "
+                             f"{second - first:+.1f} |")
+    folder = Path(build) / "wires"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "drawn_bus.md").write_text("\n".join(lines) + "\n")
     return figures

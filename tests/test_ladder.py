@@ -1,6 +1,6 @@
 import pytest
 
-from quietline import bus, ladder, modes
+from quietline import bus, ladder, modes, wires
 from quietline.bus import Bus, ideal_deck
 from quietline.bus import Point
 from quietline.pool import Pool
@@ -205,16 +205,23 @@ def write_library(build, kit_name, rise_ohm, fall_ohm, pin_farad, units=("ns", "
                                    loads=", ".join(f"{load:g}" for load in loads), rise=row(rise_ohm), fall=row(fall_ohm)))
 
 
+# a wire model whose ends all differ: the densest middle wire has the least ground capacitance and the
+# widest edge wire the most
+MODEL = wires.WireModel([wires.PerMicron(0.14, 0.9, 7e-18, 46e-18, 110e-18),
+                         wires.PerMicron(0.5, 0.9, 20e-18, 52e-18, 60e-18),
+                         wires.PerMicron(1.6, 0.9, 40e-18, 62e-18, 24e-18)])
+
+
 def test_driver_range_by_hand(tmp_path):
     write_library(tmp_path, "hd", 500.0, 2000.0, 4e-15)
     write_library(tmp_path, "hdll", 4000.0, 800.0, 5e-15)
-    pairs, info = ladder.driver_range(tmp_path)
+    pairs, info = ladder.driver_range(tmp_path, MODEL)
     assert info["r_drv_ohm"] == pytest.approx([500.0, 4000.0])
     assert info["c_in_farad"] == pytest.approx([4e-15, 5e-15])
-    long_ohm, short_ohm = ladder.MET1_OHM_PER_UM * 2000, ladder.MET1_OHM_PER_UM * 200
-    assert pairs[0] == pytest.approx((500 / long_ohm, 4e-15 / (ladder.MET1_EDGE_F_PER_UM * 2000)), rel=1e-5)
-    assert pairs[1] == pytest.approx((4000 / long_ohm, 5e-15 / (ladder.MET1_MIDDLE_F_PER_UM * 2000)), rel=1e-5)
-    assert pairs[2] == pytest.approx((500 / short_ohm, 4e-15 / (ladder.MET1_EDGE_F_PER_UM * 200)), rel=1e-5)
+    # 0.9 ohm/um over 2000 um is 1800 ohm, over 200 um 180 ohm
+    assert pairs[0] == pytest.approx((500 / 1800, 4e-15 / (62e-18 * 2000)), rel=1e-5)
+    assert pairs[1] == pytest.approx((4000 / 1800, 5e-15 / (7e-18 * 2000)), rel=1e-5)
+    assert pairs[2] == pytest.approx((500 / 180, 4e-15 / (62e-18 * 200)), rel=1e-5)
 
 
 def test_driver_range_in_both_orders(tmp_path):
@@ -222,7 +229,7 @@ def test_driver_range_in_both_orders(tmp_path):
     write_library(tmp_path / "a", "hdll", 4000.0, 800.0, 5e-15)
     write_library(tmp_path / "b", "hd", 4000.0, 800.0, 5e-15)
     write_library(tmp_path / "b", "hdll", 500.0, 2000.0, 4e-15)
-    assert ladder.driver_range(tmp_path / "a") == ladder.driver_range(tmp_path / "b")
+    assert ladder.driver_range(tmp_path / "a", MODEL) == ladder.driver_range(tmp_path / "b", MODEL)
 
 
 def test_driver_range_reads_the_units_of_the_header(tmp_path):
@@ -230,7 +237,7 @@ def test_driver_range_reads_the_units_of_the_header(tmp_path):
     write_library(tmp_path / "a", "hdll", 4000.0, 800.0, 5e-15)
     write_library(tmp_path / "b", "hd", 500.0, 2000.0, 4e-15, units=("ps", "ff"))
     write_library(tmp_path / "b", "hdll", 4000.0, 800.0, 5e-15, units=("ps", "ff"))
-    first, second = ladder.driver_range(tmp_path / "a"), ladder.driver_range(tmp_path / "b")
+    first, second = ladder.driver_range(tmp_path / "a", MODEL), ladder.driver_range(tmp_path / "b", MODEL)
     assert second[1]["r_drv_ohm"] == pytest.approx(first[1]["r_drv_ohm"])
     assert second[1]["c_in_farad"] == pytest.approx(first[1]["c_in_farad"])
 
@@ -238,13 +245,20 @@ def test_driver_range_reads_the_units_of_the_header(tmp_path):
 def test_driver_range_without_a_library_fails(tmp_path):
     write_library(tmp_path, "hd", 500.0, 2000.0, 4e-15)
     with pytest.raises(ladder.LadderError, match="hdll"):
-        ladder.driver_range(tmp_path)
+        ladder.driver_range(tmp_path, MODEL)
 
 
 def test_report_states_the_driver_range_in_ohm_and_femtofarad():
-    info = {"r_drv_ohm": [403.2, 4007.0], "c_in_farad": [4.70e-15, 5.08e-15]}
-    text = "\n".join(ladder.production_section({}, 20, [], info))
+    info = {"r_drv_ohm": [403.2, 4007.0], "c_in_farad": [4.70e-15, 5.08e-15], "ohm_per_um": 0.89285,
+            "ground_f_per_um": [7.331e-18, 61.99e-18]}
+    text = "\n".join(ladder.production_section({}, 20, [], info, (1, 4, 15.39)))
     assert "R_drv spans 403 to 4007 Ohm and the receiver's C_in 4.70 to 5.08 fF." in text
+    assert "met1 0.8929 Ohm/um and 7.33 to 61.99 aF/um to ground" in text
+    assert "eta 1, 4, 15.39 per neighbour" in text
+
+
+def test_production_range_reaches_the_largest_eta_of_the_wire_model():
+    assert ladder.production_etas(MODEL) == (1, 4, round(110 / 7, 2))
 
 
 def test_a_second_study_in_the_same_build_replaces_the_first(tmp_path):

@@ -76,6 +76,8 @@ class Project:
         monkeypatch.setattr(drivers, "characterise", characterise)
         monkeypatch.setattr(cli, "ladder_study", lambda *args: self.steps.append("ladder"))
         monkeypatch.setattr(cli, "idealised_checks", lambda *args: self.steps.append("idealised"))
+        monkeypatch.setattr(cli, "wire_model", lambda *args: self.steps.append("wires"))
+        monkeypatch.setattr(cli, "drawn_bus", lambda *args: self.steps.append("drawn"))
 
     def run(self, *argv):
         return cli.main([*argv, "--build", str(self.build)])
@@ -152,16 +154,17 @@ def test_models_with_a_kit_names_the_steps_it_leaves_out(project, capsys):
     assert project.run("models", "--kit", "hd") == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if "leaves out" in line]
     assert len(lines) == 1
-    assert "ladder study" in lines[0] and "reads both kits' libraries" in lines[0]
+    assert "ladder study" in lines[0] and "read both kits' libraries" in lines[0]
     assert "idealised checks" in lines[0]
-    assert "ladder" not in project.steps and "idealised" not in project.steps
+    assert "wire model" in lines[0] and "drawn bus" in lines[0]
+    assert not {"wires", "ladder", "idealised", "drawn"} & set(project.steps)
     assert project.characterised == [INV_2, BUF_8]
 
 
 def test_models_on_both_kits_runs_every_step(project, capsys):
     assert project.run("models") == 0
     assert "leaves out" not in capsys.readouterr().out
-    assert project.steps[-2:] == ["ladder", "idealised"]
+    assert project.steps[-4:] == ["wires", "ladder", "idealised", "drawn"]
     assert [kit_name for kit_name, _, _ in project.extracted] == ["hdll", "hd"]
 
 

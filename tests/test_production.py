@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 from string import Template
 
@@ -153,3 +154,19 @@ def test_wide_spread_floor_of_two_picoseconds(spread_ps, wide):
     figures = production.window_figures(values, 1.8, 1.0)
     assert figures["quiet_rise"]["total"] == pytest.approx(20e-12)
     assert figures["quiet_rise"]["wide_spread"] is wide
+
+
+def test_drawn_bus_deck_gives_the_outer_wires_the_edge_value(small_build):
+    build, _ = small_build
+    from quietline import wires
+    model = wires.WireModel([wires.PerMicron(0.14, 0.9, 7e-18, 46e-18, 110e-18),
+                             wires.PerMicron(1.6, 0.9, 39e-18, 62e-18, 24e-18)])
+    (build / "wires").mkdir(exist_ok=True)
+    wires.model_path(build).write_text(json.dumps(model.data()))
+    deck, _ = production.production_deck("hd", "buf_8", "three", 110 / 7, 100, build=build, drawn=True)
+    text = deck.text()
+    # at the densest spacing: 0.7 fF to ground for the middle wire, 4.6 fF for the outer ones
+    assert "cline=7.000000e-16" in text and "cline_edge=4.600000e-15" in text
+    assert "cg1_1 l1_1 0 {cline_edge/" in text and "cg2_1 l2_1 0 {cline/" in text
+    with pytest.raises(production.ProductionError, match="three-line"):
+        production.production_deck("hd", "buf_8", "two", 2.0, 100, build=build, drawn=True)
