@@ -71,8 +71,11 @@ from the runs named beside them.
        apart.
      - Every line of a generated bus takes ``cline``; ``tests/test_bus.py`` sums each line's
        ground capacitance. ``python -m quietline idealised`` checks m0 and m1 of every topology and
-       mode within 1 % and reports the Pade delay and slope. The drawn bus waits for the wire model.
-     - built but for the drawn bus
+       mode within 1 % and reports the Pade delay and slope. The drawn three-wire bus, whose outer
+       wires take the wire model's edge value, is a production deck variant that
+       ``tests/test_wires.py`` and ``tests/test_production.py`` check element by element, and
+       ``reports/drawn_bus.md`` sets it beside the equal bus at one point.
+     - built
    * - DR-7 CI over its 60 minutes on 2 cores
      - high
      - One model load per adaptive sample and faults that re-ran whole steps made CI about
@@ -131,7 +134,7 @@ Review of the first landing
 ===========================
 
 The first landing was tried as a new user would, its figures were checked against independently
-written decks, and its code and tests were read against the project's rules. Four of its findings
+written decks, and its code and tests were read against the project's rules. Seven of its findings
 concern this tree's parts.
 
 .. list-table::
@@ -155,6 +158,18 @@ concern this tree's parts.
        against the ladder's own peak. ``reports/ladder.md`` counts the printed entries each ladder
        reproduces.
      - built
+   * - DR-16 Weak drivers refused on long buses
+     - high
+     - inv_2 on a 2000 um three-line bus at eta 15.3 loads its driver with 0.47 pF, outside its
+       0.229 pF table, so the aggressor alignment could not be looked up.
+     - Each cell's load axis ends at its kit max_capacitance, and each twin pair's length axis at
+       99 % of the length at which the three-line bus at the largest eta reaches the smaller
+       max_capacitance of the twins.
+     - ``quietline.wires.length_bound`` and ``pair_bounds``; ``tests/test_wires.py`` holds the
+       bound against a hand calculation, and the a22oi_1 pair from the kits' max_capacitance, whose load at the
+       axis end stays below both twins' limits in either order. ``reports/wires.md`` gives every
+       pair's axis. The load axis of the four cells not characterised yet waits for them.
+     - built for the length axes
    * - DR-19 The production N was computed but not read
      - medium
      - A production deck took N from its caller, and a test built one at N = 5.
@@ -182,6 +197,23 @@ concern this tree's parts.
      - ``tests/test_pending.py``: each of those rows fails, the same rows without a miss stand
        only while their part has no code, and the project's own list passes.
      - built
+   * - DR-24 Twins on different length axes
+     - medium
+     - Bounded by each cell's own max_capacitance, hdll a22oi_1 would end at 175 um and hd
+       a22oi_1 at 362 um.
+     - One length axis for both twins of a pair.
+     - ``length_bound`` takes both twins and returns one end, the same in either order
+       (``tests/test_wires.py``). The held-out set waits for the unseen-point check.
+     - built for the axis
+   * - DR-25 Length axis ending on max_capacitance
+     - low
+     - The kit's last load index lies just below max_capacitance in four cells (hdll a22oi_1
+       0.0453286 against 0.0453290 pF).
+     - The load axis ends at max_capacitance exactly, and the length axis at 99 % of its bound.
+     - The length axis ends at 99 % of the bound (``tests/test_wires.py``). inv_2 and buf_8, the
+       cells characterised so far, have their last index at max_capacitance in both kits; the
+       cells whose last index differs from it are not characterised yet.
+     - built for the length axis
 
 Second review
 =============

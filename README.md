@@ -2,7 +2,7 @@
 
 quiet-line predicts crosstalk delay, slew and glitch tables for capacitively coupled RC buses driven by sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins. The closed-form analysis of the coupled RC lines paper is the prior, a scikit-learn regression corrects it with the project's own ngspice runs, and the results reach OpenSTA as Liberty, SPEF and SDF. Every number in the written models comes from ngspice runs of the kits' extracted cell netlists on this machine. No table is copied from a shipped library.
 
-The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the inv_2 and buf_8 twin pairs at tt_025C_1v80 signed off by `signoff run`, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, and the analytic core with its idealised checks. The steps that are not built yet are listed in `signoff/pending`.
+The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the inv_2 and buf_8 twin pairs at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, and the analytic core with its idealised checks. The steps that are not built yet are listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -31,10 +31,12 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 
 | command | what it runs |
 |---|---|
-| `models` | extraction and NLDM characterisation of inv_2 and buf_8 in hdll and hd, then the ladder study and the idealised checks |
+| `models` | extraction and NLDM characterisation of inv_2 and buf_8 in hdll and hd, then the wire model, the ladder study, the idealised checks and the drawn three-wire bus |
 | `sample` | the fixed CI sample, today the same steps as `models` |
 | `drivers --kit KIT --cell CELL` | characterises the named cells and merges them into the kit's library |
-| `ladder` | the lumped-ladder study on `build/lib/hd` and `build/lib/hdll` |
+| `layouts` | draws the three-wire met1 layouts into `layouts/` with Magic |
+| `wires` | extracts the layouts with Magic and builds the wire model into `build/wires/` |
+| `ladder` | the lumped-ladder study on `build/lib/hd`, `build/lib/hdll` and the wire model |
 | `idealised` | the moment and exact-peak checks of the analytic core, and its report |
 
 | option | commands | meaning |
@@ -46,7 +48,7 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 | `--keep-netlists` | `models`, `sample`, `drivers` | characterises the netlists already in `build/extracted` |
 | `--check WHICH` | `idealised` | all, moments or peaks |
 
-`models`, `sample` and `drivers` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the ladder study, which reads both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
+`models`, `sample`, `drivers`, `layouts` and `wires` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
 
 ## Tools
 
@@ -57,7 +59,7 @@ The project needs these tools on the PATH, where the machine installs them. CI i
 | ngspice 45 | every simulation |
 | `signoff` | cell extraction (`signoff extract`) and the project's sign-off (`signoff run`) |
 | OpenSTA (`sta`), Yosys | read by `signoff run`, and later by the project's own Tcl |
-| Magic | the wire model, once built |
+| Magic | the wire layouts and their extraction |
 | Python 3.11 | the package `quietline` |
 
 The kits are read from `$PDK_ROOT`: sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll.
@@ -69,6 +71,20 @@ The virtual environment holds the packages of `pyproject.toml` from PyPI: numpy,
 `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` judge the written libraries against fresh ngspice runs of the cells, which signoff extracts from the kit layouts itself. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the one list of unmet items and of parts not built yet. No release is made while it holds a row.
 
 The list holds no accuracy gate. A unit test reads it and fails on a row of signoff's arcs or reference check (a missed cell is left out of the Liberty and listed as present instead), on a row of the project's own gates with a measured miss, and on a "not built yet" row of a part that has code.
+
+## Wire model
+
+Every wire of a bus is met1 at its minimum width of 0.14 um. `layouts/` holds three parallel wires drawn by `tcl/wires.tcl` at the spacings 0.14, 0.2, 0.28, 0.4, 0.56, 0.8, 1.12 and 1.6 um, each at 100 um and 200 um, and at 0.17 and 0.95 um, which the model never uses. `python -m quietline wires` extracts each layout with Magic and the sky130A technology, one run folder a worker, and takes the 200 um figures less the 100 um figures as the values per micron without the wire ends. A failed Magic run or an extraction that cannot be read stops the step with the layout's name and the lines that failed.
+
+| quantity | wire |
+|---|---|
+| resistance | any, from Magic's resistance extraction between the ports at both ends |
+| ground capacitance | the middle wire w2, and the edge wires w1 and w3 |
+| coupling capacitance | between neighbours, w1 to w2 and w2 to w3, which must agree |
+
+`quietline.wires` interpolates each quantity by a monotone cubic in log spacing, and gives eta of the middle and the edge wire against spacing and spacing against eta. A spacing or eta outside the layouts is refused. The step fails when the check layouts miss the interpolation by more than 2 % or the resistance misses met1's sheet resistance from Magic's technology file by more than 2 %.
+
+Every later step reads the model. A two-line bus takes the edge wire at its eta and every other topology the middle wire, with all lines of a bus at that ground capacitance. The ladder study's production range reaches the largest eta of the middle wire. Each twin pair's length axis runs from 20 um to 99 % of the length at which the three-line bus at that eta loads its driver, with its ground capacitance, its coupling to both neighbours and the receiver's pin, to the smaller max_capacitance of the two twins, and to 2000 um at most. The drawn three-wire bus, whose outer wires carry the edge value as in the layout, is a production deck variant that is reported beside the equal bus at one point and never tabled.
 
 ## Bus decks
 
@@ -112,8 +128,10 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 
 | path | contents |
 |---|---|
-| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `modes`, `bus`, `production`, `ladder`, `analytic`, `idealised`, `pending` and the deck templates in `decks/` |
+| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `modes`, `bus`, `production`, `ladder`, `analytic`, `idealised`, `pending` and the deck templates in `decks/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
+| `layouts/` | the generated Magic layouts of the wire model |
+| `tcl/` | the Magic scripts that draw and extract the layouts |
 | `tests/` | unit tests, the fault scripts in `tests/faults/`, and the project's own test inputs in `tests/cases/` |
 | `doc/` | the design-review table and the CI budget |
 | `reports/` | short reports of measured figures, each naming the run that made it |
@@ -127,12 +145,15 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 | `build/lib/KIT/CORNER.lib` | NLDM Liberty of the characterised cells |
 | `build/lib/KIT/CORNER.json` | refinement rounds, decks, ngspice runs, grid size and wall time of each cell |
 | `build/lib/KIT/CORNER/CELL.json` | the tables of one characterised cell and the hash of the netlist it was made from |
+| `build/wires/model.json` | the per-micron values of the wire model at each spacing |
+| `build/wires/report.md` | the wire model, its checks and the length axis of each twin pair |
+| `build/wires/drawn_bus.md` | the drawn three-wire bus beside the equal bus |
 | `build/ladder/production_n` | the ladder size N of every production deck |
 | `build/ladder/report.md` | the paper's six tables on both ladders, and the production-range errors of each candidate N |
 | `build/ladder/errors.json` | the worst errors of each candidate N |
 | `build/idealised/report.md` | the idealised checks and the reported figures |
 | `build/cache/` | measured values of every passing run with the record of the run that made it, keyed by deck, models, simulator and the convergence check's settings |
-| `build/runs/workerN/` | the decks and logs of the last runs of each worker |
+| `build/runs/workerN/` | the decks, Magic scripts and logs of the last runs of each worker |
 | `build/signoff/NAME/` | signoff's report and logs of the last `signoff run` of each configuration |
 
 A damaged cache entry is named in the log, moved aside as `KEY.json.damaged` and simulated again.
