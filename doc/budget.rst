@@ -2,8 +2,9 @@ CI budget
 =========
 
 CI must finish within 60 minutes on 2 cores. The figures below are wall times printed by
-``.ci/run`` itself, for a run under ``taskset -c 0,1`` on a clean clone of commit 29b59ba with an
-empty cache and an empty home folder, on 2026-12-20. The run ended with exit status 0.
+``.ci/run`` itself, for a run under ``taskset -c 0,1`` on a clean clone of commit 56a0932 with an
+empty cache and an empty home folder, on 2026-12-20, while other work ran on the machine's other
+cores. The run ended with exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -15,34 +16,38 @@ empty cache and an empty home folder, on 2026-12-20. The run ended with exit sta
      - 0 s
      - make, rsync and patch were already installed
    * - python environment
-     - 25 s
+     - 40 s
      - a virtual environment with numpy, scipy, scikit-learn, joblib, liberty-parser, sympy and pytest
    * - unit tests
-     - 34 s
-     - 353 tests; the Liberty hand check, the production bus tests and their written-out deck, the
-       opposite-end peaks, the end-loaded ladder, the DR-1 ring and the pool's real runs call ngspice
+     - 58 s
+     - 402 tests; the Liberty hand check, the production bus tests and their written-out deck, the
+       opposite-end peaks, the end-loaded ladder, the DR-1 ring, the pool's real runs and the
+       extraction of all twenty wire layouts call ngspice or Magic
    * - CI sample
-     - 528 s
-     - extraction and NLDM characterisation of inv_2 and buf_8 in both kits (about 245 s), the
-       lumped-ladder study on both ladder forms (244 s) and the idealised checks (38 s)
+     - 617 s
+     - extraction and NLDM characterisation of inv_2 and buf_8 in both kits (about 275 s), the
+       wire model (7 s), the lumped-ladder study on both ladder forms (282 s), the idealised
+       checks (38 s) and the drawn three-wire bus (14 s)
    * - ``signoff run signoff/hd.toml``
-     - 5 s
+     - 4 s
      - every check of the hd library
    * - ``signoff run signoff/hdll.toml``
-     - 110 s
-     - every check of the hdll library and its three faults (104 s, most of it the rebuild of buf_8)
+     - 125 s
+     - every check of the hdll library and its three faults
    * - all of CI
-     - 702 s
+     - 844 s
      -
 
-The run of fac03f3 before it took 743 s in all. The ladder study now runs the 24 decks of the
-end-loaded ladder besides the 42 of the T-ladder.
+The run of 29b59ba before the wire model took 702 s in all, with 528 s for the CI sample, on an
+otherwise idle machine. The ladder study runs the 24 decks of the end-loaded ladder besides the 42
+of the T-ladder.
 
 Each step against its line of the architecture's budget table: environment and unit tests took
-59 s of 2 min, the NLDM of the four characterised cells about 245 s of the 20 min for twelve,
-the ladder study and idealised checks 282 s of 5 min, and every ``signoff run`` with its faults
-115 s of 6 min. The wire model, reduced drivers, surrogate and writers are not built, so their
-lines were not measured.
+98 s of 2 min, the NLDM of the four characterised cells about 275 s of the 20 min for twelve,
+the wire model 7 s of 2 min, the ladder study and idealised checks 320 s of 5 min, and every
+``signoff run`` with its faults 129 s of 6 min. The ladder study and idealised checks passed their
+line by 20 s in this run, on a loaded machine; together they took 282 s in the idle run of 29b59ba. The
+reduced drivers, surrogate and writers are not built, so their lines were not measured.
 
 Characterisation
 ----------------
@@ -64,22 +69,22 @@ took about 7 s. The rounds, decks and times of each cell in the run of fac03f3:
      - 3
      - 21
      - 14 x 17
-     - 29 s
+     - 33 s
    * - sky130_fd_sc_hdll__buf_8
      - 2
      - 13
      - 8 x 11
-     - 46 s
+     - 48 s
    * - sky130_fd_sc_hd__inv_2
      - 3
      - 22
      - 15 x 18
-     - 36 s
+     - 35 s
    * - sky130_fd_sc_hd__buf_8
      - 3
      - 30
      - 13 x 19
-     - 130 s
+     - 155 s
 
 Lumped-ladder study
 -------------------

@@ -1,6 +1,6 @@
 # Lumped-ladder study
 
-Written by `python -m quietline` (quietline/ladder.py) in the run `python -m quietline sample` at 29b59ba on 2026-12-20.
+Written by `python -m quietline` (quietline/ladder.py) in the run `python -m quietline sample` at 56a0932 on 2026-12-20.
 
 Every figure below comes from ideal-source ngspice transients with R = 1 kOhm, C = 1 pF and steps at
 t = 0, observed at the victim's far end. Two ladders are run. The T-ladder, which every production deck
@@ -121,23 +121,23 @@ An entry agrees when it lies within 0.20 point of the printed one, and a dash on
 ## Production ladder size
 
 The production range holds the paper's cases against N = 40, all three topologies with both drive
-ends, eta 1, 4, 15.3 per neighbour, and these (R_T, C_T) pairs besides (0, 0), all on the T-ladder:
+ends, eta 1, 4, 15.39 per neighbour (the last the wire model's largest), and these (R_T, C_T) pairs besides (0, 0), all on the T-ladder:
 
 | R_T | C_T | from |
 |---|---|---|
-| 0.2255 | 0.0511 | strongest driver, smallest receiver, 2000 um |
-| 2.244 | 0.3435 | weakest driver, largest receiver, 2000 um |
-| 2.255 | 0.511 | strongest driver, smallest receiver, 200 um |
+| 0.2255 | 0.03791 | strongest driver, smallest receiver, 2000 um |
+| 2.244 | 0.3467 | weakest driver, largest receiver, 2000 um |
+| 2.255 | 0.3791 | strongest driver, smallest receiver, 200 um |
 
-R_drv spans 403 to 4007 Ohm and the receiver's C_in 4.70 to 5.08 fF.
+R_drv spans 403 to 4007 Ohm and the receiver's C_in 4.70 to 5.08 fF. The wire model gives met1 0.8929 Ohm/um and 7.33 to 61.99 aF/um to ground.
 
 | N | worst delay % | worst slew % | worst glitch mV | worst delay at | meets the bounds |
 |---|---|---|---|---|---|
-| 1 | 279.29 | 60.22 | 567.15 | three opposite-end in_phase eta 15.3 R_T 0.225468 C_T 0.051097 | no |
-| 2 | 131.15 | 18.00 | 286.93 | three opposite-end in_phase eta 15.3 R_T 0.225468 C_T 0.051097 | no |
-| 3 | 76.96 | 12.45 | 167.70 | three opposite-end in_phase eta 15.3 R_T 0.225468 C_T 0.051097 | no |
-| 5 | 34.92 | 6.12 | 68.05 | three opposite-end in_phase eta 15.3 R_T 0.225468 C_T 0.051097 | no |
-| 10 | 8.23 | 2.63 | 10.62 | three opposite-end in_phase eta 15.3 R_T 0.225468 C_T 0.051097 | no |
-| 20 | 1.27 | 0.63 | 0.59 | three opposite-end in_phase eta 15.3 R_T 0.225468 C_T 0.051097 | yes |
+| 1 | 281.04 | 61.00 | 567.86 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
+| 2 | 132.87 | 17.62 | 287.52 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
+| 3 | 78.38 | 12.33 | 168.18 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
+| 5 | 35.71 | 6.00 | 68.35 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
+| 10 | 8.65 | 2.56 | 10.71 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
+| 20 | 1.37 | 0.65 | 0.59 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | yes |
 
 The production ladder size is N = 20: the smallest candidate under 4 % on delay and slew and 5 mV on glitch peaks.
