@@ -46,7 +46,7 @@ Each step against its line of the architecture's budget table: environment and u
 98 s of 2 min, the NLDM of the four characterised cells about 275 s of the 20 min for twelve,
 the wire model 7 s of 2 min, the ladder study and idealised checks 320 s of 5 min, and every
 ``signoff run`` with its faults 129 s of 6 min. The ladder study and idealised checks passed their
-line by 20 s in this run, on a loaded machine; together they took 282 s in the idle run of 29b59ba. The
+line by 20 s in this run, on a loaded machine. Together they took 282 s in the idle run of 29b59ba. The
 reduced drivers, surrogate and writers are not built, so their lines were not measured.
 
 Characterisation
