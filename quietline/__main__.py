@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, production, wires
+from . import bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, production, reference, wires
 from .pool import Pool, SimulationError
 
 FIRST_CELLS = ("inv_2", "buf_8")
@@ -21,7 +21,7 @@ KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires")
 # every error a step raises on purpose; each ends the command with one line and exit status 1
 STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
                production.ProductionError, idealised.IdealisedError, bus.BusError, logic.FunctionError,
-               modes.ModeError, wires.WireError, OSError)
+               modes.ModeError, wires.WireError, reference.ReferenceError, OSError)
 
 
 def log(text):
@@ -268,14 +268,15 @@ def parser():
                        ("layouts", "draws the three-wire met1 layouts into layouts/ with Magic"),
                        ("wires", "extracts the layouts and builds the wire model"),
                        ("ladder", "the lumped-ladder study on the libraries in build/lib"),
-                       ("idealised", "moment and exact-peak checks of the analytic core")):
+                       ("idealised", "moment and exact-peak checks of the analytic core"),
+                       ("kit-median", "the kit median error of each cell from the last signoff runs")):
         command = sub.add_parser(name, help=text)
         command.add_argument("--build", default="build", help="the build folder (default: build)")
         command.add_argument("--workers", type=worker_count, default=None,
                              help="ngspice runs at once, 1 or more (default: one a CPU the process may use)")
         if name == "idealised":
             command.add_argument("--check", choices=("all", "moments", "peaks"), default="all")
-        if name not in ("ladder", "idealised"):
+        if name in ("models", "sample", "drivers"):
             command.add_argument("--kit", action="append", choices=sorted(kit.KITS), required=name == "drivers",
                                  help="a kit to characterise; repeat for more" +
                                       ("" if name == "drivers" else " (default: hdll and hd)"))
@@ -296,6 +297,12 @@ def run(args):
         return
     if args.command == "ladder":
         ladder_study(args.build, args.workers, "python -m quietline ladder")
+        return
+    if args.command == "kit-median":
+        path = Path(args.build) / "reports" / "kit_median.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(reference.report(args.build, run_name("signoff run")))
+        log(f"wrote {path}")
         return
     if args.command == "layouts":
         draw_layouts(args.build, args.workers)
