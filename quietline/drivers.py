@@ -1,3 +1,4 @@
+import bisect
 import json
 import re
 from dataclasses import dataclass, field
@@ -28,6 +29,19 @@ SELF_FARADS_PER_DRIVE = 2e-15
 LEAD = 50e-12
 STEPS_PER_WINDOW = 1000
 GROUP_RATIO = 4.0
+
+# The guess misses the inner stages and stacks of the multi-input cells. hdll a22oi_1 at its
+# smallest load and fastest slew took 163 ps to 50 % and 143 ps from 20 % to 80 %, and its output
+# had not settled at the end of a 440 ps window. A larger guess for every cell coarsens every
+# maximum step instead (at 8 fF a drive, the switching energy of hdll inv_2 moved by 2 % in the
+# re-run). So settling decks measure how long each input takes to settle after its ramp, at the
+# smallest and the largest load and the fastest and the slowest slew: the delay plus
+# SETTLE_TRANSITIONS times the 20 % to 80 % time (an exponential edge takes 2.8 of them from 50 %
+# to 99 %), less half the ramp. No window is shorter than SETTLE_MARGIN times this, interpolated to
+# the deck's largest load, and a settling deck's own windows are PROBE_SETTLE long at least.
+PROBE_SETTLE = 3e-9
+SETTLE_TRANSITIONS = 3.0
+SETTLE_MARGIN = 1.5
 
 POWER_PORTS = ("VPWR", "VPB")
 GROUND_PORTS = ("VGND", "VNB")
@@ -87,6 +101,8 @@ class Conditions:
 
 @dataclass
 class Arc:
+    """One sensitising side state of an input pin towards an output, with the sense it gives."""
+
     pin: str
     output: str
     sense: str
@@ -106,6 +122,12 @@ class ArcTables:
     fall_transition: np.ndarray
     rise_power: np.ndarray
     fall_power: np.ndarray
+    # the side state chosen as the slowest on the starting grid, whose tables were refined
+    state: dict = field(default_factory=dict)
+
+
+def no_other_state_slower():
+    return {"count": 0, "compared": 0, "worst_share": 0.0}
 
 
 @dataclass
@@ -120,6 +142,56 @@ class CellResult:
     rounds: int = 0
     decks: int = 0
     worst_between: dict = field(default_factory=dict)
+    # other states simulated at refined points: how many (compared), how many of them came out
+    # slower than the chosen state in cell_rise or cell_fall (count), and the largest excess as a
+    # share of the chosen state's delay (worst_share)
+    other_state_slower: dict = field(default_factory=no_other_state_slower)
+
+
+@dataclass
+class ArcSet:
+    """Every side state of one input towards one output, simulated in shared decks and refined on
+    one grid. The states fall into one group a sense; each group has its own slowest state and
+    becomes its own timing group."""
+
+    pin: str
+    output: str
+    arcs: list
+    slews: list
+    loads: list
+    # by position in arcs: the simulated points, and the leakage of every deck the state was in
+    points: list = field(init=False)
+    leakage: list = field(init=False)
+    # position in arcs of each sense's slowest state on the starting grid
+    chosen: dict = field(default_factory=dict)
+    done: bool = False
+    # (load, seconds) of the settling decks
+    settled: list = field(default_factory=list)
+    # the last grid simulated at every point, and the record of each tested cell
+    reference: tuple = ()
+    tested: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.points = [{} for _ in self.arcs]
+        self.leakage = [{"low": [], "high": []} for _ in self.arcs]
+
+    @property
+    def groups(self):
+        found = {}
+        for index, arc in enumerate(self.arcs):
+            found.setdefault(arc.sense, []).append(index)
+        return found
+
+    def settle_time(self, load):
+        """Settling of the input at a load, interpolated between the settling decks' loads."""
+        if not self.settled:
+            return 0.0
+        loads, seconds = zip(*sorted(self.settled))
+        return float(np.interp(load, loads, seconds))
+
+    def tables(self, slews, loads, conditions):
+        return [arc_values(self.points[index], self.leakage[index], arc, slews, loads, conditions)
+                for index, arc in enumerate(self.arcs)]
 
 
 def drive_strength(cell):
@@ -138,15 +210,41 @@ def merged(axis, extra):
 
 
 def cell_arcs(view):
+    """Every sensitising side state of every input towards every output, grouped by sense."""
     inputs = view.inputs
     found = []
     for output in view.outputs:
         for pin in inputs:
-            for side, sense in logic.arcs(output.function, inputs, pin):
-                found.append(Arc(pin, output.name, sense, side))
+            for sense, sides in logic.by_sense(logic.arcs(output.function, inputs, pin)).items():
+                found += [Arc(pin, output.name, sense, side) for side in sides]
     if not found:
         raise DriverError(f"{view.name} has no timing arc in its function")
     return found
+
+
+def arc_sets(arcs, slews, loads):
+    """One ArcSet for each input and output, in the order of the arcs."""
+    found = {}
+    for arc in arcs:
+        found.setdefault((arc.pin, arc.output), []).append(arc)
+    return [ArcSet(pin, output, members, list(slews), list(loads)) for (pin, output), members in found.items()]
+
+
+def starting_grid(view):
+    """The kit's index values, with the load axis ending exactly at the output's max_capacitance
+    in place of the kit's last load index, which lies a little above or below it in some cells."""
+    if view.index_1 is None or view.index_2 is None:
+        raise DriverError(f"{view.name} has no delay table index in the kit Liberty to start from")
+    limits = {pin.max_capacitance for pin in view.outputs}
+    if not limits or None in limits:
+        raise DriverError(f"an output of {view.name} has no max_capacitance in the kit Liberty")
+    if len(limits) > 1:
+        raise DriverError(f"the outputs of {view.name} differ in max_capacitance ({sorted(limits)})")
+    limit = limits.pop()
+    loads = list(view.index_2[:-1]) + [limit]
+    if len(loads) < 2 or any(upper <= lower for lower, upper in zip(loads, loads[1:])):
+        raise DriverError(f"{view.name}: max_capacitance {limit:g} does not end the kit's load index {view.index_2}")
+    return list(view.index_1), loads
 
 
 def port_nodes(cell, ports, pin, output, side, input_node, output_node, power):
@@ -191,41 +289,47 @@ def load_groups(loads):
     return groups
 
 
-def window_length(cell, slew, loads, conditions):
+def window_length(cell, slew, loads, conditions, settle_time=0.0):
+    """The ramp and a lead, then twelve guessed time constants at the largest load, or SETTLE_MARGIN
+    times the input's measured settling when that is longer."""
     ramp = conditions.ramp(slew)
     resistance = OHMS_PER_DRIVE / drive_strength(cell)
     capacitance = max(loads) * conditions.cap_unit + SELF_FARADS_PER_DRIVE * drive_strength(cell)
-    return LEAD + ramp + WINDOW_TAUS * resistance * capacitance
+    return LEAD + ramp + max(WINDOW_TAUS * resistance * capacitance, SETTLE_MARGIN * settle_time)
 
 
-def arc_deck(cell, netlist, arc, slews, loads, conditions, corner, tag, rerun=False):
-    """One deck for one arc, side state and group of loads: a slew sweep, one transient a slew,
-    one copy of the cell a load. In each transient the input rises in the first window and falls
-    in the second; the input states are held for an operating point each, for leakage.
+def pin_deck(cell, netlist, copies, slews, conditions, corner, tag, rerun=False, settle_time=0.0):
+    """One deck for one input pin: a slew sweep, one transient a slew, and a copy of the cell for
+    each (arc, load) of copies, all driven by the same input ramp. Each copy ties its own side
+    inputs and measures its own output edge. In each transient the input rises in the first window
+    and falls in the second; the input is held low and then high for an operating point each, for
+    leakage.
     """
+    pins = {arc.pin for arc, _ in copies}
+    if len(pins) != 1:
+        raise DriverError(f"a deck of {cell} drives one input, not {sorted(pins)}")
+    pin = pins.pop()
     ports = kit.subcircuit_ports(netlist, cell)
-    copies = "\n".join(
-        instance_lines(cell, ports, index, arc.pin, arc.side, load, conditions, arc.output)
-        for index, load in enumerate(loads)
-    )
+    lines = "\n".join(instance_lines(cell, ports, index, arc.pin, arc.side, load, conditions, arc.output)
+                      for index, (arc, load) in enumerate(copies))
+    loads = [load for _, load in copies]
     vdd = conditions.vdd
     vin = conditions.input_threshold * vdd
     vout = conditions.output_threshold * vdd
     vlow, vhigh = conditions.lower * vdd, conditions.upper * vdd
-    rising_out = arc.sense == "positive_unate"
     measures, settle, values, windows = {}, {}, {}, {}
     runs = []
     for level, name in ((0, "low"), (vdd, "high")):
         runs.append(f"alter @vin[pwl] = [ 0 {level:g} 1 {level:g} ]")
         runs.append("op")
-        for load_index in range(len(loads)):
-            runs.append(f"let leak_{name}_{load_index} = i(vp_{load_index})")
-            runs.append(f"print leak_{name}_{load_index}")
-            measures[f"leak_{name}_{load_index}"] = "current"
+        for index in range(len(copies)):
+            runs.append(f"let leak_{name}_{index} = i(vp_{index})")
+            runs.append(f"print leak_{name}_{index}")
+            measures[f"leak_{name}_{index}"] = "current"
         runs.append("destroy all")
     for slew_index, slew in enumerate(slews):
         ramp = conditions.ramp(slew)
-        window = window_length(cell, slew, loads, conditions)
+        window = window_length(cell, slew, loads, conditions, settle_time)
         windows[slew_index] = window
         values[f"max_step_{slew_index}"] = f"{window / STEPS_PER_WINDOW:.6e}"
         pwl = [0, 0, LEAD, 0, LEAD + ramp, vdd, window + LEAD, vdd, window + LEAD + ramp, 0]
@@ -235,66 +339,72 @@ def arc_deck(cell, netlist, arc, slews, loads, conditions, corner, tag, rerun=Fa
         for edge in (0, 1):
             start, end = edge * window, (edge + 1) * window - LEAD / 2
             input_edge = "rise" if edge == 0 else "fall"
-            output_up = rising_out == (edge == 0)
-            output_edge = "rise" if output_up else "fall"
-            first, second = (vlow, vhigh) if output_up else (vhigh, vlow)
-            for load_index in range(len(loads)):
-                point = f"{edge}_{slew_index}_{load_index}"
+            for index, (arc, load) in enumerate(copies):
+                output_up = (arc.sense == "positive_unate") == (edge == 0)
+                output_edge = "rise" if output_up else "fall"
+                first, second = (vlow, vhigh) if output_up else (vhigh, vlow)
+                point = f"{edge}_{slew_index}_{index}"
                 runs += [
                     f"meas tran d{point} trig v(ain) val={vin:.6g} td={start:.6e} {input_edge}=1 "
-                    f"targ v(y_{load_index}) val={vout:.6g} td={start:.6e} {output_edge}=1",
-                    f"meas tran t{point} trig v(y_{load_index}) val={first:.6g} td={start:.6e} {output_edge}=1 "
-                    f"targ v(y_{load_index}) val={second:.6g} td={start:.6e} {output_edge}=1",
-                    f"meas tran q{point} integ i(va_{load_index}) from={start:.6e} to={end:.6e}",
-                    f"meas tran e{point} integ i(vp_{load_index}) from={start:.6e} to={end:.6e}",
-                    f"meas tran s{point} find v(y_{load_index}) at={end:.6e}",
+                    f"targ v(y_{index}) val={vout:.6g} td={start:.6e} {output_edge}=1",
+                    f"meas tran t{point} trig v(y_{index}) val={first:.6g} td={start:.6e} {output_edge}=1 "
+                    f"targ v(y_{index}) val={second:.6g} td={start:.6e} {output_edge}=1",
+                    f"meas tran q{point} integ i(va_{index}) from={start:.6e} to={end:.6e}",
+                    f"meas tran e{point} integ i(vp_{index}) from={start:.6e} to={end:.6e}",
+                    f"meas tran s{point} find v(y_{index}) at={end:.6e}",
                 ]
                 measures.update({f"d{point}": "time", f"t{point}": "time",
                                  f"q{point}": "charge", f"e{point}": "charge"})
                 settle[f"s{point}"] = vdd if output_up else 0.0
         runs.append("destroy all")
     text = Template((DECKS / "nldm.sp").read_text()).safe_substitute(
-        title=f"nldm {cell} {arc.pin}->{arc.output} {tag}",
+        title=f"nldm {cell} {pin} {tag}",
         temp=f"{conditions.temperature:g}",
         netlist=netlist.strip(),
         vdd=f"{vdd:g}",
         v_start="0",
-        copies=copies,
+        copies=lines,
         runs="\n".join(runs),
     )
-    deck = Deck(name=f"nldm.{cell}.{arc.pin}.{_side_tag(arc.side)}.{tag}", template=text, values=values,
-                measures=measures, corner=corner, settle=settle, vdd=vdd, rerun=rerun)
+    deck = Deck(name=f"nldm.{cell}.{pin}.{tag}", template=text, values=values, measures=measures,
+                corner=corner, settle=settle, vdd=vdd, rerun=rerun)
     return deck, windows
 
 
-def _side_tag(side):
+def side_tag(side):
     return "".join(f"{name}{level}" for name, level in sorted(side.items())) or "none"
 
 
-def point_values(slews, loads, windows, values, conditions):
-    """Raw figures of one deck by (slew, load) point, in Liberty units but for charge and energy."""
-    points = {}
-    for load_index, load in enumerate(loads):
+def point_values(slews, copies, windows, values, conditions):
+    """Raw figures of one deck for each copy, by (slew, load) point, in Liberty units but for
+    charge and energy; and each copy's leakage power with the input low and high."""
+    points, leakage = [], []
+    for index, (_, load) in enumerate(copies):
+        found = {}
         for slew_index, slew in enumerate(slews):
             entry = {"window": windows[slew_index] - LEAD / 2}
             for edge in (0, 1):
-                point = f"{edge}_{slew_index}_{load_index}"
+                point = f"{edge}_{slew_index}_{index}"
                 entry[f"delay{edge}"] = values[f"d{point}"] / conditions.time_unit
                 entry[f"transition{edge}"] = conditions.transition(values[f"t{point}"])
                 entry[f"charge{edge}"] = values[f"q{point}"]
                 entry[f"energy{edge}"] = values[f"e{point}"] * conditions.vdd
-            points[(slew, load)] = entry
-    leakage = {state: [values[f"leak_{state}_{load_index}"] * conditions.vdd for load_index in range(len(loads))]
-               for state in ("low", "high")}
+            found[(slew, load)] = entry
+        points.append(found)
+        leakage.append({state: values[f"leak_{state}_{index}"] * conditions.vdd for state in ("low", "high")})
     return points, leakage
 
 
 def arc_values(points, leakage, arc, slews, loads, conditions):
-    """Tables of one arc and side state on a grid, from the simulated points."""
+    """Tables of one arc and side state on a grid, from its simulated points; NaN where it was not
+    simulated."""
 
     def grid(name):
-        return np.array([[points[(slew, load)][name] for load in loads] for slew in slews])
+        return np.array([[points[(slew, load)][name] if (slew, load) in points else np.nan for load in loads]
+                         for slew in slews], dtype=float)
 
+    if not leakage["low"] or not leakage["high"]:
+        raise DriverError(f"arc {arc.pin}->{arc.output} {side_tag(arc.side)} has no leakage operating point")
     vdd = conditions.vdd
     rising_window = 0 if arc.sense == "positive_unate" else 1
     falling_window = 1 - rising_window
@@ -318,71 +428,400 @@ def arc_values(points, leakage, arc, slews, loads, conditions):
     }
 
 
-def missing_blocks(points, slews, loads):
-    """Rectangles of the grid not simulated yet: new slews at every load, then old slews at new loads.
+# A deck costs about as much as this many points besides its points (the model load and the
+# start of each transient), so two decks of one load group share one when that adds no more points.
+MERGE_POINTS = 4
 
-    The points simulated so far always form a full grid of known slews and known loads.
-    """
-    known_slews = {slew for slew, _ in points}
-    known_loads = {load for _, load in points}
-    new_slews = [slew for slew in slews if slew not in known_slews]
-    new_loads = [load for load in loads if load not in known_loads]
-    old_slews = [slew for slew in slews if slew in known_slews]
-    blocks = []
-    if new_slews:
-        blocks.append((new_slews, list(loads)))
-    if new_loads and old_slews:
-        blocks.append((old_slews, new_loads))
-    return blocks
+
+def deck_plan(needs, spare=()):
+    """Decks that simulate each arc at the points it needs: for each group of loads, the slews that
+    need the same copies share a deck, and two such decks merge when that adds MERGE_POINTS points
+    or fewer, all of arcs in spare. needs maps an arc's position to its set of (slew, load) points;
+    each deck is (slews, [(arc position, load), ...])."""
+    loads = sorted({load for points in needs.values() for _, load in points})
+    plan = []
+    for group in load_groups(loads):
+        members = set(group)
+        wanted = {(slew, (arc_index, load)) for arc_index, points in needs.items()
+                  for slew, load in points if load in members}
+        by_copies = {}
+        for slew in sorted({slew for slew, _ in wanted}):
+            copies = frozenset(copy for wanted_slew, copy in wanted if wanted_slew == slew)
+            by_copies.setdefault(copies, set()).add(slew)
+        decks = [(slews, set(copies)) for copies, slews in by_copies.items()]
+        while True:
+            best = None
+            for first in range(len(decks)):
+                for second in range(first + 1, len(decks)):
+                    slews = decks[first][0] | decks[second][0]
+                    copies = decks[first][1] | decks[second][1]
+                    extra = {(slew, copy) for slew in slews for copy in copies} - wanted
+                    if len(extra) > MERGE_POINTS or any(copy[0] not in spare for _, copy in extra):
+                        continue
+                    if best is None or len(extra) < best[0]:
+                        best = (len(extra), first, second, (slews, copies))
+            if best is None:
+                break
+            _, first, second, joined = best
+            decks = [deck for index, deck in enumerate(decks) if index not in (first, second)] + [joined]
+        plan += [(sorted(slews), sorted(copies, key=lambda copy: (copy[1], copy[0]))) for slews, copies in decks]
+    return plan
 
 
 def allowed(value):
     return np.maximum(ARC_PERCENT / 100 * np.abs(value), ARC_PS * 1e-3)
 
 
-def interpolation_misses(table, slews, loads, fine_slews, fine_loads):
-    """Slew and load intervals whose midpoints bilinear interpolation misses; and the worst share."""
+def grid_cells(slews, loads):
+    """Every cell of a grid as its bounds (slew_low, slew_high, load_low, load_high)."""
+    return [(slew_low, slew_high, load_low, load_high)
+            for slew_low, slew_high in zip(slews, slews[1:]) for load_low, load_high in zip(loads, loads[1:])]
+
+
+def test_points(cell):
+    """The points of a cell at which bilinear interpolation is checked: the middle of each edge and
+    the centre."""
+    slew_low, slew_high, load_low, load_high = cell
+    slew_middle, load_middle = (slew_low + slew_high) / 2, (load_low + load_high) / 2
+    return [(slew_middle, load_low), (slew_middle, load_high), (slew_low, load_middle), (slew_high, load_middle),
+            (slew_middle, load_middle)]
+
+
+def cell_misses(table, fine_slews, fine_loads, cells):
+    """For each cell, the worst miss of bilinear interpolation at its test points as a share of the
+    allowance, and whether a miss past REFINE_SHARE calls for a new slew and a new load."""
     slew_row = {value: row for row, value in enumerate(fine_slews)}
     load_column = {value: column for column, value in enumerate(fine_loads)}
-    bad_slews, bad_loads, worst = set(), set(), 0.0
 
     def value(slew, load):
-        return table[slew_row[slew], load_column[load]]
+        found = table[slew_row[slew], load_column[load]]
+        if not np.isfinite(found):
+            raise DriverError(f"no simulated value at slew {slew:g} and load {load:g} to check interpolation with")
+        return found
 
-    for slew_interval in range(len(slews) - 1):
-        slew_low, slew_high = slews[slew_interval], slews[slew_interval + 1]
-        slew_middle = (slew_low + slew_high) / 2
-        for load_interval in range(len(loads) - 1):
-            load_low, load_high = loads[load_interval], loads[load_interval + 1]
-            load_middle = (load_low + load_high) / 2
-            corners = (value(slew_low, load_low), value(slew_low, load_high),
-                       value(slew_high, load_low), value(slew_high, load_high))
-            tests = [
-                ((slew_middle, load_low), (corners[0] + corners[2]) / 2, "slew"),
-                ((slew_middle, load_high), (corners[1] + corners[3]) / 2, "slew"),
-                ((slew_low, load_middle), (corners[0] + corners[1]) / 2, "load"),
-                ((slew_high, load_middle), (corners[2] + corners[3]) / 2, "load"),
-                ((slew_middle, load_middle), sum(corners) / 4, "slew and load"),
-            ]
-            for (slew, load), estimate, axes in tests:
-                truth = value(slew, load)
-                share = abs(estimate - truth) / allowed(truth)
-                worst = max(worst, share)
-                if share > REFINE_SHARE:
-                    if "slew" in axes:
-                        bad_slews.add(slew_interval)
-                    if "load" in axes:
-                        bad_loads.add(load_interval)
+    result = {}
+    for cell in cells:
+        slew_low, slew_high, load_low, load_high = cell
+        corners = (value(slew_low, load_low), value(slew_low, load_high),
+                   value(slew_high, load_low), value(slew_high, load_high))
+        estimates = [((corners[0] + corners[2]) / 2, "slew"), ((corners[1] + corners[3]) / 2, "slew"),
+                     ((corners[0] + corners[1]) / 2, "load"), ((corners[2] + corners[3]) / 2, "load"),
+                     (sum(corners) / 4, "slew and load")]
+        worst, bad_slew, bad_load = 0.0, False, False
+        for (slew, load), (estimate, axes) in zip(test_points(cell), estimates):
+            truth = value(slew, load)
+            share = abs(estimate - truth) / allowed(truth)
+            worst = max(worst, float(share))
+            if share > REFINE_SHARE:
+                bad_slew |= "slew" in axes
+                bad_load |= "load" in axes
+        result[cell] = (worst, bad_slew, bad_load)
+    return result
+
+
+def interpolation_misses(table, slews, loads, fine_slews, fine_loads):
+    """Slew and load intervals whose midpoints bilinear interpolation misses; and the worst share."""
+    bad_slews, bad_loads, worst = set(), set(), 0.0
+    for cell, (share, bad_slew, bad_load) in cell_misses(table, fine_slews, fine_loads, grid_cells(slews, loads)).items():
+        worst = max(worst, share)
+        if bad_slew:
+            bad_slews.add(slews.index(cell[0]))
+        if bad_load:
+            bad_loads.add(loads.index(cell[2]))
     return bad_slews, bad_loads, float(worst)
 
 
+def tested_ancestor(tested, cell):
+    """The record of the smallest tested cell that holds cell, itself included; None if there is none."""
+    best = None
+    for other, record in tested.items():
+        if other[0] <= cell[0] and cell[1] <= other[1] and other[2] <= cell[2] and cell[3] <= other[3]:
+            area = (other[1] - other[0]) * (other[3] - other[2])
+            if best is None or area < best[0]:
+                best = (area, record)
+    return None if best is None else best[1]
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TABLE_NAMES = TIMING_TABLES + ("rise_power", "fall_power")
+# another state is simulated at an added point when, at a neighbouring grid point, one of its
+# delays reaches this share of the chosen state's or more
+NEAR_PERCENT = 5.0
+
+
+def slowest_state(tables):
+    """Position of the state with the largest sum of cell_rise and cell_fall over the starting grid;
+    of equal sums, the first. Each state's tables must cover the whole grid."""
+    sums = []
+    for data in tables:
+        total = float(np.sum(data["cell_rise"]) + np.sum(data["cell_fall"]))
+        if not np.isfinite(total):
+            raise DriverError("a side state lacks a point of the starting grid")
+        sums.append(total)
+    if not sums:
+        raise DriverError("a timing group has no side state")
+    return int(np.argmax(sums))
+
+
+def cells_to_test(tested, slews, loads):
+    """The cells of a grid that have no tested ancestor, or whose smallest tested ancestor failed."""
+    return [cell for cell in grid_cells(slews, loads)
+            if (record := tested_ancestor(tested, cell)) is None or not record["passed"]]
+
+
+def _neighbours(fine, axis):
+    """For each value of a fine axis, its positions of the grid values next to it: itself when it is
+    a grid value, else the nearest grid values on either side."""
+    grid = sorted(axis)
+    on_grid = set(grid)
+    position = {value: index for index, value in enumerate(fine)}
+    found = []
+    for value in fine:
+        if value in on_grid:
+            found.append([position[value]])
+            continue
+        above = bisect.bisect(grid, value)
+        if above == 0 or above == len(grid) or grid[above - 1] not in position or grid[above] not in position:
+            raise DriverError(f"{value:g} of the fine axis lies between no two grid values")
+        found.append([position[grid[above - 1]], position[grid[above]]])
+    return found
+
+
+def near_points(chosen, other, fine_slews, fine_loads, slews, loads):
+    """Points of the fine grid at which another state of a group is simulated: those with a
+    neighbouring grid point where either of its delays lies within NEAR_PERCENT of the chosen
+    state's or above it. A grid point at which the other state was not simulated counts as far."""
+    close = np.zeros((len(fine_slews), len(fine_loads)), dtype=bool)
+    for name in DELAY_TABLES:
+        mine, theirs = np.asarray(chosen[name], float), np.asarray(other[name], float)
+        with np.errstate(invalid="ignore"):
+            close |= theirs >= mine - NEAR_PERCENT / 100 * np.abs(mine)
+    slew_neighbours, load_neighbours = _neighbours(fine_slews, slews), _neighbours(fine_loads, loads)
+    mask = np.zeros_like(close)
+    for row, rows in enumerate(slew_neighbours):
+        for column, columns in enumerate(load_neighbours):
+            mask[row, column] = close[np.ix_(rows, columns)].any()
+    return mask
+
+
+def slower_shares(chosen, other, mask):
+    """At the points of mask where the other state was simulated: how many there are, and for each
+    where it came out slower than the chosen state in cell_rise or cell_fall, the larger excess as a
+    share of the chosen state's delay."""
+    compared, shares = 0, []
+    for row, column in zip(*np.nonzero(mask)):
+        excess = []
+        for name in DELAY_TABLES:
+            mine, theirs = chosen[name][row, column], other[name][row, column]
+            if not np.isfinite(theirs):
+                break
+            excess.append((theirs - mine) / abs(mine))
+        else:
+            compared += 1
+            if max(excess) > 0:
+                shares.append(max(excess))
+    return compared, shares
+
+
+def _slowest(arcs, per_arc):
+    """The tables of each timing group (pin, output, sense): at each point the slowest of the
+    group's states simulated there, each transition from the state whose delay was taken, and the
+    largest internal power."""
+    merged_arcs = {}
+    for arc, data in zip(arcs, per_arc):
+        key = (arc.pin, arc.output, arc.sense)
+        entry = merged_arcs.get(key)
+        if entry is None:
+            merged_arcs[key] = {name: np.array(data[name], dtype=float) for name in TABLE_NAMES}
+            continue
+        for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            new = np.asarray(data[delay], dtype=float)
+            with np.errstate(invalid="ignore"):
+                slower = ~np.isnan(new) & (np.isnan(entry[delay]) | (new > entry[delay]))
+            entry[delay] = np.where(slower, new, entry[delay])
+            entry[slew] = np.where(slower, data[slew], entry[slew])
+        for power in ("rise_power", "fall_power"):
+            entry[power] = np.fmax(entry[power], data[power])
+    return merged_arcs
+
+
+def settling(view, netlist, sets, slews, loads, conditions, corner, pool):
+    """Measures how long each input takes to settle after its ramp, with every state of the input
+    at the smallest and the largest load and at the fastest and the slowest slew, one settling deck
+    a load. Sets each ArcSet's settled list of (load, seconds); returns the number of decks."""
+    probe_slews = [min(slews), max(slews)]
+    decks, layout = [], []
+    for arc_set in sets:
+        for load in (min(loads), max(loads)):
+            copies = [(arc, load) for arc in arc_set.arcs]
+            deck, _ = pin_deck(view.name, netlist, copies, probe_slews, conditions, corner, f"settle{load:g}",
+                               settle_time=PROBE_SETTLE / SETTLE_MARGIN)
+            decks.append(deck)
+            layout.append((arc_set, load, len(copies)))
+    for arc_set in sets:
+        arc_set.settled = []
+    for (arc_set, load, count), values in zip(layout, pool.run(decks)):
+        found = [values[f"d{edge}_{slew_index}_{index}"] + SETTLE_TRANSITIONS * values[f"t{edge}_{slew_index}_{index}"]
+                 - conditions.ramp(slew) / 2
+                 for slew_index, slew in enumerate(probe_slews) for index in range(count) for edge in (0, 1)]
+        arc_set.settled.append((load, max(0.0, max(found))))
+    return len(decks)
+
+
+def _simulate(view, netlist, sets, needs, conditions, corner, pool, round_index, rerun_first=False):
+    """Runs the decks that give each (set, arc) of needs its points, and stores what they measure.
+    Returns the number of decks."""
+    decks, layout = [], []
+    for set_index, arc_set in enumerate(sets):
+        wanted = {arc_index: points for (index, arc_index), points in needs.items() if index == set_index}
+        if not wanted:
+            continue
+        spare = set(arc_set.chosen.values())
+        for deck_index, (slews, copies) in enumerate(deck_plan(wanted, spare)):
+            arcs = [(arc_set.arcs[arc_index], load) for arc_index, load in copies]
+            rerun = rerun_first and not decks
+            deck, windows = pin_deck(view.name, netlist, arcs, slews, conditions, corner,
+                                     f"r{round_index}d{deck_index}", rerun=rerun,
+                                     settle_time=arc_set.settle_time(max(load for _, load in copies)))
+            decks.append(deck)
+            layout.append((set_index, slews, copies, windows))
+    # the largest decks first, so that two workers end a round together
+    order = sorted(range(len(decks)), key=lambda index: -len(layout[index][1]) * len(layout[index][2])
+                   * (3 if decks[index].rerun else 1))
+    results = pool.run([decks[index] for index in order])
+    for index, values in zip(order, results):
+        set_index, slews, copies, windows = layout[index]
+        arc_set = sets[set_index]
+        arcs = [(arc_set.arcs[arc_index], load) for arc_index, load in copies]
+        points, leakage = point_values(slews, arcs, windows, values, conditions)
+        for (arc_index, _), found, leak in zip(copies, points, leakage):
+            arc_set.points[arc_index].update(found)
+            for state in ("low", "high"):
+                arc_set.leakage[arc_index][state].append(leak[state])
+    return len(decks)
+
+
+def _refine(view, netlist, sets, conditions, corner, pool, log):
+    """Refines the grid of every ArcSet from its starting grid until bilinear interpolation holds.
+
+    Each round tests the chosen state's tables in the cells of the grid whose smallest tested
+    ancestor failed, or that have none, at their test points. A cell that passed and was split only
+    because a new slew or load runs through the whole table is not tested again. The chosen state
+    of each group is simulated at every grid point and test point, another state where it lies near
+    the chosen state on the last complete grid.
+
+    Only the chosen state's tables are tested: where two states' delays cross, the slowest state's
+    transition jumps from one to the other (hdll mux2_1's A0 with A1 low and high: equal delays,
+    transitions 8 % apart), and no grid interpolates a jump. Returns the final tables of each set
+    by position, the worst share of each chosen table, the count of other states found slower, the
+    rounds and the decks.
+    """
+    finals, decks = {}, 0
+    compared, shares = 0, []
+    for arc_set in sets:
+        arc_set.reference = (list(arc_set.slews), list(arc_set.loads))
+    for refinement in range(1, REFINE_ROUNDS + 1):
+        needs, pending = {}, {}
+        for set_index, arc_set in enumerate(sets):
+            if arc_set.done:
+                continue
+            cells = cells_to_test(arc_set.tested, arc_set.slews, arc_set.loads)
+            wanted = {(slew, load) for slew in arc_set.slews for load in arc_set.loads}
+            for cell in cells:
+                wanted.update(test_points(cell))
+            fine_slews = merged(arc_set.slews, midpoints(arc_set.slews))
+            fine_loads = merged(arc_set.loads, midpoints(arc_set.loads))
+            tables = arc_set.tables(fine_slews, fine_loads, conditions)
+            reference_slews, reference_loads = arc_set.reference
+            row = {value: index for index, value in enumerate(fine_slews)}
+            column = {value: index for index, value in enumerate(fine_loads)}
+            for sense, members in arc_set.groups.items():
+                chosen = arc_set.chosen[sense]
+                for arc_index in members:
+                    if arc_index == chosen:
+                        mine = set(wanted)
+                    else:
+                        mask = near_points(tables[chosen], tables[arc_index], fine_slews, fine_loads,
+                                           reference_slews, reference_loads)
+                        mine = {point for point in wanted if mask[row[point[0]], column[point[1]]]}
+                    mine -= set(arc_set.points[arc_index])
+                    if mine:
+                        needs[(set_index, arc_index)] = mine
+            pending[set_index] = (cells, fine_slews, fine_loads)
+        decks += _simulate(view, netlist, sets, needs, conditions, corner, pool, refinement)
+        for set_index, (cells, fine_slews, fine_loads) in pending.items():
+            arc_set = sets[set_index]
+            tables = arc_set.tables(fine_slews, fine_loads, conditions)
+            for sense, members in arc_set.groups.items():
+                chosen = arc_set.chosen[sense]
+                for arc_index in members:
+                    added = needs.get((set_index, arc_index), set())
+                    if arc_index == chosen or not added:
+                        continue
+                    mask = np.array([[(slew, load) in added for load in fine_loads] for slew in fine_slews])
+                    counted, found = slower_shares(tables[chosen], tables[arc_index], mask)
+                    compared += counted
+                    shares += found
+            groups = _slowest(arc_set.arcs, tables)
+            records = {cell: {"passed": True, "shares": {}} for cell in cells}
+            new_slews, new_loads = set(), set()
+            for sense, chosen in arc_set.chosen.items():
+                data = tables[chosen]
+                for name in TIMING_TABLES:
+                    key = f"{arc_set.pin}-{arc_set.output}/{sense}/{name}"
+                    for cell, (share, bad_slew, bad_load) in cell_misses(data[name], fine_slews, fine_loads, cells).items():
+                        records[cell]["shares"][key] = share
+                        if bad_slew:
+                            new_slews.add((cell[0] + cell[1]) / 2)
+                        if bad_load:
+                            new_loads.add((cell[2] + cell[3]) / 2)
+                        if bad_slew or bad_load:
+                            records[cell]["passed"] = False
+            arc_set.tested.update(records)
+            arc_set.reference = (list(arc_set.slews), list(arc_set.loads))
+            if new_slews or new_loads:
+                arc_set.slews = merged(arc_set.slews, new_slews)
+                arc_set.loads = merged(arc_set.loads, new_loads)
+            else:
+                arc_set.done = True
+                finals[set_index] = (groups, fine_slews, fine_loads)
+        tested = sum(len(cells) for cells, _, _ in pending.values())
+        open_sets = [f"{arc_set.pin} {len(arc_set.slews)}x{len(arc_set.loads)}" for arc_set in sets if not arc_set.done]
+        log(f"{view.name}: round {refinement}, {tested} cells tested, "
+            f"{sum(len(points) for points in needs.values())} points simulated, open: {', '.join(open_sets) or 'none'}")
+        if all(arc_set.done for arc_set in sets):
+            break
+    else:
+        raise DriverError(f"{view.name}: the grid still misses between points after {REFINE_ROUNDS} rounds")
+    worst, slowest_worst = {}, 0.0
+    for set_index, arc_set in enumerate(sets):
+        for cell in grid_cells(arc_set.slews, arc_set.loads):
+            for key, share in tested_ancestor(arc_set.tested, cell)["shares"].items():
+                worst[key] = max(worst.get(key, 0.0), share)
+        # the written tables, where every test point of a cell was simulated; reported, not refined
+        groups, fine_slews, fine_loads = finals[set_index]
+        for data in groups.values():
+            row = {value: index for index, value in enumerate(fine_slews)}
+            column = {value: index for index, value in enumerate(fine_loads)}
+            cells = [cell for cell in grid_cells(arc_set.slews, arc_set.loads)
+                     if all(np.isfinite(data["cell_rise"][row[slew], column[load]]) for slew, load in test_points(cell))]
+            for name in TIMING_TABLES:
+                for share, _, _ in cell_misses(data[name], fine_slews, fine_loads, cells).values():
+                    slowest_worst = max(slowest_worst, share)
+    log(f"{view.name}: the slowest-state tables miss bilinear interpolation by {slowest_worst:.2f} of the "
+        f"allowance at worst, at the test points simulated")
+    other = {"count": len(shares), "compared": compared, "worst_share": float(max(shares, default=0.0))}
+    return finals, worst, other, refinement, decks
 
 
 def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False, log=print, grid=None):
-    """NLDM tables of one cell, refined from the kit's index until bilinear interpolation holds, or
-    on a fixed grid of (slews, loads) without refinement."""
-    library = kit.KitLibrary(kit_name, corner)
+    """NLDM tables of one cell. Every side state of an input is simulated on the starting grid (the
+    kit's index, the load axis ending at max_capacitance) and the slowest of each timing group is
+    chosen there. Its tables are refined until bilinear interpolation holds, with the group's other
+    states simulated at added points only near it. With grid, a fixed (slews, loads) for every
+    state and no refinement."""
+    library = kit.library(kit_name, corner)
     conditions = Conditions.from_header(library.header)
     view = library.cell(cell)
     netlist_path = kit.extracted_path(kit_name, view.name, build)
@@ -390,108 +829,88 @@ def characterise(kit_name, cell, corner, pool, build="build", rerun_first=False,
         raise DriverError(f"{netlist_path} is missing; run the extraction first")
     netlist = netlist_path.read_text()
     arcs = cell_arcs(view)
-    if view.index_1 is None or view.index_2 is None:
-        raise DriverError(f"{view.name} has no delay table index in the kit Liberty to start from")
-    slews, loads = (list(view.index_1), list(view.index_2)) if grid is None else (list(grid[0]), list(grid[1]))
-    decks_run = 0
-    stores = [{} for _ in arcs]
-    leaks = [{"low": [], "high": []} for _ in arcs]
-    for round_index in range(REFINE_ROUNDS if grid is None else 1):
-        if grid is None:
-            fine_slews, fine_loads = merged(slews, midpoints(slews)), merged(loads, midpoints(loads))
-        else:
-            fine_slews, fine_loads = slews, loads
-        decks, layout = [], []
-        for arc_index, arc in enumerate(arcs):
-            blocks = missing_blocks(stores[arc_index], fine_slews, fine_loads)
-            for block_index, (block_slews, block_loads) in enumerate(blocks):
-                for group_index, group in enumerate(load_groups(block_loads)):
-                    first = rerun_first and round_index == 0 and not decks
-                    deck, windows = arc_deck(view.name, netlist, arc, block_slews, group, conditions, corner,
-                                             f"r{round_index}b{block_index}g{group_index}", rerun=first)
-                    decks.append(deck)
-                    layout.append((arc_index, block_slews, group, windows))
-        results = pool.run(decks)
-        decks_run += len(decks)
-        for (arc_index, block_slews, group, windows), values in zip(layout, results):
-            points, leakage = point_values(block_slews, group, windows, values, conditions)
-            stores[arc_index].update(points)
-            for state in leakage:
-                leaks[arc_index][state] += leakage[state]
-        per_arc = [arc_values(stores[arc_index], leaks[arc_index], arc, fine_slews, fine_loads, conditions)
-                   for arc_index, arc in enumerate(arcs)]
-        merged_arcs = _slowest(arcs, per_arc)
-        if grid is not None:
-            worst = {}
-            break
-        new_slews, new_loads, worst = set(), set(), {}
-        for key, tables in merged_arcs.items():
-            for name in TIMING_TABLES:
-                bad_slews, bad_loads, share = interpolation_misses(tables[name], slews, loads, fine_slews, fine_loads)
-                worst[f"{key[0]}-{key[1]}/{name}"] = share
-                new_slews |= {(slews[interval] + slews[interval + 1]) / 2 for interval in bad_slews}
-                new_loads |= {(loads[interval] + loads[interval + 1]) / 2 for interval in bad_loads}
-        log(f"{view.name}: round {round_index}, grid {len(slews)}x{len(loads)}, "
-            f"worst between-point share {max(worst.values()):.2f}, adding {len(new_slews)} slews and {len(new_loads)} loads")
-        if not new_slews and not new_loads:
-            break
-        slews, loads = merged(slews, new_slews), merged(loads, new_loads)
+    start_slews, start_loads = starting_grid(view) if grid is None else (list(grid[0]), list(grid[1]))
+    sets = arc_sets(arcs, start_slews, start_loads)
+    probes = settling(view, netlist, sets, start_slews, start_loads, conditions, corner, pool)
+    log(f"{view.name}: settling after the input ramp from the smallest to the largest load, "
+        + ", ".join(f"{arc_set.pin} {arc_set.settle_time(min(start_loads)) * 1e12:.0f} ps to "
+                    f"{arc_set.settle_time(max(start_loads)) * 1e12:.0f} ps" for arc_set in sets))
+
+    # Every state on the starting grid. A group of one state needs no choice, so its first
+    # refinement points join this round.
+    everywhere = {(start_slew, start_load) for start_slew in start_slews for start_load in start_loads}
+    if grid is None:
+        fine_start = {(start_slew, start_load) for start_slew in merged(start_slews, midpoints(start_slews))
+                      for start_load in merged(start_loads, midpoints(start_loads))}
     else:
-        raise DriverError(f"{view.name}: the grid still misses between points after {REFINE_ROUNDS} rounds")
-    slew_rows = [fine_slews.index(value) for value in slews]
-    load_columns = [fine_loads.index(value) for value in loads]
+        fine_start = everywhere
+    needs = {}
+    for set_index, arc_set in enumerate(sets):
+        for members in arc_set.groups.values():
+            for arc_index in members:
+                needs[(set_index, arc_index)] = set(fine_start if len(members) == 1 else everywhere)
+    decks_run = probes + _simulate(view, netlist, sets, needs, conditions, corner, pool, 0, rerun_first)
+    start_tables = [arc_set.tables(start_slews, start_loads, conditions) for arc_set in sets]
+    for arc_set, tables in zip(sets, start_tables):
+        for sense, members in arc_set.groups.items():
+            arc_set.chosen[sense] = members[slowest_state([tables[index] for index in members])]
+            chosen = arc_set.arcs[arc_set.chosen[sense]]
+            log(f"{view.name}: {arc_set.pin}->{arc_set.output} {sense}, slowest of {len(members)} states "
+                f"on the starting grid: {side_tag(chosen.side)}")
+
+    if grid is not None:
+        finals = {set_index: (_slowest(arc_set.arcs, start_tables[set_index]), start_slews, start_loads)
+                  for set_index, arc_set in enumerate(sets)}
+        worst, other, rounds = {}, no_other_state_slower(), 1
+    else:
+        finals, worst, other, refinements, refine_decks = _refine(view, netlist, sets, conditions, corner, pool, log)
+        decks_run += refine_decks
+        rounds = refinements + 1
+        log(f"{view.name}: another state came out slower than the chosen one at {other['count']} of "
+            f"{other['compared']} refined points where it was simulated, by {100 * other['worst_share']:.1f} % at most")
     tables = []
-    for (pin, output), data in merged_arcs.items():
-        picked = {name: data[name][np.ix_(slew_rows, load_columns)]
-                  for name in TIMING_TABLES + ("rise_power", "fall_power")}
-        tables.append(ArcTables(pin, output, data["sense"], slews, loads, **picked))
-    capacitance = _pin_capacitance(arcs, per_arc, fine_slews, conditions)
-    leakage = _leakage(view, arcs, per_arc)
+    for set_index, arc_set in enumerate(sets):
+        groups, fine_slews, fine_loads = finals[set_index]
+        rows = [fine_slews.index(value) for value in arc_set.slews]
+        columns = [fine_loads.index(value) for value in arc_set.loads]
+        for sense, members in arc_set.groups.items():
+            data = groups[(arc_set.pin, arc_set.output, sense)]
+            picked = {name: data[name][np.ix_(rows, columns)] for name in TABLE_NAMES}
+            for name, table in picked.items():
+                if not np.all(np.isfinite(table)):
+                    raise DriverError(f"{view.name}: {arc_set.pin}->{arc_set.output} {sense} {name} is incomplete")
+            tables.append(ArcTables(arc_set.pin, arc_set.output, sense, list(arc_set.slews), list(arc_set.loads),
+                                    **picked, state=dict(arc_set.arcs[arc_set.chosen[sense]].side)))
+    every_arc = [arc for arc_set in sets for arc in arc_set.arcs]
+    every_start = [data for set_tables in start_tables for data in set_tables]
     return CellResult(
         name=view.name,
         area=kit.lef_area(kit_name, view.name),
         pins=view.pins,
         functions={pin.name: pin.function for pin in view.outputs},
-        capacitance=capacitance,
-        leakage=leakage,
+        capacitance=_pin_capacitance(every_arc, every_start, start_slews, conditions),
+        leakage=_leakage(view, every_arc, every_start),
         arcs=tables,
-        rounds=round_index + 1,
+        rounds=rounds,
         decks=decks_run,
         worst_between=worst,
+        other_state_slower=other,
     )
-
-
-def _slowest(arcs, per_arc):
-    merged_arcs = {}
-    for arc, data in zip(arcs, per_arc):
-        key = (arc.pin, arc.output)
-        if key not in merged_arcs:
-            merged_arcs[key] = {name: data[name].copy() for name in TIMING_TABLES + ("rise_power", "fall_power")}
-            merged_arcs[key]["sense"] = arc.sense
-            merged_arcs[key]["worst_delay"] = {}
-            continue
-        entry = merged_arcs[key]
-        if entry["sense"] != arc.sense:
-            raise DriverError(f"arc {key} is not unate; non-unate arcs are not characterised yet")
-        for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-            slower = data[delay] > entry[delay]
-            entry[delay] = np.where(slower, data[delay], entry[delay])
-            entry[slew] = np.where(slower, data[slew], entry[slew])
-        for power in ("rise_power", "fall_power"):
-            entry[power] = np.maximum(entry[power], data[power])
-    return merged_arcs
 
 
 REFERENCE_SLEW = 0.05
 
 
-def _pin_capacitance(arcs, per_arc, fine_slews, conditions):
-    """Charge drawn over the swing at the smallest load and the slew nearest 50 ps, per input pin."""
-    reference = int(np.argmin([abs(np.log(slew / REFERENCE_SLEW)) for slew in fine_slews]))
+def _pin_capacitance(arcs, per_arc, slews, conditions):
+    """Charge drawn over the swing at the smallest load and the slew nearest 50 ps, per input pin;
+    of the pin's side states, the one with the larger rise plus fall."""
+    reference = int(np.argmin([abs(np.log(slew / REFERENCE_SLEW)) for slew in slews]))
     result = {}
     for arc, data in zip(arcs, per_arc):
         rise = abs(data["input_rise_charge"][reference, 0]) / conditions.vdd / conditions.cap_unit
         fall = abs(data["input_fall_charge"][reference, 0]) / conditions.vdd / conditions.cap_unit
+        if not np.isfinite(rise + fall):
+            raise DriverError(f"pin {arc.pin} has no input charge at the reference point")
         previous = result.get(arc.pin)
         if previous is None or rise + fall > previous[0] + previous[1]:
             result[arc.pin] = (rise, fall)
@@ -510,9 +929,9 @@ def _leakage(view, arcs, per_arc):
 
 
 # A cell file holds one characterised cell: the CellResult with its tables as lists, the SHA-256 of
-# the extracted netlist it was made from, and the cell's entry of the corner summary.
-CELL_FILE_FORMAT = 1
-TABLE_NAMES = TIMING_TABLES + ("rise_power", "fall_power")
+# the extracted netlist it was made from, and the cell's entry of the corner summary. Format 2 added
+# the chosen state of each timing group and the count of other states found slower.
+CELL_FILE_FORMAT = 2
 
 
 def result_data(result):
@@ -527,6 +946,7 @@ def result_data(result):
                     for state, watts in result.leakage],
         "arcs": [
             {"pin": arc.pin, "output": arc.output, "sense": arc.sense,
+             "state": [[name, int(level)] for name, level in sorted(arc.state.items())],
              "slews": [float(value) for value in arc.slews], "loads": [float(value) for value in arc.loads],
              **{name: np.asarray(getattr(arc, name), dtype=float).tolist() for name in TABLE_NAMES}}
             for arc in result.arcs
@@ -534,6 +954,9 @@ def result_data(result):
         "rounds": int(result.rounds),
         "decks": int(result.decks),
         "worst_between": {key: float(value) for key, value in result.worst_between.items()},
+        "other_state_slower": {"count": int(result.other_state_slower["count"]),
+                               "compared": int(result.other_state_slower["compared"]),
+                               "worst_share": float(result.other_state_slower["worst_share"])},
     }
 
 
@@ -563,6 +986,17 @@ def _table_of(data, name, rows, columns, what):
     return table
 
 
+def _other_state_slower(data):
+    if not isinstance(data, dict) or set(data) != {"count", "compared", "worst_share"}:
+        raise DriverError("other_state_slower is not a count, compared and worst_share")
+    count = _number(data["count"], "other_state_slower count")
+    compared = _number(data["compared"], "other_state_slower compared")
+    if count != int(count) or compared != int(compared) or not 0 <= count <= compared:
+        raise DriverError(f"other_state_slower counts {count:g} of {compared:g} points")
+    return {"count": int(count), "compared": int(compared),
+            "worst_share": _number(data["worst_share"], "other_state_slower worst_share")}
+
+
 def result_from_data(data):
     """The CellResult that result_data wrote; a missing or malformed field raises DriverError."""
     try:
@@ -587,8 +1021,10 @@ def result_from_data(data):
             slews = [_number(value, f"{what} slew") for value in arc["slews"]]
             loads = [_number(value, f"{what} load") for value in arc["loads"]]
             tables = {table: _table_of(arc, table, len(slews), len(loads), what) for table in TABLE_NAMES}
+            state = {_text(pin, f"{what} state pin"): int(_number(level, f"{what} state level"))
+                     for pin, level in arc["state"]}
             arcs.append(ArcTables(_text(arc["pin"], "arc pin"), _text(arc["output"], "arc output"),
-                                  _text(arc["sense"], "arc sense"), slews, loads, **tables))
+                                  _text(arc["sense"], "arc sense"), slews, loads, **tables, state=state))
         if not arcs:
             raise DriverError("the cell has no arc")
         return CellResult(
@@ -603,6 +1039,7 @@ def result_from_data(data):
             decks=int(_number(data["decks"], "decks")),
             worst_between={_text(key, "worst-between key"): _number(value, f"worst between share {key}")
                            for key, value in data["worst_between"].items()},
+            other_state_slower=_other_state_slower(data["other_state_slower"]),
         )
     except KeyError as error:
         raise DriverError(f"field {error} is missing") from None

@@ -1,3 +1,4 @@
+import functools
 import gzip
 import hashlib
 import os
@@ -263,6 +264,22 @@ class KitLibrary:
         if name not in self._cells:
             raise KitError(f"{name} is not in {self.path}")
         return read_cell(self._cells[name], name)
+
+
+def library(kit_name, corner):
+    """The KitLibrary of a kit corner, parsed once a process for each file.
+
+    The file's path, modification time and size are part of the key, so that a changed PDK_ROOT or
+    a rewritten file is parsed again. Callers share the object and must not change it.
+    """
+    path = liberty_path(kit_name, corner)
+    status = path.stat()
+    return _library(kit_name, corner, str(path), status.st_mtime_ns, status.st_size)
+
+
+@functools.lru_cache(maxsize=None)
+def _library(kit_name, corner, path, mtime, size):
+    return KitLibrary(kit_name, corner)
 
 
 def lef_size(kit_name, cell):

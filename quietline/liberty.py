@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .drivers import unit_scale
+from .drivers import DriverError, unit_scale
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 
@@ -26,6 +26,21 @@ def _table(name, template, slews, loads, values, indent):
 
 def _when(state):
     return "&".join(name if level else f"!{name}" for name, level in state)
+
+
+def _internal_power(cell, arcs):
+    """One internal power group for each related pin of an output. A pin of two senses has two
+    timing groups on one grid, and its power is the larger of the two at each point."""
+    found = {}
+    for arc in arcs:
+        if arc.pin not in found:
+            found[arc.pin] = (arc.slews, arc.loads, np.asarray(arc.rise_power), np.asarray(arc.fall_power))
+            continue
+        slews, loads, rise_power, fall_power = found[arc.pin]
+        if list(slews) != list(arc.slews) or list(loads) != list(arc.loads):
+            raise DriverError(f"{cell}: the timing groups of {arc.pin}->{arc.output} lie on different grids")
+        found[arc.pin] = (slews, loads, np.maximum(rise_power, arc.rise_power), np.maximum(fall_power, arc.fall_power))
+    return found
 
 
 class LibertyWriter:
@@ -146,14 +161,17 @@ class LibertyWriter:
                 '            related_ground_pin : "VGND";',
                 '            related_power_pin : "VPWR";',
             ]
+            for related, (slews, loads, rise_power, fall_power) in _internal_power(cell.name, arcs).items():
+                index = templates[(tuple(slews), tuple(loads))]
+                text = "            internal_power () {\n"
+                text += f'                related_pin : "{related}";\n'
+                text += _table("rise_power", f"power_{index}", slews, loads, rise_power, 16)
+                text += _table("fall_power", f"power_{index}", slews, loads, fall_power, 16)
+                text += "            }\n"
+                lines.append(text.rstrip("\n"))
             for arc in arcs:
                 index = templates[(tuple(arc.slews), tuple(arc.loads))]
-                text = "            internal_power () {\n"
-                text += f'                related_pin : "{arc.pin}";\n'
-                text += _table("rise_power", f"power_{index}", arc.slews, arc.loads, arc.rise_power, 16)
-                text += _table("fall_power", f"power_{index}", arc.slews, arc.loads, arc.fall_power, 16)
-                text += "            }\n"
-                text += "            timing () {\n"
+                text = "            timing () {\n"
                 text += f'                related_pin : "{arc.pin}";\n'
                 text += f'                timing_sense : "{arc.sense}";\n'
                 text += '                timing_type : "combinational";\n'

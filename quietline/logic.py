@@ -117,3 +117,17 @@ def arcs(function, inputs, pin):
 def sense(states):
     senses = {state_sense for _, state_sense in states}
     return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def by_sense(states):
+    """The side states of arcs() grouped by their sense, in the order found.
+
+    A pin whose sense depends on its side state, such as the select pin of a multiplexer, gets one
+    group for each sense; Liberty writes a timing group for each.
+    """
+    groups = {}
+    for side, state_sense in states:
+        if state_sense not in ("positive_unate", "negative_unate"):
+            raise FunctionError(f"sense {state_sense!r} is neither positive_unate nor negative_unate")
+        groups.setdefault(state_sense, []).append(side)
+    return groups

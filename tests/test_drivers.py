@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from quietline import drivers, kit
-from quietline.drivers import Arc, Conditions, interpolation_misses, missing_blocks
+from quietline.drivers import Arc, Conditions, interpolation_misses
 from quietline.liberty import LibertyWriter
 
 HD = Conditions(vdd=1.8, temperature=25, derate=1.0, lower=0.2, upper=0.8, input_threshold=0.5,
@@ -110,14 +110,70 @@ def test_small_values_use_the_two_picosecond_floor():
     assert drivers.allowed(-0.030) == pytest.approx(0.002)
 
 
-def test_missing_blocks_cover_the_grid_once():
+def test_deck_plan_simulates_each_need_once():
     fine_slews, fine_loads = fine_grid()
-    points = {(s, l): {} for s in SLEWS for l in LOADS}
-    blocks = missing_blocks(points, fine_slews, fine_loads)
-    covered = {(s, l) for slews, loads in blocks for s in slews for l in loads}
-    assert covered | set(points) == {(s, l) for s in fine_slews for l in fine_loads}
-    assert not covered & set(points)
-    assert missing_blocks({(s, l): {} for s in fine_slews for l in fine_loads}, fine_slews, fine_loads) == []
+    chosen = {(s, l) for s in fine_slews for l in fine_loads}
+    # the other state only at the two smallest loads and the three fastest slews
+    other = {(s, l) for s in fine_slews[:3] for l in fine_loads[:2]}
+    plan = drivers.deck_plan({0: chosen, 1: other})
+    simulated = [(arc_index, s, l) for slews, copies in plan for s in slews for arc_index, l in copies]
+    assert len(simulated) == len(set(simulated))
+    assert set(simulated) == {(0, s, l) for s, l in chosen} | {(1, s, l) for s, l in other}
+    for slews, copies in plan:
+        loads = [l for _, l in copies]
+        assert max(loads) <= drivers.GROUP_RATIO * min(loads)
+    # the other state's slews need a deck of their own in its load group, and no more
+    assert len(plan) == len(drivers.load_groups(fine_loads)) + 1
+
+
+def test_deck_plan_merges_small_decks_with_spare_points_of_the_chosen_state_only():
+    # the chosen state (0) needs two slews at one load and a third slew at another; merging the two
+    # decks adds one point of the chosen state
+    needs = {0: {(0.01, 0.001), (0.02, 0.001), (0.01, 0.002), (0.02, 0.002), (0.05, 0.001)}}
+    assert drivers.deck_plan(needs, spare={0}) == [([0.01, 0.02, 0.05], [(0, 0.001), (0, 0.002)])]
+    assert len(drivers.deck_plan(needs)) == 2
+    # the same shape in another state is never filled in
+    other = {1: needs[0], 0: {(0.01, 0.001)}}
+    plan = drivers.deck_plan(other, spare={0})
+    simulated = {(arc_index, s, l) for slews, copies in plan for s in slews for arc_index, l in copies}
+    assert {(s, l) for arc_index, s, l in simulated if arc_index == 1} == needs[0]
+
+
+def test_tested_ancestor_is_the_smallest_record_holding_the_cell():
+    whole, half, other = (0.1, 0.3, 0.01, 0.03), (0.1, 0.2, 0.01, 0.03), (0.2, 0.3, 0.01, 0.03)
+    records = [(whole, "whole"), (half, "half"), (other, "other")]
+    for order in (records, records[::-1]):
+        tested = dict(order)
+        assert drivers.tested_ancestor(tested, (0.1, 0.15, 0.01, 0.02)) == "half"
+        assert drivers.tested_ancestor(tested, (0.25, 0.3, 0.02, 0.03)) == "other"
+        assert drivers.tested_ancestor(tested, half) == "half"
+    assert drivers.tested_ancestor({half: "half"}, (0.2, 0.3, 0.01, 0.03)) is None
+    assert drivers.tested_ancestor({}, whole) is None
+
+
+def test_a_cell_that_passed_is_not_tested_again_after_a_split():
+    # two cells of the grid [0.1, 0.3, 0.5] by [0.01, 0.03]
+    failed, passed = (0.1, 0.3, 0.01, 0.03), (0.3, 0.5, 0.01, 0.03)
+    tested = {failed: {"passed": False}, passed: {"passed": True}}
+    # the failed cell's slew interval was split, and a new load runs through both cells
+    slews, loads = [0.1, 0.2, 0.3, 0.5], [0.01, 0.02, 0.03]
+    assert drivers.cells_to_test(tested, slews, loads) == [
+        (0.1, 0.2, 0.01, 0.02), (0.1, 0.2, 0.02, 0.03), (0.2, 0.3, 0.01, 0.02), (0.2, 0.3, 0.02, 0.03)]
+    # a new slew past the tested cells gives cells that no test has covered
+    assert drivers.cells_to_test(tested, slews + [0.7], [0.01, 0.03])[-1] == (0.5, 0.7, 0.01, 0.03)
+
+
+def test_cell_misses_name_the_axis_and_refuse_a_missing_point():
+    fine_slews, fine_loads = fine_grid()
+    table = bilinear_table(fine_slews, fine_loads)
+    cell = (SLEWS[0], SLEWS[1], LOADS[0], LOADS[1])
+    i = fine_slews.index((SLEWS[0] + SLEWS[1]) / 2)
+    table[i, fine_loads.index(LOADS[0])] += 0.6 * drivers.allowed(table[i, fine_loads.index(LOADS[0])])
+    share, bad_slew, bad_load = drivers.cell_misses(table, fine_slews, fine_loads, [cell])[cell]
+    assert (bad_slew, bad_load) == (True, False) and share == pytest.approx(0.6, rel=0.01)
+    table[fine_slews.index(SLEWS[1]), fine_loads.index((LOADS[0] + LOADS[1]) / 2)] = np.nan
+    with pytest.raises(drivers.DriverError, match="no simulated value"):
+        drivers.cell_misses(table, fine_slews, fine_loads, [cell])
 
 
 def test_load_groups_keep_the_ratio():
@@ -135,12 +191,12 @@ def arc_tables(delay_rise, delay_fall):
     }
 
 
-def test_slowest_side_state_in_both_orders():
+def test_pointwise_slowest_in_both_orders():
     arcs = [Arc("A", "Y", "negative_unate", {"B": 0}), Arc("A", "Y", "negative_unate", {"B": 1})]
     first = arc_tables([[1.0, 5.0]], [[3.0, 2.0]])
     second = arc_tables([[2.0, 4.0]], [[1.0, 6.0]])
     for order in ((first, second), (second, first)):
-        merged = drivers._slowest(arcs, list(order))[("A", "Y")]
+        merged = drivers._slowest(arcs, list(order))[("A", "Y", "negative_unate")]
         assert merged["cell_rise"].tolist() == [[2.0, 5.0]]
         assert merged["cell_fall"].tolist() == [[3.0, 6.0]]
         # each transition comes from the state whose delay was taken
@@ -148,11 +204,105 @@ def test_slowest_side_state_in_both_orders():
         assert merged["fall_transition"].tolist() == [[6.0, 12.0]]
 
 
-def test_mixed_senses_are_refused():
-    arcs = [Arc("S", "X", "positive_unate", {"A0": 0}), Arc("S", "X", "negative_unate", {"A0": 1})]
-    tables = arc_tables([[1.0]], [[1.0]])
-    with pytest.raises(drivers.DriverError, match="not unate"):
-        drivers._slowest(arcs, [tables, tables])
+def test_pointwise_slowest_skips_points_a_state_was_not_simulated_at():
+    arcs = [Arc("A", "Y", "negative_unate", {"B": 0}), Arc("A", "Y", "negative_unate", {"B": 1})]
+    chosen = arc_tables([[1.0, 5.0]], [[3.0, 2.0]])
+    other = arc_tables([[np.nan, 6.0]], [[np.nan, 1.0]])
+    for order in ((chosen, other), (other, chosen)):
+        merged = drivers._slowest(arcs, list(order))[("A", "Y", "negative_unate")]
+        assert merged["cell_rise"].tolist() == [[1.0, 6.0]]
+        assert merged["cell_fall"].tolist() == [[3.0, 2.0]]
+        assert merged["rise_transition"].tolist() == [[2.0, 12.0]]
+
+
+def test_pin_of_two_senses_gives_two_groups_each_the_slowest_of_its_own():
+    # the positive state is slower than both negative ones everywhere: a group that took in the
+    # other sense would show its values
+    arcs = [Arc("S", "X", "positive_unate", {"A0": 0, "A1": 1}),
+            Arc("S", "X", "negative_unate", {"A0": 1, "A1": 0}),
+            Arc("S", "X", "negative_unate", {"A0": 1, "A1": 1})]
+    positive = arc_tables([[9.0, 9.0]], [[9.0, 9.0]])
+    negative_first = arc_tables([[1.0, 4.0]], [[3.0, 2.0]])
+    negative_second = arc_tables([[2.0, 3.0]], [[1.0, 5.0]])
+    merged = drivers._slowest(arcs, [positive, negative_first, negative_second])
+    assert set(merged) == {("S", "X", "positive_unate"), ("S", "X", "negative_unate")}
+    assert merged[("S", "X", "positive_unate")]["cell_rise"].tolist() == [[9.0, 9.0]]
+    assert merged[("S", "X", "negative_unate")]["cell_rise"].tolist() == [[2.0, 4.0]]
+    assert merged[("S", "X", "negative_unate")]["cell_fall"].tolist() == [[3.0, 5.0]]
+
+
+def test_slowest_state_is_the_largest_sum_of_rise_and_fall_in_both_orders():
+    # the first is slower in cell_rise at every point, the second in rise plus fall
+    first = arc_tables([[2.0, 3.0]], [[1.0, 1.0]])
+    second = arc_tables([[1.9, 2.9]], [[1.2, 1.2]])
+    assert drivers.slowest_state([first, second]) == 1
+    assert drivers.slowest_state([second, first]) == 0
+    assert drivers.slowest_state([first, first]) == 0
+    with pytest.raises(drivers.DriverError, match="lacks a point"):
+        drivers.slowest_state([first, arc_tables([[np.nan, 9.0]], [[9.0, 9.0]])])
+
+
+def near_case(share_below, table="cell_rise"):
+    """A two-by-two grid of one interval each way, refined to three by three. The other state lies
+    share_below under the chosen state at the grid point of the smallest slew and load, in table,
+    and 20 % under it everywhere else."""
+    slews, loads = [0.1, 0.3], [0.01, 0.03]
+    fine_slews, fine_loads = [0.1, 0.2, 0.3], [0.01, 0.02, 0.03]
+    chosen = arc_tables(np.full((3, 3), 0.5), np.full((3, 3), 0.4))
+    other = {name: np.where(np.isnan(chosen[name]), np.nan, 0.8 * chosen[name]) for name in chosen}
+    for name in ("cell_rise", "cell_fall"):
+        other[name][1, :] = np.nan
+        other[name][:, 1] = np.nan
+    other[table][0, 0] = (1 - share_below) * chosen[table][0, 0]
+    return drivers.near_points(chosen, other, fine_slews, fine_loads, slews, loads)
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+def test_other_state_just_inside_five_percent_is_simulated_next_to_that_grid_point(table):
+    mask = near_case(0.0499, table)
+    # the grid point itself and the added points that have it as a neighbour
+    assert mask.tolist() == [[True, True, False], [True, True, False], [False, False, False]]
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+def test_other_state_just_past_five_percent_is_not_simulated(table):
+    assert not near_case(0.0501, table).any()
+
+
+def test_other_state_above_the_chosen_one_is_near():
+    assert near_case(-0.3)[1, 1]
+
+
+def test_slower_shares_count_only_simulated_points():
+    chosen = arc_tables([[1.0, 2.0, 4.0]], [[1.0, 2.0, 4.0]])
+    other = arc_tables([[1.1, 1.0, np.nan]], [[0.5, 2.5, np.nan]])
+    compared, shares = drivers.slower_shares(chosen, other, np.array([[True, True, True]]))
+    assert compared == 2
+    assert shares == pytest.approx([0.1, 0.25])
+
+
+def view_of(index_2, limit, name="sky130_fd_sc_hd__test_1"):
+    return kit.CellView(name, [kit.Pin("A", "input"), kit.Pin("Y", "output", "(!A)", limit)], 1.0,
+                        [0.01, 0.1], index_2, "")
+
+
+def test_load_axis_ends_at_max_capacitance_above_and_below_the_kit_index():
+    # hdll a22oi_1's index ends just below its max_capacitance, hd a22oi_1's just above
+    for kit_name, index_end, limit in (("hdll", 0.0453286, 0.045329), ("hd", 0.0888161, 0.088816)):
+        view = kit.library(kit_name, "tt_025C_1v80").cell("a22oi_1")
+        assert view.index_2[-1] == index_end
+        slews, loads = drivers.starting_grid(view)
+        assert loads[-1] == limit and loads[:-1] == view.index_2[:-1]
+        assert slews == view.index_1
+    assert drivers.starting_grid(view_of([0.001, 0.01, 0.05], 0.06))[1] == [0.001, 0.01, 0.06]
+    assert drivers.starting_grid(view_of([0.001, 0.01, 0.05], 0.04))[1] == [0.001, 0.01, 0.04]
+
+
+def test_max_capacitance_missing_or_inside_the_index_fails():
+    with pytest.raises(drivers.DriverError, match="no max_capacitance"):
+        drivers.starting_grid(view_of([0.001, 0.01, 0.05], None))
+    with pytest.raises(drivers.DriverError, match="does not end"):
+        drivers.starting_grid(view_of([0.001, 0.01, 0.05], 0.01))
 
 
 INV_2_PORTS = ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n"
@@ -160,18 +310,38 @@ INV_2_PORTS = ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n"
 
 class CurvedCell:
     """A stand-in for the pool: answers every measure of an NLDM deck from a smooth model of an
-    inverter whose delay bends at small slews, and counts the decks, as model loads."""
+    inverter whose delay bends at small slews, and counts the decks, as model loads. With ports and
+    scale, each copy's delay and transition are multiplied by scale(pin, side, load), its side
+    state read from the nodes its side inputs are tied to; offset keeps such delays positive."""
 
-    def __init__(self):
+    def __init__(self, ports=None, scale=None, offset=0.0):
         self.decks = []
+        self.ports = ports
+        self.scale = scale
+        self.offset = offset
 
     def run(self, decks):
         self.decks += decks
         return [self.values(deck) for deck in decks]
 
-    def values(self, deck):
+    def copies(self, deck):
+        """Pin, side state and load of each copy of a deck, in order."""
         text = deck.text()
         loads = [float(value) for value in re.findall(r"^c\d+ y_\d+ 0 (\S+)", text, re.M)]
+        found = []
+        for index, nodes in re.findall(r"^x(\d+) (.*) \S+$", text, re.M):
+            pin, side = None, {}
+            for port, node in zip(self.ports or [], nodes.split()):
+                if node == f"a_{index}":
+                    pin = port
+                elif node in ("vdd", "0") and port not in ("VGND", "VNB", "VPB", "VPWR"):
+                    side[port] = int(node == "vdd")
+            found.append((pin, side, loads[int(index)] / 1e-12))
+        return found
+
+    def values(self, deck):
+        text = deck.text()
+        copies = self.copies(deck)
         ramps = []
         for line in re.findall(r"^alter @vin\[pwl\] = \[ (.*) \]", text, re.M):
             numbers = [float(value) for value in line.split()]
@@ -183,8 +353,12 @@ class CurvedCell:
                 values[name] = 1e-9
                 continue
             kind, w, j, k = name[0], *map(int, name[1:].split("_"))
-            ramp, load = ramps[j], loads[k]
+            pin, side, load_pf = copies[k]
+            ramp, load = ramps[j], load_pf * 1e-12
             base = 5e-12 + 4e3 * load + 0.2 * ramp + 4e-11 * (1 + w) * math.tanh((ramp - 3e-10) / 1.5e-10)
+            base += self.offset
+            if self.scale is not None:
+                base *= self.scale(pin, side, load_pf)
             values[name] = {"d": base, "t": 2 * base, "q": 4e-15 * 1.8, "e": 1e-14 + load * 1.8}[kind]
         for name, rail in deck.settle.items():
             values[name] = rail
@@ -205,13 +379,19 @@ def curved_inv_2(tmp_path_factory):
 def test_model_loads_per_cell(curved_inv_2):
     result, pool = curved_inv_2
     # One model load a deck, and every deck holds a whole slew sweep. A model load of the
-    # expanded corner section takes under half a second, so 32 of them cost a cell some 15 s.
+    # expanded corner section takes under half a second, so 40 of them cost a cell some 20 s; the
+    # points cost more (about 0.06 s each for inv_2 on one core), and testing every cell again after each
+    # split took 1,705 of them on this stand-in.
     assert len(pool.decks) == result.decks
-    assert result.decks <= 32
-    first_round = [deck for deck in pool.decks if ".r0b" in deck.name]
-    fine_loads = drivers.merged(arc_loads := kit.KitLibrary("hd", "tt_025C_1v80").cell("inv_2").index_2,
-                                drivers.midpoints(arc_loads))
-    assert len(first_round) == len(drivers.load_groups(fine_loads))
+    assert result.decks <= 40
+    points = sum(len(re.findall(r"^tran ", deck.text(), re.M)) * len(re.findall(r"^x\d+ ", deck.text(), re.M))
+                 for deck in pool.decks)
+    assert points <= 1000
+    first_round = [deck for deck in pool.decks if ".r0d" in deck.name]
+    view = kit.library("hd", "tt_025C_1v80").cell("inv_2")
+    # one state needs no choice: the first round takes the midpoints of the starting grid too
+    loads = drivers.starting_grid(view)[1]
+    assert len(first_round) == len(drivers.load_groups(drivers.merged(loads, drivers.midpoints(loads))))
     for deck in pool.decks:
         assert deck.text().count("\ntran ") == len(re.findall(r"^alter @vin\[pwl\] = \[( \S+){10} \]", deck.text(), re.M))
     assert result.rounds >= 2
@@ -219,7 +399,138 @@ def test_model_loads_per_cell(curved_inv_2):
     arc = result.arcs[0]
     assert arc.sense == "negative_unate"
     assert arc.cell_fall.shape == (len(arc.slews), len(arc.loads))
-    assert set(kit.KitLibrary("hd", "tt_025C_1v80").cell("inv_2").index_1) <= set(arc.slews)
+    assert set(view.index_1) <= set(arc.slews)
+    assert arc.loads[-1] == view.outputs[0].max_capacitance == 0.331431
+    assert result.other_state_slower == {"count": 0, "compared": 0, "worst_share": 0.0}
+
+
+MUX2_1_PORTS = ".subckt sky130_fd_sc_hd__mux2_1 A0 A1 S VGND VNB VPB VPWR X\n.ends\n"
+# hd mux2_1's starting loads are 0.0005, 0.00132, 0.00351, 0.0093, 0.0247, 0.0653 and 0.173 pF
+NEAR_BELOW_PF, FAR_FROM_PF = 0.005, 0.0093
+
+
+def mux_scale(pin, side, load_pf):
+    """A0 with A1 = 0 lies 1 % above A0 with A1 = 1 up to 2 fF, 3 % under it up to 5 fF and 20 %
+    under it beyond; A1 with A0 = 1 lies 30 % under A1 with A0 = 0 at every load; S is 30 % slower
+    through A0 = 1, A1 = 0 (negative unate) than through A0 = 0, A1 = 1 (positive unate)."""
+    if pin == "A0" and side["A1"] == 0:
+        return 1.01 if load_pf <= 0.002 else 0.97 if load_pf < NEAR_BELOW_PF else 0.8
+    if pin == "A1" and side["A0"] == 1:
+        return 0.7
+    if pin == "S" and side["A0"] == 1:
+        return 1.3
+    return 1.0
+
+
+@pytest.fixture(scope="module")
+def curved_mux2_1(tmp_path_factory):
+    build = tmp_path_factory.mktemp("curved_mux")
+    netlist = build / "extracted" / "sky130_fd_sc_hd__mux2_1.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(MUX2_1_PORTS)
+    pool = CurvedCell(["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"], mux_scale, offset=100e-12)
+    result = drivers.characterise("hd", "mux2_1", "tt_025C_1v80", pool, build=build, log=lambda text: None)
+    return result, pool
+
+
+def simulated(pool, pin, refined):
+    """(side tag, slew, load) of every copy of pin in the decks of the starting round, or of the
+    refinement rounds; hd's derate is 1, so a slew is 0.6 of its ramp."""
+    found = set()
+    for deck in pool.decks:
+        if f".{pin}.r" not in deck.name or (".r0d" in deck.name) == refined:
+            continue
+        for line in re.findall(r"^alter @vin\[pwl\] = \[ (.*) \]", deck.text(), re.M):
+            numbers = [float(value) for value in line.split()]
+            if len(numbers) != 10:
+                continue
+            slew = round((numbers[4] - numbers[2]) * 0.6 / 1e-9, 9)
+            for _, side, load in pool.copies(deck):
+                found.add((drivers.side_tag(side), slew, round(load, 12)))
+    return found
+
+
+def test_every_side_state_of_a_pin_shares_its_decks(curved_mux2_1):
+    result, pool = curved_mux2_1
+    first = [deck for deck in pool.decks if ".S.r0d" in deck.name]
+    view = kit.library("hd", "tt_025C_1v80").cell("mux2_1")
+    # each sense of S is a group of one state, which takes the midpoints in the first round
+    loads = drivers.starting_grid(view)[1]
+    assert len(first) == len(drivers.load_groups(drivers.merged(loads, drivers.midpoints(loads))))
+    for deck in first:
+        # both senses of S in one deck under one input ramp: the rising input window ends with
+        # the positive copies high and the negative ones low
+        tags = {drivers.side_tag(side) for _, side, _ in pool.copies(deck)}
+        assert tags == {"A00A11", "A01A10"}
+        assert deck.template.count("\nvin ") == 1
+        rails = {int(name.split("_")[2]): rail for name, rail in deck.settle.items() if name.startswith("s0_0_")}
+        for index, (_, side, _) in enumerate(pool.copies(deck)):
+            assert rails[index] == (1.8 if side["A0"] == 0 else 0.0)
+
+
+def test_select_pin_of_two_senses_gives_two_groups(curved_mux2_1):
+    result, _ = curved_mux2_1
+    groups = {(arc.pin, arc.sense): arc for arc in result.arcs}
+    assert sorted(groups) == [("A0", "positive_unate"), ("A1", "positive_unate"),
+                              ("S", "negative_unate"), ("S", "positive_unate")]
+    positive, negative = groups[("S", "positive_unate")], groups[("S", "negative_unate")]
+    assert positive.state == {"A0": 0, "A1": 1} and negative.state == {"A0": 1, "A1": 0}
+    # Each group is its own state's tables: the negative one is 30 % slower at every point. The
+    # stand-in's delays depend on the input edge, so the negative group's rise, which follows the
+    # falling input, is the positive group's fall times 1.3.
+    assert positive.slews == negative.slews and positive.loads == negative.loads
+    assert negative.cell_rise == pytest.approx(1.3 * positive.cell_fall, rel=1e-9)
+    assert negative.cell_fall == pytest.approx(1.3 * positive.cell_rise, rel=1e-9)
+    assert negative.fall_transition == pytest.approx(1.3 * positive.rise_transition, rel=1e-9)
+    assert not np.allclose(positive.cell_rise, positive.cell_fall, rtol=0.05)
+
+
+def test_slowest_state_chosen_and_others_refined_only_near_it(curved_mux2_1):
+    result, pool = curved_mux2_1
+    groups = {(arc.pin, arc.sense): arc for arc in result.arcs}
+    # A1 = 1 has the larger sum for A0, though A1 = 0 is 1 % slower at the smallest loads
+    assert groups[("A0", "positive_unate")].state == {"A1": 1, "S": 0}
+    assert groups[("A1", "positive_unate")].state == {"A0": 0, "S": 1}
+    # the state 30 % under the chosen one is on the starting grid only
+    assert {tag for tag, _, _ in simulated(pool, "A1", refined=True)} == {"A00S1"}
+    assert {tag for tag, _, _ in simulated(pool, "A1", refined=False)} == {"A00S1", "A01S1"}
+    refined = simulated(pool, "A0", refined=True)
+    chosen = {(slew, load) for tag, slew, load in refined if tag == "A11S0"}
+    other = {(slew, load) for tag, slew, load in refined if tag == "A10S0"}
+    assert other and other < chosen
+    # every refined point next to a grid load under 5 fF has the other state; none from 9.3 fF on,
+    # where every neighbouring grid point lies 20 % under the chosen state
+    assert {point for point in chosen if point[1] <= 0.0036} <= other
+    assert max(load for _, load in other) < FAR_FROM_PF
+    # it came out 1 % slower at the refined points up to 2 fF, and the table holds it there
+    slower = {point for point in other if point[1] <= 0.002}
+    assert result.other_state_slower["count"] == len(slower) > 0
+    assert result.other_state_slower["compared"] == len(other)
+    assert result.other_state_slower["worst_share"] == pytest.approx(0.01, rel=1e-6)
+    arc, reference = groups[("A0", "positive_unate")], groups[("A1", "positive_unate")]
+    common = sorted(set(arc.slews) & set(reference.slews))
+    assert len(common) >= 7
+    for slew in common:
+        mine = arc.cell_rise[arc.slews.index(slew), arc.loads.index(0.0005)]
+        theirs = reference.cell_rise[reference.slews.index(slew), reference.loads.index(0.0005)]
+        assert mine == pytest.approx(1.01 * theirs, rel=1e-9)
+
+
+def test_kit_liberty_is_parsed_once_a_process(monkeypatch, tmp_path):
+    netlist = tmp_path / "extracted" / "sky130_fd_sc_hd__inv_2.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(INV_2_PORTS)
+    parses = []
+    split = kit.split_liberty
+    monkeypatch.setattr(kit, "split_liberty", lambda text: parses.append(1) or split(text))
+    kit._library.cache_clear()
+    for _ in range(3):
+        drivers.characterise("hd", "inv_2", "tt_025C_1v80", CurvedCell(), build=tmp_path,
+                             log=lambda text: None, grid=([0.05, 0.2], [0.005, 0.05]))
+    assert kit.library("hd", "tt_025C_1v80") is kit.library("hd", "tt_025C_1v80")
+    assert len(parses) == 1
+    kit.library("hdll", "tt_025C_1v80")
+    assert len(parses) == 2
 
 
 def test_window_sized_from_the_largest_load():
@@ -232,29 +543,36 @@ def test_window_sized_from_the_largest_load():
         return drivers.LEAD + HD.ramp(slew) + drivers.WINDOW_TAUS * resistance * (largest_pf * 1e-12 + self_farads)
 
     assert drivers.window_length(cell, slew, [0.005], HD) == pytest.approx(by_hand(0.005), rel=1e-12)
-    assert drivers.window_length(cell, slew, [0.02], HD) == pytest.approx(by_hand(0.02), rel=1e-12)
-    for loads in ([0.005, 0.02], [0.02, 0.005]):
-        assert drivers.window_length(cell, slew, loads, HD) == pytest.approx(by_hand(0.02), rel=1e-12)
+    assert drivers.window_length(cell, slew, [0.08], HD) == pytest.approx(by_hand(0.08), rel=1e-12)
+    for loads in ([0.005, 0.08], [0.08, 0.005]):
+        assert drivers.window_length(cell, slew, loads, HD) == pytest.approx(by_hand(0.08), rel=1e-12)
     # the two loads give windows far enough apart that taking the smaller could not pass
-    assert by_hand(0.02) > 1.3 * by_hand(0.005)
+    assert by_hand(0.08) > 1.3 * by_hand(0.005)
 
 
 def test_point_window_is_the_span_of_the_energy_integral():
     arc = Arc("A", "Y", "negative_unate", {})
     slews, loads = [0.05, 0.2, 0.9], [0.005, 0.02]
-    deck, windows = drivers.arc_deck("sky130_fd_sc_hd__inv_2", INV_2_PORTS, arc, slews, loads, HD,
-                                     "tt_025C_1v80", "t")
+    copies = [(arc, load) for load in loads]
+    deck, windows = drivers.pin_deck("sky130_fd_sc_hd__inv_2", INV_2_PORTS, copies, slews, HD, "tt_025C_1v80", "t")
     spans = {}
     for point, start, end in re.findall(r"^meas tran e(\d+_\d+_\d+) integ i\(vp_\d+\) from=(\S+) to=(\S+)$",
                                         deck.template, re.M):
         spans[point] = float(end) - float(start)
     assert len(spans) == 2 * len(slews) * len(loads)
     values = {name: 1e-12 for name in deck.measures}
-    points, _ = drivers.point_values(slews, loads, windows, values, HD)
+    points, _ = drivers.point_values(slews, copies, windows, values, HD)
     for point, span in spans.items():
-        _, slew_index, load_index = map(int, point.split("_"))
+        _, slew_index, copy = map(int, point.split("_"))
         # the deck writes its times to seven digits
-        assert points[(slews[slew_index], loads[load_index])]["window"] == pytest.approx(span, rel=1e-5)
+        assert points[copy][(slews[slew_index], loads[copy])]["window"] == pytest.approx(span, rel=1e-5)
+
+
+def test_deck_of_one_pin_refuses_copies_of_another():
+    copies = [(Arc("A0", "X", "positive_unate", {"A1": 0, "S": 0}), 0.005),
+              (Arc("S", "X", "positive_unate", {"A0": 0, "A1": 1}), 0.005)]
+    with pytest.raises(drivers.DriverError, match="drives one input"):
+        drivers.pin_deck("sky130_fd_sc_hd__mux2_1", MUX2_1_PORTS, copies, [0.05], HD, "tt_025C_1v80", "t")
 
 
 def test_power_of_an_arc_by_hand_with_unequal_leakage():
@@ -327,6 +645,7 @@ def test_cell_file_gives_back_the_same_library(curved_inv_2, tmp_path):
     assert (read_digest, summary) == (digest, {"rounds": result.rounds})
     assert again.leakage == result.leakage and again.capacitance == result.capacitance
     assert again.worst_between == result.worst_between
+    assert again.other_state_slower == result.other_state_slower
     writer = LibertyWriter(kit.KitLibrary("hd", "tt_025C_1v80").header, "round_trip")
     assert writer.text([again]) == writer.text([result])
 
@@ -341,6 +660,11 @@ def damaged(data):
     (lambda data: data.update(netlist_sha256="abc"), "no netlist SHA-256"),
     (lambda data: data["result"].update(name="sky130_fd_sc_hd__buf_8"), "holds sky130_fd_sc_hd__buf_8"),
     (lambda data: data["result"]["leakage"][0].update(watts="NaN"), "not a finite number"),
+    (lambda data: data["result"].pop("other_state_slower"), "field 'other_state_slower' is missing"),
+    (lambda data: data["result"]["other_state_slower"].update(count=3), "counts 3 of 0 points"),
+    (lambda data: data["result"]["arcs"][0].pop("state"), "field 'state' is missing"),
+    (lambda data: data["result"]["arcs"][0].update(state=[["A", "high"]]), "not a finite number"),
+    (lambda data: data.update(format=1), "its format is 1, not 2"),
 ])
 def test_damaged_cell_file_names_its_path(curved_inv_2, tmp_path, change, says):
     result, _ = curved_inv_2

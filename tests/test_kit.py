@@ -86,3 +86,23 @@ def test_subcircuit_ports():
     assert kit.subcircuit_ports(netlist, "sky130_fd_sc_hd__inv_2") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     with pytest.raises(KitError):
         kit.subcircuit_ports(netlist, "sky130_fd_sc_hd__buf_8")
+
+
+@pytest.mark.parametrize("name, limit, index_end", [("hdll", 0.045329, 0.0453286), ("hd", 0.088816, 0.0888161)])
+def test_max_capacitance_of_the_output(name, limit, index_end):
+    view = kit.library(name, "tt_025C_1v80").cell("a22oi_1")
+    assert [(pin.name, pin.max_capacitance) for pin in view.outputs] == [("Y", limit)]
+    assert all(pin.max_capacitance is None for pin in view.pins if pin.direction == "input")
+    assert view.index_2[-1] == index_end
+
+
+def test_library_is_shared_and_follows_pdk_root(monkeypatch, tmp_path):
+    first = kit.library("hdll", "tt_025C_1v80")
+    assert kit.library("hdll", "tt_025C_1v80") is first
+    assert kit.library("hd", "tt_025C_1v80") is not first
+    # another PDK_ROOT names another file, which is looked up again and here is missing
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="kit Liberty not found"):
+        kit.library("hdll", "tt_025C_1v80")
+    with pytest.raises(KitError, match="unknown kit"):
+        kit.library("nokit", "tt_025C_1v80")

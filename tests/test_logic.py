@@ -37,3 +37,21 @@ def test_garbled_function_fails(text):
 def test_unknown_pin_fails():
     with pytest.raises(logic.FunctionError, match="no value"):
         logic.evaluate(logic.parse("A & Z"), {"A": 1})
+
+
+def test_mux_select_gives_one_group_a_sense():
+    groups = logic.by_sense(logic.arcs("(A0&!S) | (A1&S)", ["A0", "A1", "S"], "S"))
+    assert groups == {"negative_unate": [{"A0": 1, "A1": 0}], "positive_unate": [{"A0": 0, "A1": 1}]}
+
+
+def test_a22oi_input_has_three_states_of_one_sense():
+    function = "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)"
+    groups = logic.by_sense(logic.arcs(function, ["A1", "A2", "B1", "B2"], "A1"))
+    assert list(groups) == ["negative_unate"]
+    assert groups["negative_unate"] == [{"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1},
+                                        {"A2": 1, "B1": 1, "B2": 0}]
+
+
+def test_unknown_sense_fails():
+    with pytest.raises(logic.FunctionError, match="neither"):
+        logic.by_sense([({"A": 1}, "non_unate")])
