@@ -12,7 +12,6 @@ from pathlib import Path
 from . import bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, production, reference, wires
 from .pool import Pool, SimulationError
 
-FIRST_CELLS = ("inv_2", "buf_8")
 CORNER = "tt_025C_1v80"
 
 # the commands that read the kits, and so check PDK_ROOT before their first step
@@ -119,6 +118,19 @@ def earlier_cells(kit_name, folder, names, build, corner):
             f"the new library leaves them out")
 
 
+def arc_set_seconds(pool, cell):
+    """ngspice seconds of each input pin's decks of a cell, from the pool's record of its runs.
+
+    Decks of several pins run side by side, so these are core seconds, not wall time."""
+    prefix = f"nldm.{cell}."
+    seconds = {}
+    for name, value in pool.deck_seconds.items():
+        if name.startswith(prefix):
+            pin = name[len(prefix):].split(".")[0]
+            seconds[pin] = seconds.get(pin, 0.0) + value
+    return {pin: round(value, 1) for pin, value in sorted(seconds.items())}
+
+
 def prepare_netlists(kit_name, names, build, keep_netlists):
     """Extracts the netlists into build/extracted, or with keep_netlists compares the kept ones with
     a fresh extraction into a temporary folder and goes on with the kept ones."""
@@ -151,7 +163,7 @@ def write_library(kit_name, corner, build, order):
         result, _, summary = drivers.read_cell_file(path)
         entries[result.name] = (result, summary)
     names = [name for name in order if name in entries] + sorted(name for name in entries if name not in order)
-    library = kit.KitLibrary(kit_name, corner)
+    library = kit.library(kit_name, corner)
     writer = liberty.LibertyWriter(library.header, f"quietline_{kit.kit(kit_name).prefix}{corner}")
     path = writer.write(library_path(build, kit_name, corner), [entries[name][0] for name in names])
     summary_path = path.with_suffix(".json")
@@ -186,16 +198,21 @@ def build_libraries(kits, cells, corner, build, workers=None, keep_netlists=Fals
             digest = kit.file_hash(kit.extracted_path(kit_name, name, build))
             result = drivers.characterise(kit_name, name, corner, pool, build=build,
                                           rerun_first=(index == 0), log=log)
+            arc_sets = arc_set_seconds(pool, name)
             summary = {
                 "rounds": result.rounds,
                 "decks": result.decks,
                 "ngspice_runs": pool.loads - loads_before,
-                "grid": [len(result.arcs[0].slews), len(result.arcs[0].loads)],
-                "worst_between_share": max(result.worst_between.values()),
+                "grids": {f"{arc.pin}/{arc.sense}": [len(arc.slews), len(arc.loads)] for arc in result.arcs},
+                "worst_between_share": max(result.worst_between.values(), default=0.0),
+                "other_state_slower": result.other_state_slower,
+                "arc_set_ngspice_seconds": arc_sets,
                 "seconds": round(time.monotonic() - start, 1),
             }
             characterised.append((result, digest, summary))
-            log(f"{name}: {result.rounds} rounds, {result.decks} decks, {summary['seconds']} s")
+            log(f"time NLDM {name}: {summary['seconds']} s, {result.rounds} rounds, {result.decks} decks")
+            for pin, seconds in arc_sets.items():
+                log(f"time NLDM {name} arc set {pin}: {seconds} s of ngspice")
         for result, digest, summary in characterised:
             drivers.write_cell_file(folder / f"{result.name}.json", result, digest, summary)
         written.append(write_library(kit_name, corner, build, order))
@@ -315,7 +332,7 @@ def run(args):
         log(f"{args.command} --kit {' --kit '.join(kits)} leaves out the wire model, the ladder study and the drawn "
             f"bus, which read both kits' libraries (python -m quietline wires and ladder run the first two), and the "
             f"idealised checks, which read no kit (python -m quietline idealised runs them)")
-    cells = args.cell if args.command == "drivers" else FIRST_CELLS
+    cells = args.cell if args.command == "drivers" else kit.TWIN_CELLS
     build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists,
                     only=args.command != "drivers", command=args.command)
     if args.command in ("models", "sample") and not args.kit:

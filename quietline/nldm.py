@@ -91,16 +91,26 @@ class Library:
             raise TableError(f"{cell} is not in {self.path}")
         return found[0]
 
-    def table(self, cell, pin, related, name):
+    def table(self, cell, pin, related, name, sense=None):
+        """One table of a timing group; sense picks the group where a pin has one of each sense,
+        as mux2_1's S has, and such a pin without it is refused."""
+        found = []
         for output in self._cell(cell).get_groups("pin", pin):
             for timing in output.get_groups("timing"):
                 if str(timing["related_pin"]).strip('"') != related:
                     continue
+                if sense is not None and str(timing["timing_sense"]).strip('"') != sense:
+                    continue
                 tables = timing.get_groups(name)
                 if tables:
-                    table = tables[0]
-                    return Table(floats(table["index_1"]), floats(table["index_2"]), table.get_array("values"))
-        raise TableError(f"{cell} has no {name} table from {related} to {pin} in {self.path}")
+                    found.append(tables[0])
+        if not found:
+            raise TableError(f"{cell} has no {name} table from {related} to {pin} in {self.path}")
+        if len(found) > 1:
+            raise TableError(f"{cell} has {len(found)} {name} tables from {related} to {pin} in {self.path}; "
+                             "name the timing sense")
+        table = found[0]
+        return Table(floats(table["index_1"]), floats(table["index_2"]), table.get_array("values"))
 
     def capacitance(self, cell, pin):
         found = self._cell(cell).get_groups("pin", pin)

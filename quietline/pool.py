@@ -246,6 +246,8 @@ class Pool:
         self.workers = workers or len(os.sched_getaffinity(0))
         self.log = log or (lambda text: print(text, file=sys.stderr, flush=True))
         self.loads = 0
+        # ngspice seconds of each deck simulated here; a cached deck counts none
+        self.deck_seconds = {}
         self._local = threading.local()
         self._lock = threading.Lock()
         self._next_folder = 0
@@ -346,7 +348,11 @@ class Pool:
             misses = compare_rerun(deck, values, second_values)
             if misses:
                 raise SimulationError(deck.name, f"the re-run at reltol {RERUN_RELTOL} and half the step disagrees", misses)
-        timing = "cached" if cached else f"{time.monotonic() - start:.1f} s"
+        seconds = time.monotonic() - start
+        if not cached:
+            with self._lock:
+                self.deck_seconds[deck.name] = self.deck_seconds.get(deck.name, 0.0) + seconds
+        timing = "cached" if cached else f"{seconds:.1f} s"
         self.log(f"deck {index + 1}/{total} {deck.name}: {timing}")
         return values
 

@@ -118,7 +118,7 @@ def production_deck(kit_name, cell, topology, eta, length_um, wire=None, steps=N
         model = wires.load(build)
         wire = wire or model.bus_wire(topology, eta)
         edge_ground = model.edge_f_per_um(topology, eta) * length_um if drawn else None
-    library = kit.KitLibrary(kit_name, corner)
+    library = kit.library(kit_name, corner)
     conditions = Conditions.from_header(library.header)
     driver = library.cell(cell)
     receiver = library.cell(RECEIVER)
@@ -274,7 +274,7 @@ def drawn_comparison(pool, build="build", run_name="of this build", kits=("hdll"
             keys.append((kit_name, drawn))
     figures = {}
     for key, values in zip(keys, pool.run(decks)):
-        conditions = Conditions.from_header(kit.KitLibrary(key[0], "tt_025C_1v80").header)
+        conditions = Conditions.from_header(kit.library(key[0], "tt_025C_1v80").header)
         figures[key] = window_figures(values, conditions.vdd, conditions.derate)
     lines = [
         "# The drawn three-wire bus",

@@ -381,7 +381,7 @@ def pair_bounds(model, build="build", corner="tt_025C_1v80", cells=kit.TWIN_CELL
     from .nldm import Library, TableError
 
     kits = ("hdll", "hd")
-    libraries = {kit_name: kit.KitLibrary(kit_name, corner) for kit_name in kits}
+    libraries = {kit_name: kit.library(kit_name, corner) for kit_name in kits}
     receivers = {}
     for kit_name in kits:
         try:

@@ -51,6 +51,7 @@ class Project:
             def __init__(self, build, workers=None, log=None):
                 project.steps.append("pool")
                 self.loads = 0
+                self.deck_seconds = {}
 
         def extract(kit_name, cells, build="build"):
             project.extracted.append((kit_name, list(cells), Path(build)))
@@ -77,6 +78,8 @@ class Project:
         monkeypatch.setattr(cli, "ladder_study", lambda *args: self.steps.append("ladder"))
         monkeypatch.setattr(cli, "idealised_checks", lambda *args: self.steps.append("idealised"))
         monkeypatch.setattr(cli, "wire_model", lambda *args: self.steps.append("wires"))
+        # the stand-in layouts are of these two cells; the other twins take the same path
+        monkeypatch.setattr(kit, "TWIN_CELLS", ("inv_2", "buf_8"))
         monkeypatch.setattr(cli, "drawn_bus", lambda *args: self.steps.append("drawn"))
 
     def run(self, *argv):
@@ -193,7 +196,7 @@ def test_drivers_merge_into_the_kit_library(project, capsys):
     # the summary holds the library's cells, in its order
     summary = project.summary()
     assert list(summary) == [INV_2, BUF_8]
-    assert summary[INV_2]["ngspice_runs"] == 3 and summary[INV_2]["grid"] == [2, 2]
+    assert summary[INV_2]["ngspice_runs"] == 3 and list(summary[INV_2]["grids"].values()) == [[2, 2]]
 
     # each cell file names the netlist it was made from by its SHA-256
     data = json.loads((project.folder / f"{INV_2}.json").read_text())

@@ -58,3 +58,17 @@ def test_missing_library_fails(tmp_path):
     garbled.write_text("library (x) { cell (a) { area : 1 \n")
     with pytest.raises(TableError, match="could not be parsed"):
         Library(garbled)
+
+
+def test_pin_with_two_senses_needs_one_named(tmp_path):
+    group = ('        timing () {{ related_pin : "S"; timing_sense : "{sense}"; cell_rise (t) {{ '
+             'index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{a}, 2", "3, 4"); }} }}\n')
+    path = tmp_path / "mux.lib"
+    path.write_text('library (x) {\n  cell ("mux") {\n    pin ("X") {\n      direction : output;\n'
+                    + group.format(sense="positive_unate", a=1) + group.format(sense="negative_unate", a=5)
+                    + "    }\n  }\n}\n")
+    library = Library(path)
+    assert library.table("mux", "X", "S", "cell_rise", "negative_unate")(0.1, 0.01) == 5
+    assert library.table("mux", "X", "S", "cell_rise", "positive_unate")(0.1, 0.01) == 1
+    with pytest.raises(TableError, match="name the timing sense"):
+        library.table("mux", "X", "S", "cell_rise")
