@@ -145,9 +145,9 @@ def driver_range(build, model, kits=("hd", "hdll")):
             for cell in library.cells():
                 if cell.endswith("__inv_2"):
                     capacitances.append(library.capacitance(cell, "A") * cap_unit)
-                for output, related in library.arcs(cell):
+                for output, related, sense in library.arcs(cell):
                     for name in ("cell_rise", "cell_fall"):
-                        slope = library.table(cell, output, related, name).load_slope()
+                        slope = library.table(cell, output, related, name, sense).load_slope()
                         resistances.append(slope * time_unit / cap_unit)
         except TableError as error:
             raise LadderError(f"{error}; the production range takes its drivers from build/lib") from None

@@ -78,11 +78,12 @@ class Library:
         return [str(group.args[0]).strip('"') for group in self.group.get_groups("cell")]
 
     def arcs(self, cell):
-        """(output, related input) of every timing group of a cell."""
+        """(output, related input, timing sense) of every timing group of a cell."""
         found = []
         for pin in self._cell(cell).get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                found.append((str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"')))
+                found.append((str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'),
+                              str(timing["timing_sense"]).strip('"')))
         return found
 
     def _cell(self, cell):
