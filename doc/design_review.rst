@@ -134,7 +134,7 @@ Review of the first landing
 ===========================
 
 The first landing was tried as a new user would, its figures were checked against independently
-written decks, and its code and tests were read against the project's rules. Seven of its findings
+written decks, and its code and tests were read against the project's rules. Nine of its findings
 concern this tree's parts.
 
 .. list-table::
@@ -166,10 +166,33 @@ concern this tree's parts.
        99 % of the length at which the three-line bus at the largest eta reaches the smaller
        max_capacitance of the twins.
      - ``quietline.wires.length_bound`` and ``pair_bounds``; ``tests/test_wires.py`` holds the
-       bound against a hand calculation, and the a22oi_1 pair from the kits' max_capacitance, whose load at the
-       axis end stays below both twins' limits in either order. ``reports/wires.md`` gives every
-       pair's axis. The load axis of the four cells not characterised yet waits for them.
-     - built for the length axes
+       bound against a hand calculation, and the a22oi_1 pair from the kits' max_capacitance,
+       whose load at the axis end stays below both twins' limits in either order.
+       ``reports/wires.md`` gives every pair's axis. ``tests/test_drivers.py``
+       (``test_load_axis_ends_at_max_capacitance_above_and_below_the_kit_index``) ends the load
+       axis at max_capacitance where the kit's index ends below it and above it.
+     - built
+   * - DR-17 CI over budget with twelve cells
+     - high
+     - At 53 s to 224 s a cell on 2 cores, the twelve cells' refined arc sets and side states
+       took 33 to 47 minutes, and each production deck parsed the kit Liberty again.
+     - All side states of a pin share a deck, only the slowest state is refined, the kit Liberty
+       is parsed once a process, and CI prints the NLDM time of each cell and arc set.
+     - ``tests/test_drivers.py`` (``test_every_side_state_of_a_pin_shares_its_decks``,
+       ``test_slowest_state_chosen_and_others_refined_only_near_it``,
+       ``test_kit_liberty_is_parsed_once_a_process``). The NLDM times of each cell are in
+       ``doc/budget.rst`` with the run that made them.
+     - built
+   * - DR-18 A select pin of both senses stops characterisation
+     - high
+     - mux2_1's S is positive unate with A0 = 0, A1 = 1 and negative unate with A0 = 1, A1 = 0,
+       and the slowest-state selection raised on it.
+     - Two timing groups, positive_unate and negative_unate, each the slowest of its own states.
+     - ``tests/test_drivers.py`` (``test_select_pin_of_two_senses_gives_two_groups``) and
+       ``tests/test_liberty.py`` (``test_select_groups_read_back_against_hand_decks``), which
+       reads both S groups of hd mux2_1 back and compares them with written-out decks. mux2_1 of
+       both kits passes signoff's logic, liberty and arcs checks in CI.
+     - built
    * - DR-19 The production N was computed but not read
      - medium
      - A production deck took N from its caller, and a test built one at N = 5.
@@ -210,10 +233,10 @@ concern this tree's parts.
      - The kit's last load index lies just below max_capacitance in four cells (hdll a22oi_1
        0.0453286 against 0.0453290 pF).
      - The load axis ends at max_capacitance exactly, and the length axis at 99 % of its bound.
-     - The length axis ends at 99 % of the bound (``tests/test_wires.py``). inv_2 and buf_8, the
-       cells characterised so far, have their last index at max_capacitance in both kits; the
-       cells whose last index differs from it are not characterised yet.
-     - built for the length axis
+     - The length axis ends at 99 % of the bound (``tests/test_wires.py``), and the load axis at
+       max_capacitance whether the kit's last index lies below or above it
+       (``tests/test_drivers.py``).
+     - built
 
 Second review
 =============

@@ -2,7 +2,7 @@
 
 quiet-line predicts crosstalk delay, slew and glitch tables for capacitively coupled RC buses driven by sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins. The closed-form analysis of the coupled RC lines paper is the prior, a scikit-learn regression corrects it with the project's own ngspice runs, and the results reach OpenSTA as Liberty, SPEF and SDF. Every number in the written models comes from ngspice runs of the kits' extracted cell netlists on this machine. No table is copied from a shipped library.
 
-The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the inv_2 and buf_8 twin pairs at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, and the analytic core with its idealised checks. The steps that are not built yet are listed in `signoff/pending`.
+The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the six twin pairs (inv_2, nand3_1, a22oi_1, mux2_1, clkbuf_4 and buf_8) at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, and the analytic core with its idealised checks. The steps that are not built yet are listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -31,7 +31,7 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 
 | command | what it runs |
 |---|---|
-| `models` | extraction and NLDM characterisation of inv_2 and buf_8 in hdll and hd, then the wire model, the ladder study, the idealised checks and the drawn three-wire bus |
+| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the ladder study, the idealised checks and the drawn three-wire bus |
 | `sample` | the fixed CI sample, today the same steps as `models` |
 | `drivers --kit KIT --cell CELL` | characterises the named cells and merges them into the kit's library |
 | `layouts` | draws the three-wire met1 layouts into `layouts/` with Magic |
@@ -71,6 +71,20 @@ The virtual environment holds the packages of `pyproject.toml` from PyPI: numpy,
 `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` judge the written libraries against fresh ngspice runs of the cells, which signoff extracts from the kit layouts itself. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the one list of unmet items and of parts not built yet. No release is made while it holds a row.
 
 The list holds no accuracy gate. A unit test reads it and fails on a row of signoff's arcs or reference check (a missed cell is left out of the Liberty and listed as present instead), on a row of the project's own gates with a measured miss, and on a "not built yet" row of a part that has code.
+
+## Driver libraries
+
+Each cell is characterised into NLDM tables, cell_rise, cell_fall, rise_transition and fall_transition against input transition and output load, for every input pin, with its pin capacitances, leakage and internal power. The function, pins and header come from the kit's Liberty, which is parsed once a process, and the area from the kit's LEF. Thresholds, slew derate and units are the kit header's, and the written Liberty repeats them.
+
+| step | what it does |
+|---|---|
+| decks | every sensitising side state of a pin shares a deck, one copy of the cell a state and load, one transient a slew, the input rising in the first window and falling in the second |
+| starting grid | the kit's index values, with the load axis ending exactly at the output pin's max_capacitance, which the Liberty repeats |
+| slowest state | chosen on the starting grid for each pin and sense, as the state with the largest sum of cell_rise and cell_fall |
+| refinement | points are added where bilinear interpolation between grid points would miss by more than half of 5 % or 2 ps; the other states are simulated at an added point only where one of their delays lies within 5 % of the chosen state's at a neighbouring grid point |
+| tables | the slowest simulated state at each point, delay and transition from the same state |
+
+A pin whose sense depends on its side state, mux2_1's S, gets two timing groups, positive_unate and negative_unate, each the slowest of its own states, as the kit's Liberty writes them. The log and `build/lib/KIT/CORNER.json` give each cell's rounds, decks, grids, wall time and the ngspice seconds of each pin's decks, and how often another state came out slower than the chosen one at a refined point.
 
 ## Wire model
 
