@@ -9,18 +9,20 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, production, reference, wires
+from . import (bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, pending, production, reduction,
+               reference, wires)
 from .pool import Pool, SimulationError
 
 CORNER = "tt_025C_1v80"
 
 # the commands that read the kits, and so check PDK_ROOT before their first step
-KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires")
+KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction")
 
 # every error a step raises on purpose; each ends the command with one line and exit status 1
 STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
                production.ProductionError, idealised.IdealisedError, bus.BusError, logic.FunctionError,
-               modes.ModeError, wires.WireError, reference.ReferenceError, OSError)
+               modes.ModeError, wires.WireError, reference.ReferenceError, reduction.ReductionError,
+               pending.PendingError, OSError)
 
 
 def log(text):
@@ -246,6 +248,20 @@ def wire_model(build, workers, command):
         f"{time.monotonic() - start:.0f} s; report in {Path(build) / 'wires' / 'report.md'}")
 
 
+def reduced_drivers(build, workers, command):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    rows, _ = reduction.study(pool, build=build, run_name=run_name(command))
+    problems, unmeasured = reduction.pending_problems(rows, pending.read())
+    kept = sum(not row["misses"] for row in rows)
+    log(f"reduced drivers: {kept} of {len(rows)} cells and edges meet the playback bound, "
+        f"{time.monotonic() - start:.0f} s; report in {Path(build) / 'reduction' / 'report.md'}")
+    for key in unmeasured:
+        log(f"{key}: not measured in this run")
+    if problems:
+        raise reduction.ReductionError("the pending list does not match the playback:\n  " + "\n  ".join(problems))
+
+
 def draw_layouts(build, workers):
     pool = Pool(build=build, workers=workers, log=log)
     paths = wires.draw(pool)
@@ -284,6 +300,7 @@ def parser():
                        ("drivers", "driver Liberty of chosen cells, merged into the kit's library"),
                        ("layouts", "draws the three-wire met1 layouts into layouts/ with Magic"),
                        ("wires", "extracts the layouts and builds the wire model"),
+                       ("reduction", "reduced drivers of the cells in build/lib, played back in ngspice"),
                        ("ladder", "the lumped-ladder study on the libraries in build/lib"),
                        ("idealised", "moment and exact-peak checks of the analytic core"),
                        ("kit-median", "the kit median error of each cell from the last signoff runs")):
@@ -327,17 +344,22 @@ def run(args):
     if args.command == "wires":
         wire_model(args.build, args.workers, "python -m quietline wires")
         return
+    if args.command == "reduction":
+        reduced_drivers(args.build, args.workers, "python -m quietline reduction")
+        return
     kits = list(dict.fromkeys(args.kit or ("hdll", "hd")))
     if args.command in ("models", "sample") and args.kit:
-        log(f"{args.command} --kit {' --kit '.join(kits)} leaves out the wire model, the ladder study and the drawn "
-            f"bus, which read both kits' libraries (python -m quietline wires and ladder run the first two), and the "
-            f"idealised checks, which read no kit (python -m quietline idealised runs them)")
+        log(f"{args.command} --kit {' --kit '.join(kits)} leaves out the wire model, the reduced drivers, the ladder "
+            f"study and the drawn bus, which read both kits' libraries (python -m quietline wires, reduction and "
+            f"ladder run the first three), and the idealised checks, which read no kit (python -m quietline "
+            f"idealised runs them)")
     cells = args.cell if args.command == "drivers" else kit.TWIN_CELLS
     build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists,
                     only=args.command != "drivers", command=args.command)
     if args.command in ("models", "sample") and not args.kit:
         command = f"python -m quietline {args.command}"
         wire_model(args.build, args.workers, command)
+        reduced_drivers(args.build, args.workers, command)
         ladder_study(args.build, args.workers, command)
         idealised_checks(args.build, args.workers, command)
         drawn_bus(args.build, args.workers, command)

@@ -3,7 +3,6 @@ from pathlib import Path
 
 from . import analytic, modes, wires
 from .bus import DRIVES, END_LOADED, GLITCH, PAPER_N, T_LADDER, Bus, Point, drive_steps, glitch_peak, ideal_deck
-from .nldm import Library, TableError
 
 RESISTANCE = 1e3
 CAPACITANCE = 1e-12
@@ -127,32 +126,17 @@ def production_points(drivers, etas):
     return points
 
 
-def driver_range(build, model, kits=("hd", "hdll")):
-    """R_T and C_T pairs of the production range from the driver libraries in build/lib and the
-    wire model.
+def driver_range(reductions, model):
+    """R_T and C_T pairs of the production range from the reduced drivers and the wire model.
 
-    R_drv of a cell is the slope of its delay against load at the two largest loads and the
-    smallest input transition; C_in is the receiver inv_2's pin capacitance. Both are taken in the
-    units that each library's header declares. The smallest C_T takes the largest ground
-    capacitance of the model, the edge wire at its widest spacing, and the largest C_T the
-    smallest, the middle wire at its densest.
+    R_drv spans the kept reduced drivers of every cell and edge, and C_in the receivers' measured
+    pin capacitances. The smallest C_T takes the largest ground capacitance of the model, the edge
+    wire at its widest spacing, and the largest C_T the smallest, the middle wire at its densest.
     """
-    resistances, capacitances = [], []
-    for kit_name in kits:
-        try:
-            library = Library(Path(build) / "lib" / kit_name / "tt_025C_1v80.lib")
-            time_unit, cap_unit = library.units()
-            for cell in library.cells():
-                if cell.endswith("__inv_2"):
-                    capacitances.append(library.capacitance(cell, "A") * cap_unit)
-                for output, related, sense in library.arcs(cell):
-                    for name in ("cell_rise", "cell_fall"):
-                        slope = library.table(cell, output, related, name, sense).load_slope()
-                        resistances.append(slope * time_unit / cap_unit)
-        except TableError as error:
-            raise LadderError(f"{error}; the production range takes its drivers from build/lib") from None
+    resistances = [driver.r_drv_ohms for driver in reductions.drivers.values()]
+    capacitances = [receiver.farads for receiver in reductions.receivers.values()]
     if not resistances or not capacitances:
-        raise LadderError("no driver table or receiver capacitance found in build/lib")
+        raise LadderError("the reduced drivers hold no kept driver or no receiver")
     strong, weak = min(resistances), max(resistances)
     small, large = min(capacitances), max(capacitances)
     ohm_per_um = model.densest().ohm_per_um
@@ -426,11 +410,14 @@ def write(folder, chosen, errors, text):
 
 
 def study(pool, build="build", run_name="of this build"):
+    from . import reduction
+
     try:
         model = wires.load(build)
-    except wires.WireError as error:
-        raise LadderError(f"{error}; the production range takes its wires from the wire model") from None
-    drivers, info = driver_range(build, model)
+        reductions = reduction.load(build)
+    except (wires.WireError, reduction.ReductionError) as error:
+        raise LadderError(f"{error}; the production range takes its wires and drivers from them") from None
+    drivers, info = driver_range(reductions, model)
     etas = production_etas(model)
     paper = paper_points()
     points = list(dict.fromkeys(paper + production_points(drivers, etas)))

@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from quietline import bus, ladder, modes, wires
+from quietline import bus, ladder, modes, reduction, wires
 from quietline.bus import Bus, ideal_deck
 from quietline.bus import Point
 from quietline.pool import Pool
@@ -171,51 +173,32 @@ def test_slew_and_glitch_worsts_in_both_orders(kind):
         assert worst[0] == pytest.approx(3.0 if kind == "slew" else 9.0)
 
 
-LIBERTY = """library (test) {{
-  time_unit : "1{time}";
-  capacitive_load_unit ({load}, {cap});
-  cell ("{prefix}__inv_2") {{
-    pin ("A") {{ direction : input; capacitance : {pin_cap}; }}
-    pin ("Y") {{
-      direction : output;
-      timing () {{
-        related_pin : "A";
-        cell_rise (t) {{ index_1 ("{slews}"); index_2 ("{loads}"); values ("{rise}", "{rise}"); }}
-        cell_fall (t) {{ index_1 ("{slews}"); index_2 ("{loads}"); values ("{fall}", "{fall}"); }}
-      }}
-    }}
-  }}
-}}
-"""
-
-
-def write_library(build, kit_name, rise_ohm, fall_ohm, pin_farad, units=("ns", "pf")):
-    time, cap = units
-    seconds = {"ns": 1e-9, "ps": 1e-12}[time]
-    farads = {"pf": 1e-12, "ff": 1e-15}[cap]
-    loads = [0.001e-12 / farads, 0.01e-12 / farads]
-
-    def row(ohm):
-        return ", ".join(f"{(1e-11 + ohm * load * farads) / seconds:.9g}" for load in loads)
-
-    path = build / "lib" / kit_name / "tt_025C_1v80.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(LIBERTY.format(time=time, load=1, cap=cap, prefix=f"sky130_fd_sc_{kit_name}",
-                                   pin_cap=pin_farad / farads, slews=f"{0.01e-9 / seconds:g}, {0.1e-9 / seconds:g}",
-                                   loads=", ".join(f"{load:g}" for load in loads), rise=row(rise_ohm), fall=row(fall_ohm)))
-
-
 # a wire model whose ends all differ: the densest middle wire has the least ground capacitance and the
 # widest edge wire the most
 MODEL = wires.WireModel([wires.PerMicron(0.14, 0.9, 7e-18, 46e-18, 110e-18),
                          wires.PerMicron(0.5, 0.9, 20e-18, 52e-18, 60e-18),
-                         wires.PerMicron(1.6, 0.9, 40e-18, 62e-18, 24e-18)])
+                         wires.PerMicron(1.6, 0.9, 39e-18, 62e-18, 24e-18)])
 
 
-def test_driver_range_by_hand(tmp_path):
-    write_library(tmp_path, "hd", 500.0, 2000.0, 4e-15)
-    write_library(tmp_path, "hdll", 4000.0, 800.0, 5e-15)
-    pairs, info = ladder.driver_range(tmp_path, MODEL)
+def reduced(ohms_by_cell, receivers, units=(1e-9, 1e-12)):
+    """Reductions of stand-in cells, each R_drv in ohms written in the given time and capacitance units."""
+    time_unit, cap_unit = units
+    drivers = {}
+    for (kit_name, cell, edge), ohms in ohms_by_cell.items():
+        thevenin = reduction.Thevenin(0.05, ohms * cap_unit / time_unit, 0.001, 0.02)
+        drivers[(kit_name, cell, edge)] = reduction.Reduction(kit_name, cell, edge, "Y", "A", "negative_unate",
+                                                              thevenin, [0.01, 0.1], 0.01, time_unit, cap_unit, 0.1)
+    receiver_pins = {kit_name: reduction.Receiver(kit_name, f"{kit_name}_inv_2", "A", farads / cap_unit, cap_unit)
+                     for kit_name, farads in receivers.items()}
+    return reduction.Reductions(receiver_pins, drivers)
+
+
+DRIVERS = {("hd", "a", "rise"): 500.0, ("hd", "a", "fall"): 2000.0, ("hdll", "b", "rise"): 4000.0,
+           ("hdll", "b", "fall"): 800.0}
+
+
+def test_driver_range_by_hand():
+    pairs, info = ladder.driver_range(reduced(DRIVERS, {"hd": 4e-15, "hdll": 5e-15}), MODEL)
     assert info["r_drv_ohm"] == pytest.approx([500.0, 4000.0])
     assert info["c_in_farad"] == pytest.approx([4e-15, 5e-15])
     # 0.9 ohm/um over 2000 um is 1800 ohm, over 200 um 180 ohm
@@ -224,28 +207,29 @@ def test_driver_range_by_hand(tmp_path):
     assert pairs[2] == pytest.approx((500 / 180, 4e-15 / (62e-18 * 200)), rel=1e-5)
 
 
-def test_driver_range_in_both_orders(tmp_path):
-    write_library(tmp_path / "a", "hd", 500.0, 2000.0, 4e-15)
-    write_library(tmp_path / "a", "hdll", 4000.0, 800.0, 5e-15)
-    write_library(tmp_path / "b", "hd", 4000.0, 800.0, 5e-15)
-    write_library(tmp_path / "b", "hdll", 500.0, 2000.0, 4e-15)
-    assert ladder.driver_range(tmp_path / "a", MODEL) == ladder.driver_range(tmp_path / "b", MODEL)
+def test_driver_range_in_both_orders():
+    forward = reduced(DRIVERS, {"hd": 4e-15, "hdll": 5e-15})
+    backward = reduced(dict(reversed(list(DRIVERS.items()))), {"hdll": 5e-15, "hd": 4e-15})
+    assert ladder.driver_range(forward, MODEL) == ladder.driver_range(backward, MODEL)
 
 
-def test_driver_range_reads_the_units_of_the_header(tmp_path):
-    write_library(tmp_path / "a", "hd", 500.0, 2000.0, 4e-15)
-    write_library(tmp_path / "a", "hdll", 4000.0, 800.0, 5e-15)
-    write_library(tmp_path / "b", "hd", 500.0, 2000.0, 4e-15, units=("ps", "ff"))
-    write_library(tmp_path / "b", "hdll", 4000.0, 800.0, 5e-15, units=("ps", "ff"))
-    first, second = ladder.driver_range(tmp_path / "a", MODEL), ladder.driver_range(tmp_path / "b", MODEL)
+def test_driver_range_reads_the_units_of_each_driver():
+    first = ladder.driver_range(reduced(DRIVERS, {"hd": 4e-15}), MODEL)
+    second = ladder.driver_range(reduced(DRIVERS, {"hd": 4e-15}, units=(1e-12, 1e-15)), MODEL)
     assert second[1]["r_drv_ohm"] == pytest.approx(first[1]["r_drv_ohm"])
     assert second[1]["c_in_farad"] == pytest.approx(first[1]["c_in_farad"])
 
 
-def test_driver_range_without_a_library_fails(tmp_path):
-    write_library(tmp_path, "hd", 500.0, 2000.0, 4e-15)
-    with pytest.raises(ladder.LadderError, match="hdll"):
-        ladder.driver_range(tmp_path, MODEL)
+def test_driver_range_without_drivers_fails():
+    with pytest.raises(ladder.LadderError, match="no kept driver"):
+        ladder.driver_range(reduced({}, {"hd": 4e-15}), MODEL)
+
+
+def test_study_without_reduced_drivers_fails(tmp_path):
+    (tmp_path / "wires").mkdir()
+    wires.model_path(tmp_path).write_text(json.dumps(MODEL.data()))
+    with pytest.raises(ladder.LadderError, match="drivers.json is missing"):
+        ladder.study(None, build=tmp_path)
 
 
 def test_report_states_the_driver_range_in_ohm_and_femtofarad():

@@ -78,6 +78,7 @@ class Project:
         monkeypatch.setattr(cli, "ladder_study", lambda *args: self.steps.append("ladder"))
         monkeypatch.setattr(cli, "idealised_checks", lambda *args: self.steps.append("idealised"))
         monkeypatch.setattr(cli, "wire_model", lambda *args: self.steps.append("wires"))
+        monkeypatch.setattr(cli, "reduced_drivers", lambda *args: self.steps.append("reduction"))
         # the stand-in layouts are of these two cells; the other twins take the same path
         monkeypatch.setattr(kit, "TWIN_CELLS", ("inv_2", "buf_8"))
         monkeypatch.setattr(cli, "drawn_bus", lambda *args: self.steps.append("drawn"))
@@ -160,14 +161,14 @@ def test_models_with_a_kit_names_the_steps_it_leaves_out(project, capsys):
     assert "ladder study" in lines[0] and "read both kits' libraries" in lines[0]
     assert "idealised checks" in lines[0]
     assert "wire model" in lines[0] and "drawn bus" in lines[0]
-    assert not {"wires", "ladder", "idealised", "drawn"} & set(project.steps)
+    assert not {"wires", "reduction", "ladder", "idealised", "drawn"} & set(project.steps)
     assert project.characterised == [INV_2, BUF_8]
 
 
 def test_models_on_both_kits_runs_every_step(project, capsys):
     assert project.run("models") == 0
     assert "leaves out" not in capsys.readouterr().out
-    assert project.steps[-4:] == ["wires", "ladder", "idealised", "drawn"]
+    assert project.steps[-5:] == ["wires", "reduction", "ladder", "idealised", "drawn"]
     assert [kit_name for kit_name, _, _ in project.extracted] == ["hdll", "hd"]
 
 
