@@ -60,9 +60,13 @@ from the runs named beside them.
        19 %, so most cells would have been dropped.
      - Reduced drivers are played back against the transistor netlist at one load (10 %); the
        kit figure is a reported ratio; the buf_8 fault is caught by signoff's arcs check.
-     - The buf_8 fault: ``buf8_long_nmos`` in ``signoff/hdll.toml`` fails ``arcs``. Playback at
-       9.5 % and 10.5 % is not built.
-     - fault built, playback not built
+     - The buf_8 fault: ``buf8_long_nmos`` in ``signoff/hdll.toml`` fails ``arcs``.
+       ``quietline.reduction`` plays every reduced driver back on an ideal N = 40 line against the
+       transistor netlist; ``tests/test_reduction.py`` holds the bound at 9.5 % and 10.5 % on delay
+       and slew, R_drv against a hand calculation from a kit row, and real playbacks of hd inv_2
+       and buf_8. ``reports/reduction.md`` gives every cell and edge with its kit ratio, and the
+       seven that miss stand on ``signoff/pending`` with their errors.
+     - built
    * - DR-6 Three-line deck unequal to the analytic model
      - medium
      - Outer lines at the edge value and the victim at the middle value moved t50 from 11.0 ps to

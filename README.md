@@ -2,7 +2,7 @@
 
 quiet-line predicts crosstalk delay, slew and glitch tables for capacitively coupled RC buses driven by sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins. The closed-form analysis of the coupled RC lines paper is the prior, a scikit-learn regression corrects it with the project's own ngspice runs, and the results reach OpenSTA as Liberty, SPEF and SDF. Every number in the written models comes from ngspice runs of the kits' extracted cell netlists on this machine. No table is copied from a shipped library.
 
-The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the six twin pairs (inv_2, nand3_1, a22oi_1, mux2_1, clkbuf_4 and buf_8) at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, and the analytic core with its idealised checks. The steps that are not built yet are listed in `signoff/pending`.
+The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the six twin pairs (inv_2, nand3_1, a22oi_1, mux2_1, clkbuf_4 and buf_8) at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the reduced drivers played back in ngspice, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, and the analytic core with its idealised checks. The steps that are not built yet are listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -31,12 +31,14 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 
 | command | what it runs |
 |---|---|
-| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the ladder study, the idealised checks and the drawn three-wire bus |
+| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks and the drawn three-wire bus |
 | `sample` | the fixed CI sample, today the same steps as `models` |
 | `drivers --kit KIT --cell CELL` | characterises the named cells and merges them into the kit's library |
 | `layouts` | draws the three-wire met1 layouts into `layouts/` with Magic |
 | `wires` | extracts the layouts with Magic and builds the wire model into `build/wires/` |
-| `ladder` | the lumped-ladder study on `build/lib/hd`, `build/lib/hdll` and the wire model |
+| `reduction` | the reduced drivers of every cell in `build/lib`, played back in ngspice |
+| `ladder` | the lumped-ladder study on the reduced drivers and the wire model |
+| `kit-median` | the kit median error of each cell from the reports of the last `signoff run` |
 | `idealised` | the moment and exact-peak checks of the analytic core, and its report |
 
 | option | commands | meaning |
@@ -48,7 +50,7 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 | `--keep-netlists` | `models`, `sample`, `drivers` | characterises the netlists already in `build/extracted` |
 | `--check WHICH` | `idealised` | all, moments or peaks |
 
-`models`, `sample`, `drivers`, `layouts` and `wires` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
+`models`, `sample`, `drivers`, `layouts`, `wires` and `reduction` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
 
 ## Tools
 
@@ -100,6 +102,12 @@ Every wire of a bus is met1 at its minimum width of 0.14 um. `layouts/` holds th
 
 Every later step reads the model. A two-line bus takes the edge wire at its eta and every other topology the middle wire, with all lines of a bus at that ground capacitance. The ladder study's production range reaches the largest eta of the middle wire. Each twin pair's length axis runs from 20 um to 99 % of the length at which the three-line bus at that eta loads its driver, with its ground capacitance, its coupling to both neighbours and the receiver's pin, to the smaller max_capacitance of the two twins, and to 2000 um at most. The drawn three-wire bus, whose outer wires carry the edge value as in the layout, is a production deck variant that is reported beside the equal bus at one point and never tabled.
 
+## Reduced drivers
+
+The analytic core takes a driver as a resistance R_T R and a receiver as a load C_T C. `python -m quietline reduction` reduces each cell and output edge to a Thevenin ramp source, an intrinsic delay d0, a ramp of length T, a resistance R_drv and an output capacitance C_out, fitted by least squares to the delays and slews of the project's own Liberty at the production decks' input transition. The loads run from the smallest bus load to the cell's max_capacitance, through the cell's slowest arc for the edge. The receiver's C_in is the measured pin capacitance of the same kit's inv_2, and for a wire of resistance R and capacitance C, R_T = R_drv / R and C_T = C_in / C.
+
+No tool reads the reduced driver, so each one is played back in ngspice. The transistor netlist and the reduced driver drive copies of one ideal N = 40 line of the middle wire at 1.6 um spacing, half as long as the twin pair's length axis, ending on C_in. Far-end delay and slew must agree within 10 %. A cell and edge that misses is left out of `build/reduction/drivers.json` and stands on `signoff/pending` as `quietline:reduction:KIT/CELL/EDGE` with its error, and the step fails on a miss that is not listed and on a listed row that meets the bound. The same model fitted to the kit's own table row gives a reference R_drv, reported beside the project's as a ratio and not gated. The ladder study takes its range of R_T and C_T from the kept reduced drivers.
+
 ## Bus decks
 
 A bus is two lines, three lines with the victim in the middle, or a ring of four lines in which lines 1 and 3 carry the victim's drive and lines 2 and 4 the aggressors', the paper's infinite bus. Every line of a bus carries the same ground capacitance. Lines are driven at x = 0, or in the opposite-end variant the victim's lines are driven at x = l and observed at x = 0.
@@ -121,7 +129,7 @@ The modes are defined once, in `quietline.modes`, as the aggressors' edge relati
 
 `python -m quietline ladder` recomputes the coupled RC lines paper's tables 1 to 6 (section 7) for N = 1, 2, 3 and 5 against N = 10, on both ladder forms, and prints them beside the paper's values with the N = 10 against N = 40 error and the count of printed entries that each form reproduces. A delay whose exact value is zero is printed as a dash, as in the paper: one where the observed end jumps by half the step or more at t = 0, or whose N = 40 value is under 0.002 RC. The T-ladder takes the exact jump of the distributed line, and the end-loaded ladder its own, n eta/(1 + n eta) for in-phase opposite drive.
 
-The study then picks the production N on the T-ladder. It is the smallest of 1, 2, 3, 5, 10 and 20 whose worst delay and slew error against N = 40 stays below 4 % and whose worst glitch error stays below 5 mV at 1.8 V, over the paper's cases and the production range. The range covers all three topologies with both drive ends, eta up to 15.3 per neighbour, and R_T and C_T from the strongest driver to the weakest over 200 um and 2000 um of met1, in the units that each library's header declares. A slew is left out on the same rule as a delay, with a fifth of the step as the jump. `make models` and the CI sample run the study after the driver libraries, whose delay slopes and pin capacitances it reads.
+The study then picks the production N on the T-ladder. It is the smallest of 1, 2, 3, 5, 10 and 20 whose worst delay and slew error against N = 40 stays below 4 % and whose worst glitch error stays below 5 mV at 1.8 V, over the paper's cases and the production range. The range covers all three topologies with both drive ends, eta up to the wire model's largest per neighbour, and R_T and C_T from the strongest kept reduced driver to the weakest over 200 um and 2000 um of met1. A slew is left out on the same rule as a delay, with a fifth of the step as the jump. `make models` and the CI sample run the study after the reduced drivers.
 
 ## Analytic core and idealised checks
 
@@ -142,7 +150,7 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 
 | path | contents |
 |---|---|
-| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `modes`, `bus`, `production`, `ladder`, `analytic`, `idealised`, `pending` and the deck templates in `decks/` |
+| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `ladder`, `analytic`, `idealised`, `pending` and the deck templates in `decks/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `layouts/` | the generated Magic layouts of the wire model |
 | `tcl/` | the Magic scripts that draw and extract the layouts |
@@ -162,6 +170,9 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 | `build/wires/model.json` | the per-micron values of the wire model at each spacing |
 | `build/wires/report.md` | the wire model, its checks and the length axis of each twin pair |
 | `build/wires/drawn_bus.md` | the drawn three-wire bus beside the equal bus |
+| `build/reduction/drivers.json` | the kept reduced drivers and the receivers' pin capacitances |
+| `build/reduction/report.md` | every cell and edge with its fit, playback errors, kit ratio, R_T and C_T |
+| `build/reports/kit_median.md` | the kit median error of each cell, from `python -m quietline kit-median` |
 | `build/ladder/production_n` | the ladder size N of every production deck |
 | `build/ladder/report.md` | the paper's six tables on both ladders, and the production-range errors of each candidate N |
 | `build/ladder/errors.json` | the worst errors of each candidate N |
