@@ -2,9 +2,9 @@ CI budget
 =========
 
 CI must finish within 60 minutes on 2 cores. The figures below are wall times printed by
-``.ci/run`` itself, for a run under ``taskset -c 0,1`` on a clean clone of commit 56a0932 with an
+``.ci/run`` itself, for a run under ``taskset -c 0,1`` on a clean clone of commit 45ec154 with an
 empty cache and an empty home folder, on 2026-12-20, while other work ran on the machine's other
-cores. The run ended with exit status 0.
+cores. The run ended with exit status 0, and both configurations with SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -16,46 +16,42 @@ cores. The run ended with exit status 0.
      - 0 s
      - make, rsync and patch were already installed
    * - python environment
-     - 40 s
+     - 34 s
      - a virtual environment with numpy, scipy, scikit-learn, joblib, liberty-parser, sympy and pytest
    * - unit tests
-     - 58 s
-     - 402 tests; the Liberty hand check, the production bus tests and their written-out deck, the
-       opposite-end peaks, the end-loaded ladder, the DR-1 ring, the pool's real runs and the
-       extraction of all twenty wire layouts call ngspice or Magic
+     - 64 s
+     - the tests of ``tests/``; the Liberty hand checks of inv_2 and mux2_1, the production bus
+       tests and their written-out deck, the opposite-end peaks, the end-loaded ladder, the DR-1
+       ring, the pool's real runs and the extraction of all twenty wire layouts call ngspice or Magic
    * - CI sample
-     - 617 s
-     - extraction and NLDM characterisation of inv_2 and buf_8 in both kits (about 275 s), the
-       wire model (7 s), the lumped-ladder study on both ladder forms (282 s), the idealised
-       checks (38 s) and the drawn three-wire bus (14 s)
+     - 1394 s
+     - extraction and NLDM characterisation of the six twin pairs in both kits (1077 s), the wire
+       model, the lumped-ladder study on both ladder forms (266 s), the idealised checks (37 s) and
+       the drawn three-wire bus (9 s)
    * - ``signoff run signoff/hd.toml``
-     - 4 s
+     - 10 s
      - every check of the hd library
    * - ``signoff run signoff/hdll.toml``
-     - 125 s
+     - 96 s
      - every check of the hdll library and its three faults
    * - all of CI
-     - 844 s
+     - 1598 s
      -
 
-The run of 29b59ba before the wire model took 702 s in all, with 528 s for the CI sample, on an
-otherwise idle machine. The ladder study runs the 24 decks of the end-loaded ladder besides the 42
-of the T-ladder.
-
 Each step against its line of the architecture's budget table: environment and unit tests took
-98 s of 2 min, the NLDM of the four characterised cells about 275 s of the 20 min for twelve,
-the wire model 7 s of 2 min, the ladder study and idealised checks 320 s of 5 min, and every
-``signoff run`` with its faults 129 s of 6 min. The ladder study and idealised checks passed their
-line by 20 s in this run, on a loaded machine. Together they took 282 s in the idle run of 29b59ba. The
-reduced drivers, surrogate and writers are not built, so their lines were not measured.
+98 s of 2 min, the NLDM of the twelve cells 1077 s of 20 min, the ladder study and idealised
+checks 303 s of 5 min, and every ``signoff run`` with its faults 106 s of 6 min. The wire model
+took a few seconds of its 2 min. The ladder study and idealised checks passed their line by 3 s.
+The surrogate and writers are not built, so their lines were not measured.
 
 Characterisation
 ----------------
 
-A cell costs a handful of model loads, because one deck holds a whole slew sweep with one copy of
-the cell for each load of a group. The corner's model section is expanded into plain includes,
-which ngspice reads in under half a second where its ``.lib`` call into the combined model library
-took about 7 s. The rounds, decks and times of each cell in the run of fac03f3:
+A cell costs a handful of model loads a pin, because one deck holds a whole slew sweep with one
+copy of the cell for each side state and load of a group. The corner's model section is expanded
+into plain includes, which ngspice reads in under half a second where its ``.lib`` call into the
+combined model library took about 7 s. The rounds, decks and times of each cell in the CI run of
+45ec154, and the ngspice seconds of its pins as CI prints them:
 
 .. list-table::
    :header-rows: 1
@@ -63,28 +59,50 @@ took about 7 s. The rounds, decks and times of each cell in the run of fac03f3:
    * - Cell
      - Rounds
      - Decks
-     - Final grid
-     - Wall time
-   * - sky130_fd_sc_hdll__inv_2
+     - Wall time hdll
+     - Wall time hd
+   * - inv_2
+     - 4
+     - 27, 31
+     - 28 s
+     - 23 s
+   * - nand3_1
      - 3
-     - 21
-     - 14 x 17
-     - 33 s
-   * - sky130_fd_sc_hdll__buf_8
-     - 2
-     - 13
-     - 8 x 11
+     - 44, 44
+     - 61 s
      - 48 s
-   * - sky130_fd_sc_hd__inv_2
+   * - a22oi_1
      - 3
-     - 22
-     - 15 x 18
-     - 35 s
-   * - sky130_fd_sc_hd__buf_8
+     - 90, 90
+     - 235 s
+     - 260 s
+   * - mux2_1
+     - 4, 3
+     - 56, 52
+     - 162 s
+     - 99 s
+   * - clkbuf_4
      - 3
-     - 30
-     - 13 x 19
-     - 155 s
+     - 13, 15
+     - 27 s
+     - 17 s
+   * - buf_8
+     - 3, 4
+     - 14, 36
+     - 40 s
+     - 72 s
+
+The twelve cells took 1071 s and the extraction 6 s. Two timing runs of the same code under
+``taskset -c 0,1`` before it took 1222 s and 1225 s, so the step sits near its 20-minute line and
+a busy machine can push it past. a22oi_1 costs most, because its three side states of each pin lie
+within 5 % of each other in cell_fall almost everywhere, so all three are simulated at most added
+points.
+
+Another state than the chosen one came out slower at a refined point in two cells of each kit:
+hdll a22oi_1 at 552 of 2252 points where it was simulated, by 19.0 % at most, hd a22oi_1 at 560
+of 2268 by 20.0 %, hdll mux2_1 at 136 of 447 by 1.8 % and hd mux2_1 at 183 of 380 by 2.8 %. At
+each such point the written table takes the slower state, delay and transition together, which is
+what signoff's arcs check asks of a delay. No other cell had one.
 
 Lumped-ladder study
 -------------------

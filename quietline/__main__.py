@@ -335,7 +335,7 @@ def run(args):
     if args.command == "kit-median":
         path = Path(args.build) / "reports" / "kit_median.md"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(reference.report(args.build, run_name("signoff run")))
+        path.write_text(reference.report(args.build, run_name("make test")))
         log(f"wrote {path}")
         return
     if args.command == "layouts":

@@ -55,8 +55,8 @@ def report(build="build", run_name="of this build", configs=CONFIGS, corner=CORN
     lines = [
         "# Kit median error of the driver libraries",
         "",
-        f"Written by `python -m quietline kit-median` (quietline/reference.py) from the reports of `signoff run` in "
-        f"the run {run_name}.",
+        f"Written by `python -m quietline kit-median` (quietline/reference.py) from the reports that `signoff run` "
+        f"wrote in the run {run_name}.",
         "",
         "signoff's reference check compares every delay and slew entry of the project's tables with the kit's own "
         f"tables at {corner}, and bounds the median error of each library at 10 % for netlists extracted with "

@@ -1,13 +1,25 @@
 # Kit median error of the driver libraries
 
-The median error of the project's delay and slew tables against the kit's own tables at the same
-corner, as `signoff run` reports it in its reference check. The figures come from the CI run of
-commit 7613200 under `taskset -c 0,1` on a clean clone, on 2026-12-19. The bound is 10 % for
-netlists extracted with parasitics.
+Written by `python -m quietline kit-median` (quietline/reference.py) from the reports that `signoff run` wrote in the run `make test` at 45ec154 on 2026-12-20.
 
-| configuration | corner | cells | entries compared | median error | furthest cell |
-|---|---|---|---|---|---|
-| hdll | tt_025C_1v80 | inv_2, buf_8 | 1304 | 6.18 % | sky130_fd_sc_hdll__buf_8, 7.61 % |
-| hd | tt_025C_1v80 | inv_2, buf_8 | 2068 | 6.37 % | sky130_fd_sc_hd__inv_2, 6.77 % |
+signoff's reference check compares every delay and slew entry of the project's tables with the kit's own tables at tt_025C_1v80, and bounds the median error of each library at 10 % for netlists extracted with parasitics. The library's figure and verdict are signoff's. The median of each cell is taken here from the entries signoff lists in its reference table.
 
-Both libraries pass every arcs item of the same run at the grid and between-point checks.
+| configuration | cell | entries | median error |
+|---|---|---|---|
+| hdll | sky130_fd_sc_hdll__a22oi_1 | 1976 | 4.69 % |
+| hdll | sky130_fd_sc_hdll__buf_8 | 352 | 7.61 % |
+| hdll | sky130_fd_sc_hdll__clkbuf_4 | 440 | 5.19 % |
+| hdll | sky130_fd_sc_hdll__inv_2 | 952 | 5.19 % |
+| hdll | sky130_fd_sc_hdll__mux2_1 | 1412 | 7.67 % |
+| hdll | sky130_fd_sc_hdll__nand3_1 | 1532 | 8.66 % |
+| hd | sky130_fd_sc_hd__a22oi_1 | 1940 | 3.36 % |
+| hd | sky130_fd_sc_hd__buf_8 | 988 | 6.04 % |
+| hd | sky130_fd_sc_hd__clkbuf_4 | 396 | 5.30 % |
+| hd | sky130_fd_sc_hd__inv_2 | 1080 | 6.77 % |
+| hd | sky130_fd_sc_hd__mux2_1 | 1440 | 7.59 % |
+| hd | sky130_fd_sc_hd__nand3_1 | 1628 | 9.21 % |
+
+| configuration | entries | library median | signoff's verdict |
+|---|---|---|---|
+| hdll | 6664 | 6.52 % | pass |
+| hd | 7472 | 6.27 % | pass |
