@@ -44,6 +44,11 @@ checks 303 s of 5 min, and every ``signoff run`` with its faults 106 s of 6 min.
 took a few seconds of its 2 min. The ladder study and idealised checks passed their line by 3 s.
 The surrogate and writers are not built, so their lines were not measured.
 
+The CI run of 0dafe14 under ``taskset -c 2,3``, which adds the reduced drivers, took 1609 s in all
+and 1405 s for the CI sample. Its NLDM step took 1075 s, the reduced drivers and their playback of
+all twelve cells 9 s of their 3-minute line, the ladder study 269 s and the idealised checks 32 s,
+and both configurations ended with SIGNOFF PASS.
+
 Characterisation
 ----------------
 

@@ -1,6 +1,6 @@
 # The drawn three-wire bus
 
-Written by `python -m quietline` (quietline/production.py) in the run `python -m quietline sample` at 56a0932 on 2026-12-20.
+Written by `python -m quietline` (quietline/production.py) in the run `python -m quietline sample` at 0dafe14 on 2026-12-20.
 
 Three-line buses of buf_8 at eta 7.5 and 1000 um, one production deck each. The equal bus gives every line the middle wire's ground capacitance, as the analytic core and the tables assume. The drawn bus gives its outer wires the edge wire's, as the layout has them. Times are far-end delays from the driver's input in ps, and glitch peaks are in mV.
 

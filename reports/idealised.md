@@ -1,6 +1,6 @@
 # Idealised checks of the analytic core
 
-Written by `python -m quietline` (quietline/idealised.py) in the run `python -m quietline sample` at 56a0932 on 2026-12-20.
+Written by `python -m quietline` (quietline/idealised.py) in the run `python -m quietline sample` at 0dafe14 on 2026-12-20.
 
 Every measured figure comes from an ideal-source ngspice transient of an N = 40 T-ladder bus with
 R = 1 kOhm and C = 1 pF, observed at the victim's far end. Times are in RC and voltages in E.

@@ -1,6 +1,6 @@
 # Lumped-ladder study
 
-Written by `python -m quietline` (quietline/ladder.py) in the run `python -m quietline sample` at 56a0932 on 2026-12-20.
+Written by `python -m quietline` (quietline/ladder.py) in the run `python -m quietline sample` at 0dafe14 on 2026-12-20.
 
 Every figure below comes from ideal-source ngspice transients with R = 1 kOhm, C = 1 pF and steps at
 t = 0, observed at the victim's far end. Two ladders are run. The T-ladder, which every production deck
@@ -125,19 +125,19 @@ ends, eta 1, 4, 15.39 per neighbour (the last the wire model's largest), and the
 
 | R_T | C_T | from |
 |---|---|---|
-| 0.2255 | 0.03791 | strongest driver, smallest receiver, 2000 um |
-| 2.244 | 0.3467 | weakest driver, largest receiver, 2000 um |
-| 2.255 | 0.3791 | strongest driver, smallest receiver, 200 um |
+| 0.7478 | 0.03791 | strongest driver, smallest receiver, 2000 um |
+| 11.42 | 0.3467 | weakest driver, largest receiver, 2000 um |
+| 7.478 | 0.3791 | strongest driver, smallest receiver, 200 um |
 
-R_drv spans 403 to 4007 Ohm and the receiver's C_in 4.70 to 5.08 fF. The wire model gives met1 0.8929 Ohm/um and 7.33 to 61.99 aF/um to ground.
+R_drv spans 1335 to 20388 Ohm and the receiver's C_in 4.70 to 5.08 fF. The wire model gives met1 0.8929 Ohm/um and 7.33 to 61.99 aF/um to ground.
 
 | N | worst delay % | worst slew % | worst glitch mV | worst delay at | meets the bounds |
 |---|---|---|---|---|---|
-| 1 | 281.04 | 61.00 | 567.86 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
-| 2 | 132.87 | 17.62 | 287.52 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
-| 3 | 78.38 | 12.33 | 168.18 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
-| 5 | 35.71 | 6.00 | 68.35 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
-| 10 | 8.65 | 2.56 | 10.71 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | no |
-| 20 | 1.37 | 0.65 | 0.59 | three opposite-end in_phase eta 15.39 R_T 0.225505 C_T 0.037914 | yes |
+| 1 | 81.80 | 47.57 | 567.86 | ring opposite-end quiet eta 15.39 R_T 0 C_T 0 | no |
+| 2 | 29.31 | 10.88 | 287.52 | ring same-direction quiet eta 15.39 R_T 0 C_T 0 | no |
+| 3 | 20.42 | 5.13 | 168.18 | ring same-direction quiet eta 15.39 R_T 0 C_T 0 | no |
+| 5 | 11.12 | 2.59 | 68.35 | ring same-direction quiet eta 15.39 R_T 0 C_T 0 | no |
+| 10 | 3.65 | 0.81 | 10.71 | ring same-direction quiet eta 15.39 R_T 0 C_T 0 | no |
+| 20 | 0.82 | 0.15 | 0.59 | ring same-direction quiet eta 15.39 R_T 0 C_T 0 | yes |
 
 The production ladder size is N = 20: the smallest candidate under 4 % on delay and slew and 5 mV on glitch peaks.
