@@ -52,8 +52,14 @@ from the runs named beside them.
      - Aggressor inputs shifted so that driver outputs cross 50 % together; last crossing taken;
        multiple crossings flagged; order checked on raw samples.
      - ``tests/test_production.py``: the two-line hd buf_8 bus at 200 um gives out-phase far-end
-       delay above quiet on both edges. The order check on raw samples waits for the surrogate.
-     - built but for the order check
+       delay above both quiet levels and in-phase below them on both edges, and the out-phase
+       windows start their aggressors by the cell's own delay difference
+       (``test_out_phase_far_end_is_later_than_quiet``,
+       ``test_aggressors_are_aligned_at_the_driver_outputs``). ``quietline.surrogate`` checks the
+       order on the raw far-end delays of every sample at both quiet levels and lists each sample
+       that breaks it with its values in ``reports/surrogate.md``
+       (``test_order_breaks_name_the_quiet_level``).
+     - built
    * - DR-5 R_drv gated against the kit's delay slope
      - high
      - The kit's delay slope falls with load and differs from these device models by 12 % to
@@ -86,9 +92,12 @@ from the runs named beside them.
        83 minutes.
      - Rounds of eight points, one deck a topology and round; faults run their target check on
        the cache; CI prints each step's wall time.
-     - ``tests/test_drivers.py::test_model_loads_per_cell`` counts the model loads of a cell;
-       the CI time is in ``doc/budget.rst``. The surrogate rounds are not built.
-     - partly built
+     - ``tests/test_drivers.py::test_model_loads_per_cell`` counts the model loads of a cell.
+       The surrogate samples in rounds, one deck a topology and round where the pool has no idle
+       worker (``tests/test_surrogate.py::test_deck_count_fills_idle_workers_without_passing_the_points``),
+       stops at 60 simulations a cell (``test_stop_rule``), and CI prints its wall time. The CI
+       times are in ``doc/budget.rst``.
+     - built
    * - DR-8 Exact opposite-drive peak checked on same-direction decks
      - medium
      - Same-direction N = 40 decks gave 0.244, 0.397 and 0.336 E against the exact 0.268, 0.400
@@ -97,7 +106,8 @@ from the runs named beside them.
        fault.
      - ``tests/test_bus.py`` and the idealised peak check: the exact peaks within 2 % on
        opposite-end N = 40 decks of all three topologies; the ``drop_2c`` fault in
-       ``signoff/hdll.toml`` fails it. The opposite-direction tables wait for the surrogate.
+       ``signoff/hdll.toml`` fails it. The opposite-direction tables are not built; the surrogate
+       writes same-direction tables only.
      - built but for the tables
    * - DR-9 Pending rows of the full run undecidable in CI
      - medium
@@ -138,7 +148,7 @@ Review of the first landing
 ===========================
 
 The first landing was tried as a new user would, its figures were checked against independently
-written decks, and its code and tests were read against the project's rules. Nine of its findings
+written decks, and its code and tests were read against the project's rules. Twelve of its findings
 concern this tree's parts.
 
 .. list-table::
@@ -161,6 +171,30 @@ concern this tree's parts.
        on a same-direction delay at N = 1, 3 and 10, and the end-loaded jump n eta/(1 + n eta)
        against the ladder's own peak. ``reports/ladder.md`` counts the printed entries each ladder
        reproduces.
+     - built
+   * - DR-14 Quiet delay depends on the held level
+     - high
+     - Three-line hdll buf_8 bus at eta 7.5 and 1000 um: a rising victim took 211.3 ps with its
+       neighbours held high and 225.5 ps held low, 6.7 % apart.
+     - Quiet-start and quiet-end windows for both edges; the SDF typ takes the slower.
+     - Every production deck holds both quiet levels (``tests/test_production.py::test_window_table_follows_the_design``),
+       and the order check runs at both (``test_out_phase_far_end_is_later_than_quiet``).
+       ``reports/drawn_bus.md`` gives both levels on that bus in both kits, and the surrogate
+       writes a table of each. The SDF's choice waits for the SDF writer.
+     - built but for the SDF
+   * - DR-15 The production deck's step was not converged
+     - high
+     - Halving a thousandth of the window moved an in-phase rise by 1.2 % and a glitch peak by
+       5 mV, past the re-run bounds.
+     - Each window's maximum step follows from its fastest expected edge by a rule fixed in a
+       convergence study at the corners of the range; the first deck of every cell and topology is
+       re-run.
+     - ``python -m quietline steps`` (``quietline/convergence.py``) runs the corners at 5, 10, 20
+       and 40 steps an edge with their re-runs and chooses 20, with the trapezoidal rule; its table
+       and deck times are in ``doc/budget.rst``. The surrogate's first deck of every cell and
+       topology is re-run in every build. ``tests/test_production.py::test_window_timing_by_hand``
+       and ``test_window_timing_takes_the_fastest_edge_in_both_orders`` hold the rule, and
+       ``tests/test_convergence.py`` the choice of the coarsest candidate in both orders.
      - built
    * - DR-16 Weak drivers refused on long buses
      - high
@@ -202,8 +236,10 @@ concern this tree's parts.
      - A production deck took N from its caller, and a test built one at N = 5.
      - Every production deck reads ``build/ladder/production_n``; another N is refused, N = 40
        is allowed as the reference of direct runs.
-     - ``tests/test_production.py``: a deck asked for N = 5 is refused, a build without the
-       study's file fails, and the bus tests take the N of ``reports/ladder.md``.
+     - ``tests/test_production.py::test_production_deck_takes_the_study_n``: a deck asked for
+       N = 5 is refused and a deck without a size takes the study's N;
+       ``test_production_deck_without_a_ladder_study_fails``; the bus tests take the N of
+       ``reports/ladder.md``. The surrogate's decks never name N.
      - built
    * - DR-20 Cache hits skipped a tightened check
      - low
@@ -223,6 +259,17 @@ concern this tree's parts.
        takes "not built yet" only for a part whose files do not exist.
      - ``tests/test_pending.py``: each of those rows fails, the same rows without a miss stand
        only while their part has no code, and the project's own list passes.
+     - built
+   * - DR-23 One maximum step for all windows
+     - high
+     - ngspice takes one maximum step a transient, so the step of the fastest window applied to
+       every window, and a deck at 2000 um and eta 15 grew from 8,000 to about 128,700 points.
+     - Each window is its own transient from its own DC start state, with its own length and
+       maximum step.
+     - ``tests/test_production.py::test_each_window_has_its_own_stop_and_step`` and
+       ``test_a_second_point_in_a_deck_matches_its_own_deck``. ``doc/budget.rst`` prints the step
+       and stop time of each window of the three-line hdll buf_8 deck at eta 15.3 and 2000 um and
+       its time on one core against the old deck.
      - built
    * - DR-24 Twins on different length axes
      - medium

@@ -9,20 +9,21 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import (bus, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, pending, production, reduction,
-               reference, wires)
+from . import (bus, convergence, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, pending, production, reduction,
+               reference, surrogate, tables, wires)
 from .pool import Pool, SimulationError
 
 CORNER = "tt_025C_1v80"
 
 # the commands that read the kits, and so check PDK_ROOT before their first step
-KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction")
+KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction", "steps", "surrogate")
 
 # every error a step raises on purpose; each ends the command with one line and exit status 1
 STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
                production.ProductionError, idealised.IdealisedError, bus.BusError, logic.FunctionError,
                modes.ModeError, wires.WireError, reference.ReferenceError, reduction.ReductionError,
-               pending.PendingError, OSError)
+               pending.PendingError, convergence.ConvergenceError, surrogate.SurrogateError,
+               tables.TablesError, OSError)
 
 
 def log(text):
@@ -262,6 +263,34 @@ def reduced_drivers(build, workers, command):
         raise reduction.ReductionError("the pending list does not match the playback:\n  " + "\n  ".join(problems))
 
 
+def step_rule(build, workers, command):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    rule, _, _ = convergence.study(pool, build=build, run_name=run_name(command))
+    log(f"step rule: {rule} steps an edge, {time.monotonic() - start:.0f} s; report in "
+        f"{Path(build) / 'steps' / 'report.md'}")
+    if rule != production.STEPS_PER_EDGE:
+        raise convergence.ConvergenceError(
+            f"the study chose {rule} steps an edge, but the production decks use {production.STEPS_PER_EDGE}; "
+            "set production.STEPS_PER_EDGE to the study's rule")
+
+
+def surrogate_tables(build, workers, command, cells):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    summary = surrogate.run(pool, build=build, cells=cells, run_name=run_name(command), log=log)
+    for name, entry in summary["cells"].items():
+        ratios = ", ".join(f"{topology} {item['ratio']:.3f}" for topology, item in entry["topologies"].items())
+        log(f"surrogate {name}: {entry['simulations']} simulations, {entry['rounds']} rounds, final ratio {ratios}")
+    for name, item in summary["second"].items():
+        log(f"second simulation of {name} at eta {item['eta']:.3g} and {item['length_um']:.4g} um: "
+            f"{item['misses']} misses, {item['within_bound']} of 34 outputs within the bound, largest error "
+            f"{item['share']:.2f} bounds ({item['output']})")
+    log(f"time surrogate: {time.monotonic() - start:.0f} s for {', '.join(cells)}, "
+        f"{sum(pool.deck_seconds.values()):.0f} s of ngspice; tables in {Path(build) / 'tables'}, report in "
+        f"{Path(build) / 'surrogate' / 'report.md'}")
+
+
 def draw_layouts(build, workers):
     pool = Pool(build=build, workers=workers, log=log)
     paths = wires.draw(pool)
@@ -302,6 +331,8 @@ def parser():
                        ("wires", "extracts the layouts and builds the wire model"),
                        ("reduction", "reduced drivers of the cells in build/lib, played back in ngspice"),
                        ("ladder", "the lumped-ladder study on the libraries in build/lib"),
+                       ("steps", "the convergence study of the production decks' step rule"),
+                       ("surrogate", "delay, slew and glitch tables of chosen twin pairs"),
                        ("idealised", "moment and exact-peak checks of the analytic core"),
                        ("kit-median", "the kit median error of each cell from the last signoff runs")):
         command = sub.add_parser(name, help=text)
@@ -317,6 +348,9 @@ def parser():
             command.add_argument("--keep-netlists", action="store_true",
                                  help="characterise the netlists already in build/extracted, after comparing "
                                       "them with a fresh extraction")
+        if name == "surrogate":
+            command.add_argument("--cell", action="append", choices=kit.TWIN_CELLS,
+                                 help="a twin pair to sample; repeat for more (default: buf_8)")
         if name == "drivers":
             command.add_argument("--cell", action="append", required=True,
                                  help="a cell to characterise, with or without the kit prefix; repeat for more")
@@ -338,6 +372,12 @@ def run(args):
         path.write_text(reference.report(args.build, run_name("make test")))
         log(f"wrote {path}")
         return
+    if args.command == "steps":
+        step_rule(args.build, args.workers, "python -m quietline steps")
+        return
+    if args.command == "surrogate":
+        surrogate_tables(args.build, args.workers, "python -m quietline surrogate", args.cell or ["buf_8"])
+        return
     if args.command == "layouts":
         draw_layouts(args.build, args.workers)
         return
@@ -350,9 +390,9 @@ def run(args):
     kits = list(dict.fromkeys(args.kit or ("hdll", "hd")))
     if args.command in ("models", "sample") and args.kit:
         log(f"{args.command} --kit {' --kit '.join(kits)} leaves out the wire model, the reduced drivers, the ladder "
-            f"study and the drawn bus, which read both kits' libraries (python -m quietline wires, reduction and "
-            f"ladder run the first three), and the idealised checks, which read no kit (python -m quietline "
-            f"idealised runs them)")
+            f"study, the drawn bus and the surrogate tables, which read both kits' libraries (python -m quietline "
+            f"wires, reduction, ladder and surrogate run them), and the idealised checks, which read no kit "
+            f"(python -m quietline idealised runs them)")
     cells = args.cell if args.command == "drivers" else kit.TWIN_CELLS
     build_libraries(kits, cells, CORNER, args.build, args.workers, args.keep_netlists,
                     only=args.command != "drivers", command=args.command)
@@ -363,6 +403,7 @@ def run(args):
         ladder_study(args.build, args.workers, command)
         idealised_checks(args.build, args.workers, command)
         drawn_bus(args.build, args.workers, command)
+        surrogate_tables(args.build, args.workers, command, ["buf_8"] if args.command == "sample" else kit.TWIN_CELLS)
 
 
 def main(argv=None):

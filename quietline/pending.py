@@ -34,12 +34,12 @@ PARTS = {
     "review:DR-5": ("quietline/reduction.py",),
     "review:DR-6": ("quietline/wires.py",),
     "review:DR-7": ("quietline/surrogate.py",),
-    "review:DR-8": ("quietline/surrogate.py",),
+    "review:DR-8": ("quietline/opposite.py",),
     "review:DR-9": ("quietline/verify.py",),
     "review:DR-11": ("quietline/idealised.py",),
     # second review
     "review2:case-1": ("quietline/sdf.py",),
-    "review2:case-2": ("quietline/surrogate.py",),
+    "review2:case-2": ("quietline/sdf.py",),
     "review2:case-3": ("quietline/sdf.py",),
 }
 

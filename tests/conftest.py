@@ -22,8 +22,8 @@ def recorded_production_n():
 
 @pytest.fixture(scope="session")
 def small_build(tmp_path_factory):
-    """Extracted netlists and a Liberty of hd inv_2 and buf_8 on a two-by-two grid, in a build folder
-    of the test session."""
+    """Extracted netlists, cell files and a Liberty of hd inv_2 and buf_8 on a two-by-two grid, in a
+    build folder of the test session."""
     build = tmp_path_factory.mktemp("build")
     cells = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8"]
     kit.extract("hd", cells, build=build)
@@ -32,6 +32,10 @@ def small_build(tmp_path_factory):
                for cell in cells]
     library = kit.KitLibrary("hd", CORNER)
     LibertyWriter(library.header, "small").write(build / "lib" / "hd" / f"{CORNER}.lib", results)
+    # the cell files name the arcs that production decks drive
+    for result in results:
+        digest = kit.file_hash(kit.extracted_path("hd", result.name, build))
+        drivers.write_cell_file(build / "lib" / "hd" / CORNER / f"{result.name}.json", result, digest, {})
     (build / "ladder").mkdir()
     (build / "ladder" / "production_n").write_text(f"{recorded_production_n()}\n")
     return build, pool

@@ -119,7 +119,8 @@ def test_accuracy_row_needs_not_built_yet(tmp_path, text):
     ("quietline:drivers:reduction", "quietline/reduction.py"),
     ("quietline:tools:opensta", "tcl/sta_spef.tcl"),
     ("quietline:fault:sdf_min_max", "tests/faults/sdf_min_max.patch"),
-    ("quietline:review2:case-2", "quietline/surrogate.py"),
+    ("quietline:review2:case-2", "quietline/sdf.py"),
+    ("quietline:review:DR-8", "quietline/opposite.py"),
 ])
 def test_not_built_yet_stands_only_without_code(tmp_path, key, code):
     text = f"{key}  not built yet\n"

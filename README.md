@@ -2,7 +2,7 @@
 
 quiet-line predicts crosstalk delay, slew and glitch tables for capacitively coupled RC buses driven by sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins. The closed-form analysis of the coupled RC lines paper is the prior, a scikit-learn regression corrects it with the project's own ngspice runs, and the results reach OpenSTA as Liberty, SPEF and SDF. Every number in the written models comes from ngspice runs of the kits' extracted cell netlists on this machine. No table is copied from a shipped library.
 
-The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the six twin pairs (inv_2, nand3_1, a22oi_1, mux2_1, clkbuf_4 and buf_8) at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the reduced drivers played back in ngspice, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, and the analytic core with its idealised checks. The steps that are not built yet are listed in `signoff/pending`.
+The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the six twin pairs (inv_2, nand3_1, a22oi_1, mux2_1, clkbuf_4 and buf_8) at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the reduced drivers played back in ngspice, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, the analytic core with its idealised checks, and the surrogate that writes crosstalk delay, slew and glitch tables. The steps that are not built yet are listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -31,8 +31,8 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 
 | command | what it runs |
 |---|---|
-| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks and the drawn three-wire bus |
-| `sample` | the fixed CI sample, today the same steps as `models` |
+| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks, the drawn three-wire bus and the surrogate tables of all six pairs |
+| `sample` | the fixed CI sample: the same steps as `models`, with the surrogate tables of the buf_8 pair alone |
 | `drivers --kit KIT --cell CELL` | characterises the named cells and merges them into the kit's library |
 | `layouts` | draws the three-wire met1 layouts into `layouts/` with Magic |
 | `wires` | extracts the layouts with Magic and builds the wire model into `build/wires/` |
@@ -40,17 +40,19 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 | `ladder` | the lumped-ladder study on the reduced drivers and the wire model |
 | `kit-median` | the kit median error of each cell from the reports of the last `signoff run` |
 | `idealised` | the moment and exact-peak checks of the analytic core, and its report |
+| `steps` | the convergence study of the production decks' step rule |
+| `surrogate` | the crosstalk tables of the named twin pairs, buf_8 by default |
 
 | option | commands | meaning |
 |---|---|---|
 | `--build DIR` | all | the build folder, `build` by default |
 | `--workers N` | all | ngspice runs at once, 1 or more; one a usable core by default |
 | `--kit KIT` | `models`, `sample`, `drivers` | hd or hdll, repeated for both; both by default, and required by `drivers` |
-| `--cell CELL` | `drivers` | a cell with or without its kit prefix, repeated for more |
+| `--cell CELL` | `drivers`, `surrogate` | a cell with or without its kit prefix for `drivers`, a twin pair's name for `surrogate`, repeated for more |
 | `--keep-netlists` | `models`, `sample`, `drivers` | characterises the netlists already in `build/extracted` |
 | `--check WHICH` | `idealised` | all, moments or peaks |
 
-`models`, `sample`, `drivers`, `layouts`, `wires` and `reduction` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
+`models`, `sample`, `drivers`, `layouts`, `wires`, `reduction`, `steps` and `surrogate` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
 
 ## Tools
 
@@ -121,9 +123,34 @@ Two ladder forms are built. The T-ladder, which every production deck uses, has 
 
 Ideal-source decks integrate with the trapezoidal rule. Gear's method overshoots for some femtoseconds after an ideal step, by 0.7 % on the two-line opposite-end peak at N = 40.
 
-A production deck takes its N from `build/ladder/production_n` and refuses any other N but the reference N = 40. Its transient visits eight event windows, so that one run measures every mode and both edges. Aggressor inputs are shifted by the difference of the cell's rise and fall delays from its own tables, so that the driver outputs cross 50 % together. Each window lasts ten times an Elmore estimate of the out-phase delay, 2 ns at least, and ends with a settle probe. Far-end delays are taken at the last 50 % crossing. A second crossing, and a 49 % to 51 % spread wider than 5 % or 2 ps, are flagged.
+A production deck takes its N from `build/ladder/production_n` and refuses any other N but the reference N = 40. It holds ten event windows at each of its points, so that one run measures every mode and both edges. Each window is its own transient from the DC state of its own start levels, with its own length and maximum step.
+
+| window | victim | aggressors | table |
+|---|---|---|---|
+| 1, 2 | rise, fall | same edge | in-phase |
+| 3, 4 | rise, fall | opposite edge | out-phase |
+| 5, 6 | rise, fall | held at the victim's start level | quiet-start |
+| 7, 8 | rise, fall | held at the victim's end level | quiet-end |
+| 9 | held low | rise | glitch on a low victim |
+| 10 | held high | fall | glitch on a high victim |
+
+Every line is driven through the input pin and side state of the cell's slowest arc for its edge, the one whose table the cell's Liberty holds, and every other input sits on a source of its own at that state. Aggressor inputs are shifted by the difference of the two arcs' delays at the line's load from the cell's own tables, so that the driver outputs cross 50 % together. Each window lasts ten analytic Elmore delays of its own drive (out-phase for the glitch windows), 1 ns at least, and ends with a settle probe. Its maximum step is its fastest expected edge (the input ramp or the driver output's NLDM slew) over 20, and a thousandth of the window at most. The count of 20 comes from `python -m quietline steps`, which runs the corners of the range at 5, 10, 20 and 40 with their re-runs at reltol 1e-4 and half the step; production decks integrate with the trapezoidal rule, with which 20 stays within the pool's bounds at every corner and Gear's method needed 40. The delay parts, the far end's 20 % to 80 % time and the spread of its 49 % and 51 % crossings are measured as differences of crossings, the far end at its last 50 % crossing. A second crossing, and a spread wider than 5 % or 2 ps, are flagged.
 
 The modes are defined once, in `quietline.modes`, as the aggressors' edge relative to the victim's.
+
+## Surrogate tables
+
+`python -m quietline surrogate` writes the tables of a twin pair. For each cell and topology the prior of every output is the analytic core with the cell's R_T and C_T on the wire model: the kept reduced driver of each edge, or the load slope of the project's own delay table of that arc where the playback left the reduced driver out. A Gaussian process with a Matern kernel on log eta and log length, `random_state` fixed, fits simulation less prior, divided by the bound at the prior's value, for each of the thirty-four outputs.
+
+| output | count | unit in the tables |
+|---|---|---|
+| delay parts (driver input to driver output, to far end, to receiver output) | 3 parts, 4 modes, 2 edges | ns |
+| far-end slew, the 20 % to 80 % time over the library's derate | 4 modes, 2 edges | ns |
+| glitch peak on a held victim | low and high | V |
+
+Sampling runs in rounds, both twins of a pair side by side. The first round takes four scrambled Sobol points a topology (seed 12), and each later round up to eight a topology, chosen one by one where the largest standard deviation of an output against its bound (5 % or 2 ps, 20 mV) is largest, with the regression updated on its own predicted mean after each choice. A topology stops taking points when that ratio is below 0.25 everywhere, and a cell at 60 simulations. A round's points of one topology go into one deck, split only where the pool has idle workers, and the first deck of every cell and topology holds one point and is re-run at reltol 1e-4 and half the step. A failed deck fails the step; nothing is predicted in its place. Both twins share one length axis, from 20 um to the pair's bound from the wire model, and each topology's eta range from the wire model.
+
+Tables hold prior plus correction on nodes spaced evenly in log eta and log length, from 9 a side up to 65 until bilinear interpolation holds the fit within a quarter of the bound at every midpoint. They go to `build/tables/KIT/CELL/TOPOLOGY.QUANTITY.json`, one file a cell, topology and quantity, with the axes, units, the driving pin and side state of each edge, the input transition, the ladder N and the run. `quietline.tables` reads them back; lookup is bilinear in log eta and log length, and a point outside the grid is refused, never clamped. The order in-phase, quiet, out-phase is checked on the raw far-end delays of every sample at both quiet levels, and a sample that breaks it is listed in the report. One production deck at a middle node of each cell's three-line tables is set against the values read from the files, and the step fails where a value lies nearer to twice or half of its simulation, or to another mode's, edge's or glitch's, than to its own. `reports/surrogate.md` gives the sampling of each cell and topology, values at named points and that comparison.
 
 ## Lumped-ladder study
 
@@ -150,7 +177,7 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 
 | path | contents |
 |---|---|
-| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `ladder`, `analytic`, `idealised`, `pending` and the deck templates in `decks/` |
+| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `convergence`, `ladder`, `analytic`, `idealised`, `surrogate`, `tables`, `pending` and the deck templates in `decks/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `layouts/` | the generated Magic layouts of the wire model |
 | `tcl/` | the Magic scripts that draw and extract the layouts |
@@ -177,6 +204,10 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 | `build/ladder/report.md` | the paper's six tables on both ladders, and the production-range errors of each candidate N |
 | `build/ladder/errors.json` | the worst errors of each candidate N |
 | `build/idealised/report.md` | the idealised checks and the reported figures |
+| `build/steps/report.md` | the convergence study of the step rule, from `python -m quietline steps` |
+| `build/tables/KIT/CELL/TOPOLOGY.QUANTITY.json` | the delay, slew and glitch tables of one cell and topology |
+| `build/surrogate/summary.json` | the samples, rounds, final ratios, order breaks and second simulation of each cell |
+| `build/surrogate/report.md` | the report of the surrogate step |
 | `build/cache/` | measured values of every passing run with the record of the run that made it, keyed by deck, models, simulator and the convergence check's settings |
 | `build/runs/workerN/` | the decks, Magic scripts and logs of the last runs of each worker |
 | `build/signoff/NAME/` | signoff's report and logs of the last `signoff run` of each configuration |
