@@ -28,8 +28,10 @@ from the runs named beside them.
      - ``quietline.ladder`` chooses N against N = 40 over the paper's cases and the production
        range; ``tests/test_ladder.py`` holds the selection rule, the ring at eta 15.3, quiet,
        N = 3, which fails it, and the zero-delay, half-step and fifth-step limits just inside and
-       just past. Held-out points at N = 40 wait for the held-out check.
-     - built but for the held-out points
+       just past. ``quietline.verify`` simulates every held-out point with N = 40 ladders on the
+       extracted netlists through the production template, so the ladder's own error counts
+       against the 5 % bound (``reports/verify.md``).
+     - built
    * - DR-2 SPEF path compared with the wrong circuit
      - high
      - OpenSTA grounds coupling capacitors, so a bus with quiet held aggressors is 15 % to 60 %
@@ -93,8 +95,8 @@ from the runs named beside them.
      - Rounds of eight points, one deck a topology and round; faults run their target check on
        the cache; CI prints each step's wall time.
      - ``tests/test_drivers.py::test_model_loads_per_cell`` counts the model loads of a cell.
-       The surrogate samples in rounds, one deck a topology and round where the pool has no idle
-       worker (``tests/test_surrogate.py::test_deck_count_fills_idle_workers_without_passing_the_points``),
+       The surrogate samples in rounds, one deck a topology and round whatever the count of
+       workers (``tests/test_surrogate.py::test_one_deck_a_topology_and_round_whatever_the_workers``),
        stops at 60 simulations a cell (``test_stop_rule``), and CI prints its wall time. The CI
        times are in ``doc/budget.rst``.
      - built
@@ -114,8 +116,11 @@ from the runs named beside them.
      - A row for a cell that CI never simulates either fails CI for good or is skipped silently.
      - Each row names its cells; a run judges only its own cells' rows and prints the rest as not
        measured.
-     - A row for a cell outside the sample prints as not measured and passes.
-     - not built
+     - Each left-out table stands as ``quietline:tables:KIT/CELL/TOPOLOGY/OUTPUT``.
+       ``tests/test_verify.py``: a row of a cell outside the run prints as not measured and passes
+       (``test_a_row_of_a_cell_outside_the_run_is_not_measured``), an unlisted miss fails and a
+       listed row that passes fails the run.
+     - built
    * - DR-10 Cache key without the simulator version
      - medium
      - The first line of ``ngspice --version`` is a row of asterisks, so every release gave the
@@ -275,10 +280,13 @@ concern this tree's parts.
      - medium
      - Bounded by each cell's own max_capacitance, hdll a22oi_1 would end at 175 um and hd
        a22oi_1 at 362 um.
-     - One length axis for both twins of a pair.
+     - One length axis and one held-out set for both twins of a pair.
      - ``length_bound`` takes both twins and returns one end, the same in either order
-       (``tests/test_wires.py``). The held-out set waits for the unseen-point check.
-     - built for the axis
+       (``tests/test_wires.py``). The surrogate samples both twins on one box and the held-out
+       points depend on the pair's box and the seed alone, so both twins are judged at the same
+       points (``tests/test_verify.py::test_held_out_points_are_not_the_fit_points``), and the
+       twin ordering of ``reports/verify.md`` compares them point by point.
+     - built
    * - DR-25 Length axis ending on max_capacitance
      - low
      - The kit's last load index lies just below max_capacitance in four cells (hdll a22oi_1

@@ -10,20 +10,20 @@ import tomllib
 from pathlib import Path
 
 from . import (bus, convergence, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, pending, production, reduction,
-               reference, surrogate, tables, wires)
+               reference, surrogate, tables, verify, wires)
 from .pool import Pool, SimulationError
 
 CORNER = "tt_025C_1v80"
 
 # the commands that read the kits, and so check PDK_ROOT before their first step
-KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction", "steps", "surrogate")
+KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction", "steps", "surrogate", "verify")
 
 # every error a step raises on purpose; each ends the command with one line and exit status 1
 STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
                production.ProductionError, idealised.IdealisedError, bus.BusError, logic.FunctionError,
                modes.ModeError, wires.WireError, reference.ReferenceError, reduction.ReductionError,
                pending.PendingError, convergence.ConvergenceError, surrogate.SurrogateError,
-               tables.TablesError, OSError)
+               tables.TablesError, verify.VerifyError, OSError)
 
 
 def log(text):
@@ -291,6 +291,22 @@ def surrogate_tables(build, workers, command, cells):
         f"{Path(build) / 'surrogate' / 'report.md'}")
 
 
+def held_out_check(build, workers, command, cells):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    worsts, problems, unmeasured, _ = verify.check(pool, build=build, cells=cells, pending_rows=pending.read(),
+                                                   run_name=run_name(command), log=log)
+    missed = sum(verify.misses(worst.share) for worst in worsts)
+    worst = max(worsts, key=lambda item: item.share)
+    log(f"held-out check: {missed} of {len(worsts)} tables miss; worst {worst.key} {verify.describe(worst)}")
+    log(f"time held-out check: {time.monotonic() - start:.0f} s for {', '.join(cells)}, "
+        f"{sum(pool.deck_seconds.values()):.0f} s of ngspice; report in {Path(build) / 'verify' / 'report.md'}")
+    for key in unmeasured:
+        log(f"{key}: not measured in this run")
+    if problems:
+        raise verify.VerifyError("the pending list does not match the held-out check:\n  " + "\n  ".join(problems))
+
+
 def draw_layouts(build, workers):
     pool = Pool(build=build, workers=workers, log=log)
     paths = wires.draw(pool)
@@ -333,6 +349,7 @@ def parser():
                        ("ladder", "the lumped-ladder study on the libraries in build/lib"),
                        ("steps", "the convergence study of the production decks' step rule"),
                        ("surrogate", "delay, slew and glitch tables of chosen twin pairs"),
+                       ("verify", "the unseen-point check of the surrogate's tables"),
                        ("idealised", "moment and exact-peak checks of the analytic core"),
                        ("kit-median", "the kit median error of each cell from the last signoff runs")):
         command = sub.add_parser(name, help=text)
@@ -348,7 +365,7 @@ def parser():
             command.add_argument("--keep-netlists", action="store_true",
                                  help="characterise the netlists already in build/extracted, after comparing "
                                       "them with a fresh extraction")
-        if name == "surrogate":
+        if name in ("surrogate", "verify"):
             command.add_argument("--cell", action="append", choices=kit.TWIN_CELLS,
                                  help="a twin pair to sample; repeat for more (default: buf_8)")
         if name == "drivers":
@@ -378,6 +395,9 @@ def run(args):
     if args.command == "surrogate":
         surrogate_tables(args.build, args.workers, "python -m quietline surrogate", args.cell or ["buf_8"])
         return
+    if args.command == "verify":
+        held_out_check(args.build, args.workers, "python -m quietline verify", args.cell or ["buf_8"])
+        return
     if args.command == "layouts":
         draw_layouts(args.build, args.workers)
         return
@@ -403,7 +423,9 @@ def run(args):
         ladder_study(args.build, args.workers, command)
         idealised_checks(args.build, args.workers, command)
         drawn_bus(args.build, args.workers, command)
-        surrogate_tables(args.build, args.workers, command, ["buf_8"] if args.command == "sample" else kit.TWIN_CELLS)
+        pairs = ["buf_8"] if args.command == "sample" else list(kit.TWIN_CELLS)
+        surrogate_tables(args.build, args.workers, command, pairs)
+        held_out_check(args.build, args.workers, command, pairs)
 
 
 def main(argv=None):

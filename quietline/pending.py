@@ -18,6 +18,7 @@ PARTS = {
     "surrogate": ("quietline/surrogate.py",),
     "wires": ("quietline/wires.py",),
     "drivers:reduction": ("quietline/reduction.py",),
+    "tables": ("quietline/verify.py",),
     "playback": ("quietline/reduction.py",),
     "writers:spef": ("quietline/spef.py",),
     "writers:sdf": ("quietline/sdf.py",),

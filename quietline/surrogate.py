@@ -48,6 +48,14 @@ def bound(name, value):
     return max(BOUND_SHARE * abs(value), BOUND_SECONDS)
 
 
+def bounds(name, values):
+    """bound() of every value of an array."""
+    values = np.asarray(values, float)
+    if name.startswith("glitch."):
+        return np.full(values.shape, BOUND_VOLTS)
+    return np.maximum(BOUND_SHARE * np.abs(values), BOUND_SECONDS)
+
+
 def unit_points(count, seed=SEED, skip=0):
     """Scrambled Sobol points in the unit square, the first skip of the sequence left out."""
     sampler = qmc.Sobol(d=2, scramble=True, seed=seed)
@@ -148,7 +156,7 @@ class Correction:
 def scales(prior):
     """The bound at the prior's value of every output, name to array: simulation less prior is
     fitted in these units, so that one kernel amplitude serves short and long buses alike."""
-    return {name: np.array([bound(name, value) for value in np.atleast_1d(values)]) for name, values in prior.items()}
+    return {name: bounds(name, np.atleast_1d(values)) for name, values in prior.items()}
 
 
 def output_ratios(correction, prior, unit):
@@ -157,7 +165,7 @@ def output_ratios(correction, prior, unit):
     scale = scales(prior)
     for name, (mean, deviation) in correction.predict(unit).items():
         values = prior[name] + mean * scale[name]
-        found[name] = deviation * scale[name] / np.array([bound(name, value) for value in values])
+        found[name] = deviation * scale[name] / bounds(name, values)
     return found
 
 
@@ -405,14 +413,13 @@ def round_points(cell_state, first):
     return found
 
 
-def deck_count(workers, topologies, points):
-    """Decks a topology in a round: one, or more where the pool has idle workers, never more than points."""
-    return max(1, min(points, math.ceil(workers / max(1, topologies))))
-
-
-def split(items, parts):
-    size = math.ceil(len(items) / parts)
-    return [items[start:start + size] for start in range(0, len(items), size)]
+def round_decks(unit, first):
+    """The decks of one topology in a round: one, and in the first round its first point on a deck
+    of its own, which is re-run at half the step. The split never depends on the worker count, so
+    that every machine builds the same decks and reads the same cache."""
+    if first and len(unit) > 1:
+        return [unit[:1], unit[1:]]
+    return [unit]
 
 
 def run_round(pool, build, cells, first, log=print):
@@ -429,11 +436,7 @@ def run_round(pool, build, cells, first, log=print):
         for topology, unit in chosen.items():
             state = cell_state.topologies[topology]
             state.rounds += 1
-            parts = split(unit, deck_count(pool.workers, len(chosen) * len(cells), len(unit)))
-            if first:
-                # the first deck of every cell and topology is re-run at half the step, so it holds one point
-                parts = [unit[:1]] + split(unit[1:], max(1, len(parts) - 1))
-            for part_index, part in enumerate(parts):
+            for part_index, part in enumerate(round_decks(unit, first)):
                 points = [state.box.from_unit(point) for point in part]
                 deck, plan = production.production_deck(
                     cell_state.kit, cell_state.cell, topology, points, build=build,
@@ -558,11 +561,11 @@ def build_tables(pool, build="build", cells=("buf_8",), kit_names=("hdll", "hd")
                      "arcs": {edge: arc.describe() for edge, arc in cell_state.arcs.items()},
                      "prior": {edge: driver.source for edge, driver in cell_state.prior.drivers.items()},
                      "topologies": {}}
-            folder = tables.table_folder(build, cell_state.kit, cell_state.cell)
             for topology, state in cell_state.topologies.items():
                 files, worst = table_files(cell_state, topology, run_name, steps, transition)
                 for table_file in files:
-                    tables.write_table_file(folder, table_file)
+                    tables.write_table_file(fit_folder(build, cell_state.kit, cell_state.cell), table_file)
+                    tables.write_table_file(tables.table_folder(build, cell_state.kit, cell_state.cell), table_file)
                 entry["topologies"][topology] = {
                     "simulations": len(state.points), "rounds": state.rounds, "ratio": state.worst,
                     "worst_output": state.worst_output,
@@ -616,9 +619,16 @@ def run(pool, build="build", cells=("buf_8",), kit_names=("hdll", "hd"), run_nam
 SECOND_TOPOLOGY = "three"
 
 
-def read_values(build, kit_name, cell, topology):
-    """Every output's Table of one cell and topology from its written files, in seconds and volts."""
-    folder = tables.table_folder(build, kit_name, cell)
+def fit_folder(build, kit_name, cell):
+    """build/surrogate/tables/KIT/CELL/: every table of the fit, kept whole for the unseen-point
+    check, which writes build/tables/KIT/CELL/ without the tables that miss."""
+    return Path(build) / "surrogate" / "tables" / kit_name / cell
+
+
+def read_values(build, kit_name, cell, topology, folder=None):
+    """Every output's Table of one cell and topology from its written files, in seconds and volts;
+    a table left out is not returned."""
+    folder = folder or tables.table_folder(build, kit_name, cell)
     found = {}
     for quantity, scale in QUANTITY_UNITS.items():
         table_file = tables.read_table_file(folder / tables.file_name(topology, quantity))
@@ -626,9 +636,6 @@ def read_values(build, kit_name, cell, topology):
             table = table_file.table(name)
             found[f"{quantity}.{name}"] = tables.Table(f"{quantity}.{name}", table.etas, table.lengths_um,
                                                        table.values * scale)
-    missing = [name for name in production.OUTPUTS if name not in found]
-    if missing:
-        raise SurrogateError(f"the tables of {cell} {topology} hold no {', '.join(missing)}")
     return found
 
 
@@ -668,7 +675,7 @@ def second_misses(read, simulated):
 def second_simulation(pool, build, kit_name, cell, topology=SECOND_TOPOLOGY):
     """One production deck at a middle node of the written tables, compared with the values that a
     user reads from them."""
-    found = read_values(build, kit_name, cell, topology)
+    found = read_values(build, kit_name, cell, topology, fit_folder(build, kit_name, cell))
     some = next(iter(found.values()))
     eta, length_um = float(some.etas[len(some.etas) // 2]), float(some.lengths_um[len(some.lengths_um) // 2])
     deck, plan = production.production_deck(kit_name, cell, topology, [(eta, length_um)], build=build,
@@ -729,7 +736,7 @@ def report(summary, build, seconds, run_name):
     for cell, entry in summary["cells"].items():
         for topology, item in entry["topologies"].items():
             eta, length_um = item["named_point"]
-            read = read_values(build, entry["kit"], cell, topology)
+            read = read_values(build, entry["kit"], cell, topology, fit_folder(build, entry["kit"], cell))
             delays = [(read[f"delay.{mode}.rise.driver"].lookup(eta, length_um)
                        + read[f"delay.{mode}.rise.wire"].lookup(eta, length_um)) * 1e12
                       for mode in production.TABLE_MODES]

@@ -7,6 +7,12 @@ from quietline import production, surrogate
 from quietline.pool import SimulationError
 
 
+def test_bounds_of_an_array_agree_with_bound():
+    values = np.array([-100e-12, 39e-12, 41e-12, 0.0])
+    for name in ("delay.in_phase.rise.wire", "glitch.high"):
+        assert np.allclose(surrogate.bounds(name, values), [surrogate.bound(name, value) for value in values])
+
+
 def test_bound_is_five_percent_or_two_picoseconds_and_twenty_millivolts():
     assert surrogate.bound("delay.in_phase.rise.wire", 100e-12) == pytest.approx(5e-12)
     assert surrogate.bound("delay.in_phase.rise.wire", 39e-12) == pytest.approx(2e-12)
@@ -117,10 +123,11 @@ def test_a_failed_deck_fails_the_round(monkeypatch):
     assert pool.calls == 1
 
 
-def test_deck_count_fills_idle_workers_without_passing_the_points():
-    assert surrogate.deck_count(2, 6, 8) == 1
-    assert surrogate.deck_count(8, 6, 8) == 2
-    assert surrogate.deck_count(32, 1, 4) == 4
+def test_one_deck_a_topology_and_round_whatever_the_workers():
+    points = [(0.1, 0.2), (0.3, 0.4), (0.5, 0.6), (0.7, 0.8)]
+    assert surrogate.round_decks(points, first=True) == [points[:1], points[1:]]
+    assert surrogate.round_decks(points, first=False) == [points]
+    assert surrogate.round_decks(points[:1], first=True) == [points[:1]]
 
 
 def simulated_outputs():

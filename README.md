@@ -31,8 +31,8 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 
 | command | what it runs |
 |---|---|
-| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks, the drawn three-wire bus and the surrogate tables of all six pairs |
-| `sample` | the fixed CI sample: the same steps as `models`, with the surrogate tables of the buf_8 pair alone |
+| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks, the drawn three-wire bus, and the surrogate tables of all six pairs with their unseen-point check |
+| `sample` | the fixed CI sample: the same steps as `models`, with the surrogate tables and unseen-point check of the buf_8 pair alone |
 | `drivers --kit KIT --cell CELL` | characterises the named cells and merges them into the kit's library |
 | `layouts` | draws the three-wire met1 layouts into `layouts/` with Magic |
 | `wires` | extracts the layouts with Magic and builds the wire model into `build/wires/` |
@@ -42,17 +42,18 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 | `idealised` | the moment and exact-peak checks of the analytic core, and its report |
 | `steps` | the convergence study of the production decks' step rule |
 | `surrogate` | the crosstalk tables of the named twin pairs, buf_8 by default |
+| `verify` | the unseen-point check of the named twin pairs' tables, buf_8 by default |
 
 | option | commands | meaning |
 |---|---|---|
 | `--build DIR` | all | the build folder, `build` by default |
 | `--workers N` | all | ngspice runs at once, 1 or more; one a usable core by default |
 | `--kit KIT` | `models`, `sample`, `drivers` | hd or hdll, repeated for both; both by default, and required by `drivers` |
-| `--cell CELL` | `drivers`, `surrogate` | a cell with or without its kit prefix for `drivers`, a twin pair's name for `surrogate`, repeated for more |
+| `--cell CELL` | `drivers`, `surrogate`, `verify` | a cell with or without its kit prefix for `drivers`, a twin pair's name for the others, repeated for more |
 | `--keep-netlists` | `models`, `sample`, `drivers` | characterises the netlists already in `build/extracted` |
 | `--check WHICH` | `idealised` | all, moments or peaks |
 
-`models`, `sample`, `drivers`, `layouts`, `wires`, `reduction`, `steps` and `surrogate` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
+`models`, `sample`, `drivers`, `layouts`, `wires`, `reduction`, `steps`, `surrogate` and `verify` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
 
 ## Tools
 
@@ -68,7 +69,7 @@ The project needs these tools on the PATH, where the machine installs them. CI i
 
 The kits are read from `$PDK_ROOT`: sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll.
 
-The virtual environment holds the packages of `pyproject.toml` from PyPI: numpy, scipy, scikit-learn, joblib, liberty-parser, sympy and pytest. CI installs make, rsync and patch from Debian where they are missing.
+The virtual environment holds the packages of `pyproject.toml` from PyPI: numpy, scipy, scikit-learn, joblib, matplotlib, liberty-parser, sympy and pytest. CI installs make, rsync and patch from Debian where they are missing.
 
 ## Sign-off
 
@@ -148,9 +149,22 @@ The modes are defined once, in `quietline.modes`, as the aggressors' edge relati
 | far-end slew, the 20 % to 80 % time over the library's derate | 4 modes, 2 edges | ns |
 | glitch peak on a held victim | low and high | V |
 
-Sampling runs in rounds, both twins of a pair side by side. The first round takes four scrambled Sobol points a topology (seed 12), and each later round up to eight a topology, chosen one by one where the largest standard deviation of an output against its bound (5 % or 2 ps, 20 mV) is largest, with the regression updated on its own predicted mean after each choice. A topology stops taking points when that ratio is below 0.25 everywhere, and a cell at 60 simulations. A round's points of one topology go into one deck, split only where the pool has idle workers, and the first deck of every cell and topology holds one point and is re-run at reltol 1e-4 and half the step. A failed deck fails the step; nothing is predicted in its place. Both twins share one length axis, from 20 um to the pair's bound from the wire model, and each topology's eta range from the wire model.
+Sampling runs in rounds, both twins of a pair side by side. The first round takes four scrambled Sobol points a topology (seed 12), and each later round up to eight a topology, chosen one by one where the largest standard deviation of an output against its bound (5 % or 2 ps, 20 mV) is largest, with the regression updated on its own predicted mean after each choice. A topology stops taking points when that ratio is below 0.25 everywhere, and a cell at 60 simulations. A round's points of one topology go into one deck, whatever the count of workers, so that every machine builds the same decks. In the first round the first point of every cell and topology has a deck of its own, which is re-run at reltol 1e-4 and half the step. A failed deck fails the step; nothing is predicted in its place. Both twins share one length axis, from 20 um to the pair's bound from the wire model, and each topology's eta range from the wire model.
 
 Tables hold prior plus correction on nodes spaced evenly in log eta and log length, from 9 a side up to 65 until bilinear interpolation holds the fit within a quarter of the bound at every midpoint. They go to `build/tables/KIT/CELL/TOPOLOGY.QUANTITY.json`, one file a cell, topology and quantity, with the axes, units, the driving pin and side state of each edge, the input transition, the ladder N and the run. `quietline.tables` reads them back; lookup is bilinear in log eta and log length, and a point outside the grid is refused, never clamped. The order in-phase, quiet, out-phase is checked on the raw far-end delays of every sample at both quiet levels, and a sample that breaks it is listed in the report. One production deck at a middle node of each cell's three-line tables is set against the values read from the files, and the step fails where a value lies nearer to twice or half of its simulation, or to another mode's, edge's or glitch's, than to its own. `reports/surrogate.md` gives the sampling of each cell and topology, values at named points and that comparison.
+
+## Unseen-point check
+
+`python -m quietline verify` proves the tables at points that the fit never saw. Each twin pair and topology takes eight held-out points from a scrambled Sobol sequence of its own (seed 34), on the pair's shared axes and the same for both twins. Each is simulated directly with N = 40 ladders on the extracted cell netlists through the production deck template, and set against the value that a user reads from the fit's tables. The step fails when a held-out point is one of the fit's own.
+
+| quantity | bound | counts |
+|---|---|---|
+| delay parts and slews | 5 % or 2 ps, whichever is larger | the worst held-out point of each table |
+| glitch peaks | 20 mV | the worst held-out point of each table |
+
+The surrogate keeps every table of its fit in `build/surrogate/tables/`. The check writes `build/tables/` from it, with each table that misses moved to the file's `left_out` with its error, so that no later writer reads it. Such a table stands on `signoff/pending` as `quietline:tables:KIT/CELL/TOPOLOGY/OUTPUT` with its measured error until it passes. The step fails on a miss that is not listed and on a listed table of its own cells that meets the bound, and prints a listed table of a cell it did not simulate as not measured in this run. The CI sample checks the buf_8 pair and `make models` every pair.
+
+`reports/verify.md` gives an error histogram for each twin pair and mode, the worst point of every table, and for every held-out point whether hdll less hd from the tables has the sign of direct simulation. `build/verify/histograms.png` draws the histograms.
 
 ## Lumped-ladder study
 
@@ -177,7 +191,7 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 
 | path | contents |
 |---|---|
-| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `convergence`, `ladder`, `analytic`, `idealised`, `surrogate`, `tables`, `pending` and the deck templates in `decks/` |
+| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `convergence`, `ladder`, `analytic`, `idealised`, `surrogate`, `tables`, `verify`, `pending` and the deck templates in `decks/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `layouts/` | the generated Magic layouts of the wire model |
 | `tcl/` | the Magic scripts that draw and extract the layouts |
@@ -205,9 +219,13 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 | `build/ladder/errors.json` | the worst errors of each candidate N |
 | `build/idealised/report.md` | the idealised checks and the reported figures |
 | `build/steps/report.md` | the convergence study of the step rule, from `python -m quietline steps` |
-| `build/tables/KIT/CELL/TOPOLOGY.QUANTITY.json` | the delay, slew and glitch tables of one cell and topology |
+| `build/tables/KIT/CELL/TOPOLOGY.QUANTITY.json` | the delay, slew and glitch tables of one cell and topology, those that missed the unseen-point check left out |
 | `build/surrogate/summary.json` | the samples, rounds, final ratios, order breaks and second simulation of each cell |
 | `build/surrogate/report.md` | the report of the surrogate step |
+| `build/surrogate/tables/KIT/CELL/` | every table of the fit, before the unseen-point check |
+| `build/verify/result.json` | every held-out point with its table value, direct value and error |
+| `build/verify/report.md` | the histograms, the worst point of every table and the twin ordering |
+| `build/verify/histograms.png` | the histograms drawn |
 | `build/cache/` | measured values of every passing run with the record of the run that made it, keyed by deck, models, simulator and the convergence check's settings |
 | `build/runs/workerN/` | the decks, Magic scripts and logs of the last runs of each worker |
 | `build/signoff/NAME/` | signoff's report and logs of the last `signoff run` of each configuration |
