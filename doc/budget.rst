@@ -49,6 +49,14 @@ and 1405 s for the CI sample. Its NLDM step took 1075 s, the reduced drivers and
 all twelve cells 9 s of their 3-minute line, the ladder study 269 s and the idealised checks 32 s,
 and both configurations ended with SIGNOFF PASS.
 
+The CI run of 0a436cd under ``taskset -c 0,1``, on a clean clone with an empty cache and home,
+adds the ten-window production decks and the surrogate of the buf_8 pair. It took 2026 s in all:
+unit tests 70 s, the CI sample 1812 s and the two ``signoff run`` 113 s, both with SIGNOFF PASS.
+Within the sample the twelve cells took 942 s, the ladder study 238 s, the idealised checks 29 s,
+the drawn bus 10 s, and the surrogate 568 s, of which 752 s were ngspice seconds on the two cores
+and the rest the Gaussian-process fits and the tables on one. The surrogate's line of 12 minutes
+holds the held-out check too, which that commit did not have.
+
 Characterisation
 ----------------
 

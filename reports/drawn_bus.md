@@ -1,24 +1,28 @@
 # The drawn three-wire bus
 
-Written by `python -m quietline` (quietline/production.py) in the run `python -m quietline sample` at 0dafe14 on 2026-12-20.
+Written by `python -m quietline` (quietline/production.py) in the run `python -m quietline sample` at 0a436cd on 2026-12-20.
 
 Three-line buses of buf_8 at eta 7.5 and 1000 um, one production deck each. The equal bus gives every line the middle wire's ground capacitance, as the analytic core and the tables assume. The drawn bus gives its outer wires the edge wire's, as the layout has them. Times are far-end delays from the driver's input in ps, and glitch peaks are in mV.
 
 | kit | figure | equal | drawn | drawn less equal |
 |---|---|---|---|---|
-| hdll | in phase rise delay | 110.8 | 135.7 | +25.0 |
-| hdll | in phase fall delay | 150.1 | 168.1 | +18.0 |
-| hdll | glitch low peak | 669.2 | 526.6 | -142.6 |
-| hdll | out phase rise delay | 613.1 | 616.9 | +3.8 |
+| hdll | in phase rise delay | 110.4 | 135.6 | +25.2 |
+| hdll | in phase fall delay | 150.2 | 168.2 | +18.0 |
+| hdll | out phase rise delay | 613.1 | 616.8 | +3.8 |
 | hdll | out phase fall delay | 321.6 | 322.7 | +1.1 |
-| hdll | quiet rise delay | 265.3 | 263.9 | -1.4 |
-| hdll | glitch high peak | 1216.4 | 1070.5 | -145.9 |
-| hdll | quiet fall delay | 240.5 | 239.8 | -0.7 |
-| hd | in phase rise delay | 110.8 | 134.3 | +23.5 |
-| hd | in phase fall delay | 145.0 | 162.5 | +17.4 |
-| hd | glitch low peak | 698.1 | 551.5 | -146.5 |
-| hd | out phase rise delay | 574.8 | 579.5 | +4.6 |
-| hd | out phase fall delay | 322.2 | 320.0 | -2.2 |
-| hd | quiet rise delay | 256.4 | 254.5 | -1.9 |
-| hd | glitch high peak | 1218.6 | 1068.3 | -150.3 |
-| hd | quiet fall delay | 233.3 | 232.3 | -0.9 |
+| hdll | quiet start rise delay | 286.8 | 285.3 | -1.5 |
+| hdll | quiet start fall delay | 213.3 | 223.7 | +10.3 |
+| hdll | quiet end rise delay | 265.2 | 263.9 | -1.3 |
+| hdll | quiet end fall delay | 240.5 | 239.8 | -0.7 |
+| hdll | glitch low peak | 668.5 | 526.4 | -142.1 |
+| hdll | glitch high peak | 1215.3 | 1070.3 | -145.0 |
+| hd | in phase rise delay | 110.6 | 134.2 | +23.6 |
+| hd | in phase fall delay | 145.1 | 162.5 | +17.4 |
+| hd | out phase rise delay | 574.9 | 579.5 | +4.6 |
+| hd | out phase fall delay | 322.2 | 320.0 | -2.3 |
+| hd | quiet start rise delay | 276.1 | 274.3 | -1.8 |
+| hd | quiet start fall delay | 207.1 | 216.9 | +9.9 |
+| hd | quiet end rise delay | 256.4 | 254.5 | -1.9 |
+| hd | quiet end fall delay | 233.2 | 232.3 | -1.0 |
+| hd | glitch low peak | 697.3 | 551.2 | -146.1 |
+| hd | glitch high peak | 1217.6 | 1067.8 | -149.8 |
