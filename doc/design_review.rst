@@ -45,8 +45,13 @@ from the runs named beside them.
      - SDF carries no slew, so the receiver inv_2 was timed at 0.42 ns instead of 0.057 ns and
        the min path was 19 % long.
      - The SDF also annotates each receiver IOPATH from the same windows.
-     - SDF min and max paths of the three-line buf_8 bus within 10 %.
-     - not built
+     - ``quietline.sdf`` writes the driver IOPATH, the INTERCONNECT and the receiver IOPATH of
+       every victim line. ``tests/test_writers.py::test_sdf_path_is_the_hand_sum_of_its_annotations``
+       has OpenSTA read a written SDF with its SPEF and Liberty and checks the min and max path
+       against the sum of the three annotations. The comparison of SDF paths with direct runs
+       waits for the timed paths, and no SDF of the buf_8 buses is written yet, because tables
+       they need were left out by the unseen-point check.
+     - built but for the timed paths
    * - DR-4 Out-phase windows aligned at the inputs
      - high
      - On a two-line hd buf_8 bus at 200 um the far end crossed before the aggressor moved, so
@@ -265,6 +270,18 @@ concern this tree's parts.
      - ``tests/test_pending.py``: each of those rows fails, the same rows without a miss stand
        only while their part has no code, and the project's own list passes.
      - built
+   * - DR-22 The driver's SDF IOPATH lost its mode
+     - high
+     - hdll buf_8 on the three-line bus at eta 7.5 and 1000 um sees 11.5 fF in-phase and 221.5 fF
+       out-phase; an IOPATH from the NLDM table at one load put the min path about 150 ps above
+       the direct in-phase run.
+     - The driver triple is the surrogate's own driver part of in-phase, the slower quiet level
+       and out-phase; NLDM only shifts it to another input transition, at the grounded load.
+     - ``tests/test_sdf.py::test_triples_by_hand`` and ``test_transition_shift_moves_every_driver_value``;
+       ``tests/test_writers.py::test_transition_shift_by_hand`` takes the shift from the cell's
+       own table at the grounded load of a bus through the arc that the tables name. The timed
+       path with the driver triple beside the surrogate's parts waits for the timed paths.
+     - built but for the timed paths
    * - DR-23 One maximum step for all windows
      - high
      - ngspice takes one maximum step a transient, so the step of the fastest window applied to
@@ -302,9 +319,8 @@ Second review
 
 A second reading of the plan and the specification raised three cases, with no simulation behind
 them. Each was run on the shortest deck that could show it; the runs and their figures are in
-``reports/second_review.md``. None of the parts they concern is built yet, so each rule below is the
-description that the part will be built to, and each case stands in ``signoff/pending`` under
-``quietline:review2:case-N``.
+``reports/second_review.md``. The SDF writer holds the rule of each case, and the state says what
+of it is built and tested.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +340,9 @@ description that the part will be built to, and each case stands in ``signoff/pe
        49 % and 51 % crossings by 41 ps to 152 ps, so the order is not assured elsewhere.
      - The receiver IOPATH carries the quiet receiver delay in all three places, and each mode's
        difference from it is added to that mode's INTERCONNECT value, where the order is checked.
-     - not built
+       ``tests/test_sdf.py::test_receiver_out_of_order_on_correct_data_is_moved_into_the_interconnect``
+       writes an ordered SDF from receiver parts of 60, 50 and 45 ps.
+     - built
    * - 2 Outer lines annotated from the middle line's table
      - The three-line tables have only the middle line as victim, so outer lines annotated from
        them get typ and max wire delays near twice the true ones.
@@ -332,7 +350,10 @@ description that the part will be built to, and each case stands in ``signoff/pe
        10.6 RC out-phase, the middle one at 10.0 RC and 23.2 RC. The case holds.
      - An outer line is measured as a victim with its own tables, unseen points and path
        comparison. Until these pass, outer lines are left out of the SDF.
-     - not built
+     - ``quietline.buses`` names the middle line alone as the three-line bus's victim, and the SDF
+       annotates victim lines only (``tests/test_sdf.py::test_sdf_reads_back_with_a_hand_value``
+       finds no annotation of a line left out). Outer lines are not measured as victims.
+     - built for leaving them out
    * - 3 Tables without input pin or transition
      - The crosstalk tables include the driver's delay, yet have no input pin or transition
        axis, so a bus driven through another pin or at another slew gets a wrong delay.
@@ -342,4 +363,9 @@ description that the part will be built to, and each case stands in ``signoff/pe
      - Each table states its reference pin and input transition. The SDF takes the NLDM delay at
        the actual pin and transition and adds the mode's change of driver delay from the quiet
        case.
-     - not built
+     - Every table file names the pin, side state and sense of each edge and the input
+       transition (``quietline.tables``). The SDF writer shifts the driver triple by the NLDM
+       difference between the bus's transition and the tables' through the arc that the tables
+       name (``tests/test_writers.py::test_transition_shift_by_hand``). A bus driven through
+       another pin is not written.
+     - built

@@ -9,21 +9,22 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import (bus, convergence, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, pending, production, reduction,
-               reference, surrogate, tables, verify, wires)
+from . import (bus, buses, convergence, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, pending, production, reduction,
+               reference, sdf, spef, surrogate, tables, tools, verify, wires, writers)
 from .pool import Pool, SimulationError
 
 CORNER = "tt_025C_1v80"
 
 # the commands that read the kits, and so check PDK_ROOT before their first step
-KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction", "steps", "surrogate", "verify")
+KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction", "steps", "surrogate", "verify", "writers")
 
 # every error a step raises on purpose; each ends the command with one line and exit status 1
 STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
                production.ProductionError, idealised.IdealisedError, bus.BusError, logic.FunctionError,
                modes.ModeError, wires.WireError, reference.ReferenceError, reduction.ReductionError,
                pending.PendingError, convergence.ConvergenceError, surrogate.SurrogateError,
-               tables.TablesError, verify.VerifyError, OSError)
+               tables.TablesError, verify.VerifyError, writers.WritersError, tools.ToolError, sdf.SdfError,
+               spef.SpefError, buses.BusError, OSError)
 
 
 def log(text):
@@ -307,6 +308,22 @@ def held_out_check(build, workers, command, cells):
         raise verify.VerifyError("the pending list does not match the held-out check:\n  " + "\n  ".join(problems))
 
 
+def tool_runs(build, workers, command, cells):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    summary = writers.run(pool, build=build, cells=cells, run_name=run_name(command), log=log)
+    written = sum(entry["sdf"] for entry in summary["buses"])
+    log(f"writers: {len(summary['buses'])} example buses with SPEF read by OpenSTA, {written} with an SDF; "
+        f"{sum(isinstance(outcome, dict) for outcome in summary['designs'].values())} of "
+        f"{len(summary['designs'])} designs mapped by Yosys and timed")
+    log(f"time writers and tools: {time.monotonic() - start:.0f} s; report in {Path(build) / 'writers' / 'report.md'}")
+    problems, unmeasured = writers.pending_problems(summary, pending.read(), ("hdll", "hd"))
+    for key in unmeasured:
+        log(f"{key}: not measured in this run")
+    if problems:
+        raise writers.WritersError("the pending list does not match the writers' runs:\n  " + "\n  ".join(problems))
+
+
 def draw_layouts(build, workers):
     pool = Pool(build=build, workers=workers, log=log)
     paths = wires.draw(pool)
@@ -350,6 +367,7 @@ def parser():
                        ("steps", "the convergence study of the production decks' step rule"),
                        ("surrogate", "delay, slew and glitch tables of chosen twin pairs"),
                        ("verify", "the unseen-point check of the surrogate's tables"),
+                       ("writers", "SPEF and SDF of the example buses read by OpenSTA, and Yosys mapping"),
                        ("idealised", "moment and exact-peak checks of the analytic core"),
                        ("kit-median", "the kit median error of each cell from the last signoff runs")):
         command = sub.add_parser(name, help=text)
@@ -365,7 +383,7 @@ def parser():
             command.add_argument("--keep-netlists", action="store_true",
                                  help="characterise the netlists already in build/extracted, after comparing "
                                       "them with a fresh extraction")
-        if name in ("surrogate", "verify"):
+        if name in ("surrogate", "verify", "writers"):
             command.add_argument("--cell", action="append", choices=kit.TWIN_CELLS,
                                  help="a twin pair to sample; repeat for more (default: buf_8)")
         if name == "drivers":
@@ -398,6 +416,9 @@ def run(args):
     if args.command == "verify":
         held_out_check(args.build, args.workers, "python -m quietline verify", args.cell or ["buf_8"])
         return
+    if args.command == "writers":
+        tool_runs(args.build, args.workers, "python -m quietline writers", args.cell or ["buf_8"])
+        return
     if args.command == "layouts":
         draw_layouts(args.build, args.workers)
         return
@@ -426,6 +447,7 @@ def run(args):
         pairs = ["buf_8"] if args.command == "sample" else list(kit.TWIN_CELLS)
         surrogate_tables(args.build, args.workers, command, pairs)
         held_out_check(args.build, args.workers, command, pairs)
+        tool_runs(args.build, args.workers, command, pairs)
 
 
 def main(argv=None):

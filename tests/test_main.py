@@ -10,7 +10,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from quietline import __main__ as cli
-from quietline import bus, convergence, drivers, idealised, kit, ladder, logic, modes, nldm, production, surrogate, tables, verify
+from quietline import (buses, bus, convergence, drivers, idealised, kit, ladder, logic, modes, nldm, production, sdf,
+                       spef, surrogate, tables, tools, verify, writers)
 from quietline.drivers import ArcTables, CellResult
 from quietline.pool import SimulationError
 
@@ -84,6 +85,7 @@ class Project:
         monkeypatch.setattr(cli, "drawn_bus", lambda *args: self.steps.append("drawn"))
         monkeypatch.setattr(cli, "surrogate_tables", lambda *args: self.steps.append(("surrogate", list(args[3]))))
         monkeypatch.setattr(cli, "held_out_check", lambda *args: self.steps.append(("verify", list(args[3]))))
+        monkeypatch.setattr(cli, "tool_runs", lambda *args: self.steps.append(("writers", list(args[3]))))
 
     def run(self, *argv):
         return cli.main([*argv, "--build", str(self.build)])
@@ -147,7 +149,8 @@ def test_interrupt_ends_with_one_line_and_130(project, capsys):
     ladder.LadderError("ladder"), nldm.TableError("table"), production.ProductionError("production"),
     idealised.IdealisedError("idealised"), bus.BusError("bus"), logic.FunctionError("function"),
     modes.ModeError("mode"), surrogate.SurrogateError("surrogate"), tables.TablesError("tables"),
-    convergence.ConvergenceError("steps"), verify.VerifyError("verify"), PermissionError(13, "Permission denied", "build/lib"),
+    convergence.ConvergenceError("steps"), verify.VerifyError("verify"), writers.WritersError("writers"),
+    tools.ToolError("tool"), sdf.SdfError("sdf"), spef.SpefError("spef"), buses.BusError("bus"), PermissionError(13, "Permission denied", "build/lib"),
 ])
 def test_step_errors_end_with_one_message_and_status_1(project, capsys, error):
     project.fail_with = error
@@ -172,13 +175,13 @@ def test_models_with_a_kit_names_the_steps_it_leaves_out(project, capsys):
 def test_models_on_both_kits_runs_every_step(project, capsys):
     assert project.run("models") == 0
     assert "leaves out" not in capsys.readouterr().out
-    assert project.steps[-7:] == ["wires", "reduction", "ladder", "idealised", "drawn", ("surrogate", ["inv_2", "buf_8"]),
-                                  ("verify", ["inv_2", "buf_8"])]
+    assert project.steps[-8:] == ["wires", "reduction", "ladder", "idealised", "drawn", ("surrogate", ["inv_2", "buf_8"]),
+                                  ("verify", ["inv_2", "buf_8"]), ("writers", ["inv_2", "buf_8"])]
 
 
 def test_sample_builds_the_tables_of_buf_8_alone(project, capsys):
     assert project.run("sample") == 0
-    assert project.steps[-2:] == [("surrogate", ["buf_8"]), ("verify", ["buf_8"])]
+    assert project.steps[-3:] == [("surrogate", ["buf_8"]), ("verify", ["buf_8"]), ("writers", ["buf_8"])]
     assert [kit_name for kit_name, _, _ in project.extracted] == ["hdll", "hd"]
 
 

@@ -1,0 +1,105 @@
+import pytest
+
+from quietline import buses, modes, pending, production, sdf, spef, tables, wires, writers
+
+CORNER = "tt_025C_1v80"
+PS = 1e-12
+
+
+def example(topology="two", length_um=200.0):
+    return buses.ExampleBus("hd", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2", topology, 2.0, length_um,
+                            wires.Wire(0.9, 46e-18), 20)
+
+
+def delays():
+    def triple(low, typical, high):
+        return sdf.Triple(low * PS, typical * PS, high * PS)
+    return sdf.LineDelays(
+        driver={modes.RISE: triple(100, 110, 130), modes.FALL: triple(120, 135, 150)},
+        interconnect={modes.RISE: triple(5, 12, 30), modes.FALL: triple(6, 14, 33)},
+        receiver={modes.RISE: triple(31, 31, 31), modes.FALL: triple(44, 44, 44)},
+        quiet={modes.RISE: modes.QUIET_END, modes.FALL: modes.QUIET_END})
+
+
+@pytest.fixture(scope="module")
+def timed(small_build, tmp_path_factory):
+    build, _ = small_build
+    folder = tmp_path_factory.mktemp("bus")
+    bus = example()
+    ports = buses.single_arc_ports(build, "hd", [bus.cell, bus.receiver])
+    line = delays()
+    result = writers.BusResult(bus, buses.write(bus, folder, ports), spef.write(bus, folder, ports, "2026-12-20"),
+                               sdf.write(bus, folder, ports, {1: line, 2: line}, "2026-12-20"))
+    with_sdf = writers.time_bus(build, result, ports, 0.1, True, folder / "sdf")
+    without = writers.time_bus(build, result, ports, 0.1, False, folder / "spef")
+    return with_sdf, without
+
+
+def test_sdf_path_is_the_hand_sum_of_its_annotations(timed):
+    paths, _ = timed
+    line = delays()
+    # a rising line: driver output rises, the receiver's output falls; a falling line the reverse
+    rise = {kind: getattr(line.driver[modes.RISE], kind) + getattr(line.interconnect[modes.RISE], kind)
+            + getattr(line.receiver[modes.RISE], kind) for kind in ("low", "high")}
+    fall = {kind: getattr(line.driver[modes.FALL], kind) + getattr(line.interconnect[modes.FALL], kind)
+            + getattr(line.receiver[modes.FALL], kind) for kind in ("low", "high")}
+    for victim in (1, 2):
+        assert paths[(victim, "max")].arrival * 1e-9 == pytest.approx(max(rise["high"], fall["high"]), abs=1e-15)
+        assert paths[(victim, "min")].arrival * 1e-9 == pytest.approx(min(rise["low"], fall["low"]), abs=1e-15)
+
+
+def test_spef_alone_is_read_and_timed(timed):
+    with_sdf, without = timed
+    assert without[(1, "max")].arrival >= without[(1, "min")].arrival > 0
+    assert without[(1, "max")].arrival != pytest.approx(with_sdf[(1, "max")].arrival)
+
+
+def test_transition_shift_by_hand(small_build):
+    build, _ = small_build
+    result = production.cell_result(build, "hd", "sky130_fd_sc_hd__buf_8", CORNER)
+    arcs = production.slowest_arcs(result, 0.1)
+    table_file = tables.TableFile(kit="hd", cell="sky130_fd_sc_hd__buf_8", topology="two", quantity="delay",
+                                  unit="ns", etas=[1.0, 2.0], lengths_um=[20.0, 2000.0], transition=0.1,
+                                  arcs={edge: arc.describe() for edge, arc in arcs.items()}, steps=20,
+                                  corner=CORNER, run="test", simulations=1, tables={})
+    bus = example()
+    assert writers.transition_shift(build, "hd", bus, table_file, 0.1) == {modes.RISE: 0.0, modes.FALL: 0.0}
+    shift = writers.transition_shift(build, "hd", bus, table_file, 0.15)
+    receiver = production.cell_result(build, "hd", "sky130_fd_sc_hd__inv_2", CORNER)
+    pin = next(iter(receiver.capacitance))
+    # pF: 200 um of 46 aF/um, one coupling of twice that, and the receiver's pin
+    load = (9.2e-15 + 18.4e-15) / 1e-12 + sum(receiver.capacitance[pin]) / 2
+    for edge, name in ((modes.RISE, "cell_rise"), (modes.FALL, "cell_fall")):
+        arc = arcs[edge]
+        table = production.Table(arc.delay.index_1, arc.delay.index_2, arc.delay.values)
+        assert shift[edge] == pytest.approx((table(0.15, load) - table(0.1, load)) * 1e-9)
+        assert shift[edge] > 0
+
+
+def rows(lines):
+    found = []
+    for number, text in enumerate(lines, 1):
+        key, reason = text.split(None, 1)
+        name, check, item = key.split(":", 2)
+        found.append(pending.Row(number, key, name, check, item, reason))
+    return found
+
+
+SUMMARY = {"buses": [{"kit": "hd", "name": "bus_two", "sdf": False, "sdf_reason": "no table value of x"},
+                     {"kit": "hd", "name": "bus_three", "sdf": True, "sdf_reason": ""}],
+           "designs": {"hd/adder4": "ERROR: ABC failed with status 6", "hd/inverters": {"max": 0.1, "min": 0.1}}}
+
+
+def test_an_unlisted_failure_fails_and_a_listed_one_stands():
+    problems, _ = writers.pending_problems(SUMMARY, [], ("hd",))
+    assert len(problems) == 2
+    listed = rows(["quietline:sdf:hd/bus_two left out", "quietline:mapping:hd/adder4 abc fails"])
+    assert writers.pending_problems(SUMMARY, listed, ("hd",)) == ([], [])
+
+
+def test_a_listed_item_that_passes_fails_and_another_kit_is_not_measured():
+    listed = rows(["quietline:sdf:hd/bus_two left out", "quietline:mapping:hd/adder4 abc fails",
+                   "quietline:sdf:hd/bus_three left out", "quietline:mapping:hdll/adder4 abc fails"])
+    problems, unmeasured = writers.pending_problems(SUMMARY, listed, ("hd",))
+    assert problems == ["quietline:sdf:hd/bus_three is on signoff/pending but passed in this run; take it off"]
+    assert unmeasured == ["quietline:mapping:hdll/adder4"]

@@ -31,8 +31,8 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 
 | command | what it runs |
 |---|---|
-| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks, the drawn three-wire bus, and the surrogate tables of all six pairs with their unseen-point check |
-| `sample` | the fixed CI sample: the same steps as `models`, with the surrogate tables and unseen-point check of the buf_8 pair alone |
+| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks, the drawn three-wire bus, the surrogate tables of all six pairs with their unseen-point check, and the writers and tool runs |
+| `sample` | the fixed CI sample: the same steps as `models`, with the surrogate tables, unseen-point check and writers of the buf_8 pair alone |
 | `drivers --kit KIT --cell CELL` | characterises the named cells and merges them into the kit's library |
 | `layouts` | draws the three-wire met1 layouts into `layouts/` with Magic |
 | `wires` | extracts the layouts with Magic and builds the wire model into `build/wires/` |
@@ -41,6 +41,7 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 | `kit-median` | the kit median error of each cell from the reports of the last `signoff run` |
 | `idealised` | the moment and exact-peak checks of the analytic core, and its report |
 | `steps` | the convergence study of the production decks' step rule |
+| `writers` | the example buses' Verilog, SPEF and SDF read by OpenSTA, and the designs mapped by Yosys |
 | `surrogate` | the crosstalk tables of the named twin pairs, buf_8 by default |
 | `verify` | the unseen-point check of the named twin pairs' tables, buf_8 by default |
 
@@ -49,11 +50,11 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 | `--build DIR` | all | the build folder, `build` by default |
 | `--workers N` | all | ngspice runs at once, 1 or more; one a usable core by default |
 | `--kit KIT` | `models`, `sample`, `drivers` | hd or hdll, repeated for both; both by default, and required by `drivers` |
-| `--cell CELL` | `drivers`, `surrogate`, `verify` | a cell with or without its kit prefix for `drivers`, a twin pair's name for the others, repeated for more |
+| `--cell CELL` | `drivers`, `surrogate`, `verify`, `writers` | a cell with or without its kit prefix for `drivers`, a twin pair's name for the others, repeated for more |
 | `--keep-netlists` | `models`, `sample`, `drivers` | characterises the netlists already in `build/extracted` |
 | `--check WHICH` | `idealised` | all, moments or peaks |
 
-`models`, `sample`, `drivers`, `layouts`, `wires`, `reduction`, `steps`, `surrogate` and `verify` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
+`models`, `sample`, `drivers`, `layouts`, `wires`, `reduction`, `steps`, `surrogate`, `verify` and `writers` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
 
 ## Tools
 
@@ -166,6 +167,20 @@ The surrogate keeps every table of its fit in `build/surrogate/tables/`. The che
 
 `reports/verify.md` gives an error histogram for each twin pair and mode, the worst point of every table, and for every held-out point whether hdll less hd from the tables has the sign of direct simulation. `build/verify/histograms.png` draws the histograms.
 
+## Writers and tools
+
+`python -m quietline writers` turns the tables into files that OpenSTA reads, on example buses that a user could draw: the two-line and the three-line bus of each kit's buf_8, every line a driver, a wire of the wire model and the same kit's inv_2 receiver, at the middle of the eta axis and near 200 um and 1000 um, each moved to the log midpoint of a table cell so that lookups interpolate in both axes.
+
+| file | contents |
+|---|---|
+| `build/writers/KIT/BUS/BUS.v` | the gate-level Verilog of the bus |
+| `build/writers/KIT/BUS/BUS.spef` | IEEE 1481 SPEF: the production ladder of every line, R/(2N) at both ends and R/N between, C/N to ground and Cc/N to each neighbour at every node, in ohm and fF |
+| `build/writers/KIT/BUS/BUS.sdf` | OVI 3.0 SDF of the victim lines: driver IOPATH, INTERCONNECT and receiver IOPATH as (min:typ:max) from the in-phase, slower quiet and out-phase tables |
+
+The driver's triple is its own part of each mode, shifted by the NLDM difference at the grounded load where the bus's input transition differs from the one that the tables state, through the arc that they name. The receiver carries its quiet part in all three places, and each mode's difference from it goes into that mode's INTERCONNECT. Only victim lines are annotated, which leaves out the outer lines of the three-line bus, and a triple that is not ordered is refused. An SDF needs every delay table of its bus; where one was left out by the unseen-point check, no SDF is written, and the bus stands on `signoff/pending` as `quietline:sdf:KIT/BUS`.
+
+OpenSTA reads each written Liberty with every bus's Verilog and SPEF, and again with its SDF where one is written, from `tcl/sta_bus.tcl`. It reports `report_dcalc` of every driver and receiver and `report_checks` of the min and max path of every victim line. Yosys maps the designs of `verilog/` onto each written library with `abc -liberty` (`tcl/yosys_map.tcl`), and OpenSTA times the mapped netlist (`tcl/sta_mapped.tcl`). A tool run fails on a non-zero exit, on any line that is a warning or an error, on a missing report section and on a report line that it cannot read, and a mapped netlist fails on a cell outside the library. The 4-bit adder does not map: ABC stops on an assertion in its cut matching, because the six cells hold no two-input gate. Its rows `quietline:mapping:KIT/adder4` stand on `signoff/pending`, and the row of inverters, which maps onto inv_2, is timed in its place. `reports/writers.md` gives every bus and design with OpenSTA's path delays.
+
 ## Lumped-ladder study
 
 `python -m quietline ladder` recomputes the coupled RC lines paper's tables 1 to 6 (section 7) for N = 1, 2, 3 and 5 against N = 10, on both ladder forms, and prints them beside the paper's values with the N = 10 against N = 40 error and the count of printed entries that each form reproduces. A delay whose exact value is zero is printed as a dash, as in the paper: one where the observed end jumps by half the step or more at t = 0, or whose N = 40 value is under 0.002 RC. The T-ladder takes the exact jump of the distributed line, and the end-loaded ladder its own, n eta/(1 + n eta) for in-phase opposite drive.
@@ -191,10 +206,11 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 
 | path | contents |
 |---|---|
-| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `convergence`, `ladder`, `analytic`, `idealised`, `surrogate`, `tables`, `verify`, `pending` and the deck templates in `decks/` |
+| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `convergence`, `ladder`, `analytic`, `idealised`, `surrogate`, `tables`, `verify`, `buses`, `spef`, `sdf`, `tools`, `writers`, `pending` and the deck templates in `decks/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `layouts/` | the generated Magic layouts of the wire model |
-| `tcl/` | the Magic scripts that draw and extract the layouts |
+| `tcl/` | the Magic scripts that draw and extract the layouts, and the Yosys and OpenSTA scripts |
+| `verilog/` | the designs that Yosys maps onto the written libraries |
 | `tests/` | unit tests, the fault scripts in `tests/faults/`, and the project's own test inputs in `tests/cases/` |
 | `doc/` | the design-review table and the CI budget |
 | `reports/` | short reports of measured figures, each naming the run that made it |
@@ -226,6 +242,8 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 | `build/verify/result.json` | every held-out point with its table value, direct value and error |
 | `build/verify/report.md` | the histograms, the worst point of every table and the twin ordering |
 | `build/verify/histograms.png` | the histograms drawn |
+| `build/writers/KIT/BUS/` | the Verilog, SPEF and SDF of each example bus |
+| `build/writers/report.md` | the buses and designs with OpenSTA's path delays |
 | `build/cache/` | measured values of every passing run with the record of the run that made it, keyed by deck, models, simulator and the convergence check's settings |
 | `build/runs/workerN/` | the decks, Magic scripts and logs of the last runs of each worker |
 | `build/signoff/NAME/` | signoff's report and logs of the last `signoff run` of each configuration |
