@@ -38,8 +38,13 @@ from the runs named beside them.
        faster than OpenSTA's figure and the 10 % gate fails on a correct design.
      - The SPEF path is compared with a direct run whose coupling capacitors are grounded; the
        quiet-to-grounded gap is reported.
-     - Three-line buf_8 bus at 200 um and 1000 um; the coupling-by-1000 fault must fail.
-     - not built
+     - ``quietline.paths`` runs each example bus at N = 40 with every coupling capacitor tied to
+       ground (``tests/test_bus.py::test_grounded_ladder_ties_every_coupling_to_ground``) and sets
+       OpenSTA's SPEF paths against it within 10 %, the worst path failing the run
+       (``tests/test_paths.py``). The ``coupling_1000`` fault in ``signoff/hd.toml`` scales the
+       SPEF coupling by 1000 and fails the check. ``reports/paths.md`` gives every path and the
+       grounding gap.
+     - built
    * - DR-3 SDF path timed the receiver at the wrong slew
      - high
      - SDF carries no slew, so the receiver inv_2 was timed at 0.42 ns instead of 0.057 ns and
@@ -48,10 +53,10 @@ from the runs named beside them.
      - ``quietline.sdf`` writes the driver IOPATH, the INTERCONNECT and the receiver IOPATH of
        every victim line. ``tests/test_writers.py::test_sdf_path_is_the_hand_sum_of_its_annotations``
        has OpenSTA read a written SDF with its SPEF and Liberty and checks the min and max path
-       against the sum of the three annotations. The comparison of SDF paths with direct runs
-       waits for the timed paths, and no SDF of the buf_8 buses is written yet, because tables
-       they need were left out by the unseen-point check.
-     - built but for the timed paths
+       against the sum of the three annotations. No SDF of the buf_8 buses is written, because
+       tables that they need were left out by the unseen-point check, so no SDF path has been set
+       against a direct run.
+     - built but for an SDF path against a direct run
    * - DR-4 Out-phase windows aligned at the inputs
      - high
      - On a two-line hd buf_8 bus at 200 um the far end crossed before the aggressor moved, so
@@ -279,9 +284,9 @@ concern this tree's parts.
        and out-phase; NLDM only shifts it to another input transition, at the grounded load.
      - ``tests/test_sdf.py::test_triples_by_hand`` and ``test_transition_shift_moves_every_driver_value``;
        ``tests/test_writers.py::test_transition_shift_by_hand`` takes the shift from the cell's
-       own table at the grounded load of a bus through the arc that the tables name. The timed
-       path with the driver triple beside the surrogate's parts waits for the timed paths.
-     - built but for the timed paths
+       own table at the grounded load of a bus through the arc that the tables name. No SDF of
+       the buf_8 buses is written yet, so no timed path shows the driver triple.
+     - built but for a timed SDF path
    * - DR-23 One maximum step for all windows
      - high
      - ngspice takes one maximum step a transient, so the step of the fastest window applied to

@@ -10,13 +10,13 @@ import tomllib
 from pathlib import Path
 
 from . import (bus, buses, convergence, drivers, idealised, kit, ladder, liberty, logic, modes, nldm, pending, production, reduction,
-               reference, sdf, spef, surrogate, tables, tools, verify, wires, writers)
+               paths, reference, sdf, spef, surrogate, tables, tools, verify, wires, writers)
 from .pool import Pool, SimulationError
 
 CORNER = "tt_025C_1v80"
 
 # the commands that read the kits, and so check PDK_ROOT before their first step
-KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction", "steps", "surrogate", "verify", "writers")
+KIT_COMMANDS = ("models", "sample", "drivers", "layouts", "wires", "reduction", "steps", "surrogate", "verify", "writers", "paths")
 
 # every error a step raises on purpose; each ends the command with one line and exit status 1
 STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.LadderError, nldm.TableError,
@@ -24,7 +24,7 @@ STEP_ERRORS = (SimulationError, kit.KitError, drivers.DriverError, ladder.Ladder
                modes.ModeError, wires.WireError, reference.ReferenceError, reduction.ReductionError,
                pending.PendingError, convergence.ConvergenceError, surrogate.SurrogateError,
                tables.TablesError, verify.VerifyError, writers.WritersError, tools.ToolError, sdf.SdfError,
-               spef.SpefError, buses.BusError, OSError)
+               spef.SpefError, buses.BusError, paths.PathError, OSError)
 
 
 def log(text):
@@ -322,6 +322,23 @@ def tool_runs(build, workers, command, cells):
         log(f"{key}: not measured in this run")
     if problems:
         raise writers.WritersError("the pending list does not match the writers' runs:\n  " + "\n  ".join(problems))
+    return summary
+
+
+def timed_paths(build, workers, command, summary):
+    pool = Pool(build=build, workers=workers, log=log)
+    start = time.monotonic()
+    comparisons, unrun = paths.check(pool, build, summary, run_name=run_name(command), log=log)
+    worst = paths.worst(comparisons)
+    log(f"timed paths: {len(comparisons)} compared, worst {worst.kit} {worst.bus} line {worst.line} "
+        f"{worst.source.upper()} {worst.kind} {100 * worst.error:+.2f} % (bound {paths.BOUND:.0%}); "
+        f"{len(unrun)} SDF paths not compared, no SDF written")
+    log(f"time timed paths: {time.monotonic() - start:.0f} s; report in {Path(build) / 'paths' / 'report.md'}")
+    missed = [comparison for comparison in comparisons if comparison.misses]
+    if missed:
+        raise paths.PathError("path check failed: " + "; ".join(
+            f"{item.kit} {item.bus} line {item.line} {item.source.upper()} {item.kind} {100 * item.error:+.2f} %"
+            for item in missed))
 
 
 def draw_layouts(build, workers):
@@ -368,6 +385,7 @@ def parser():
                        ("surrogate", "delay, slew and glitch tables of chosen twin pairs"),
                        ("verify", "the unseen-point check of the surrogate's tables"),
                        ("writers", "SPEF and SDF of the example buses read by OpenSTA, and Yosys mapping"),
+                       ("paths", "the writers, then OpenSTA's paths against direct ngspice runs"),
                        ("idealised", "moment and exact-peak checks of the analytic core"),
                        ("kit-median", "the kit median error of each cell from the last signoff runs")):
         command = sub.add_parser(name, help=text)
@@ -383,7 +401,7 @@ def parser():
             command.add_argument("--keep-netlists", action="store_true",
                                  help="characterise the netlists already in build/extracted, after comparing "
                                       "them with a fresh extraction")
-        if name in ("surrogate", "verify", "writers"):
+        if name in ("surrogate", "verify", "writers", "paths"):
             command.add_argument("--cell", action="append", choices=kit.TWIN_CELLS,
                                  help="a twin pair to sample; repeat for more (default: buf_8)")
         if name == "drivers":
@@ -419,6 +437,11 @@ def run(args):
     if args.command == "writers":
         tool_runs(args.build, args.workers, "python -m quietline writers", args.cell or ["buf_8"])
         return
+    if args.command == "paths":
+        command = "python -m quietline paths"
+        summary = tool_runs(args.build, args.workers, command, args.cell or ["buf_8"])
+        timed_paths(args.build, args.workers, command, summary)
+        return
     if args.command == "layouts":
         draw_layouts(args.build, args.workers)
         return
@@ -447,7 +470,8 @@ def run(args):
         pairs = ["buf_8"] if args.command == "sample" else list(kit.TWIN_CELLS)
         surrogate_tables(args.build, args.workers, command, pairs)
         held_out_check(args.build, args.workers, command, pairs)
-        tool_runs(args.build, args.workers, command, pairs)
+        summary = tool_runs(args.build, args.workers, command, pairs)
+        timed_paths(args.build, args.workers, command, summary)
 
 
 def main(argv=None):

@@ -84,11 +84,12 @@ class Bus:
         return self.node(line, "e")
 
 
-def ladder(bus, grounds=None):
+def ladder(bus, grounds=None, grounded=False):
     """Elements of every line and the coupling between neighbours, valued by rline, cline and ccline.
 
     grounds names another ground-capacitance parameter for some lines, as the drawn three-wire bus
-    needs for its outer wires; every other line takes cline.
+    needs for its outer wires; every other line takes cline. grounded ties each coupling capacitor
+    to ground at both of its ends instead, as a timer that reads the SPEF alone sees the bus.
     """
     grounds = grounds or {}
     if bus.form == END_LOADED:
@@ -104,7 +105,11 @@ def ladder(bus, grounds=None):
             lines.append(f"cg{line}_{m} {bus.node(line, m)} 0 {{{grounds.get(line, 'cline')}/{n}}}")
     for first, second in bus.pairs:
         for m in range(1, n + 1):
-            lines.append(f"cc{first}_{second}_{m} {bus.node(first, m)} {bus.node(second, m)} {{ccline/{n}}}")
+            if grounded:
+                lines += [f"cc{first}_{second}_{m} {bus.node(first, m)} 0 {{ccline/{n}}}",
+                          f"cc{second}_{first}_{m} {bus.node(second, m)} 0 {{ccline/{n}}}"]
+            else:
+                lines.append(f"cc{first}_{second}_{m} {bus.node(first, m)} {bus.node(second, m)} {{ccline/{n}}}")
     return "\n".join(lines)
 
 

@@ -265,14 +265,15 @@ class DeckPlan:
 
 def production_deck(kit_name, cell, topology, points, build="build", steps=None, corner="tt_025C_1v80",
                     transition=REFERENCE_TRANSITION, drawn=False, wire=None, label=None, rerun=False,
-                    steps_per_edge=None):
+                    steps_per_edge=None, grounded=False):
     """One deck of a bus driven by a kit cell: the ten event windows of the design at each point.
 
     points is a list of (eta, length in um). Every window is its own transient from the DC state of
     its own start levels. The wire comes from the wire model in build/wires unless given. N comes
     from the ladder study; a caller may name it only to confirm it, or ask for the reference N = 40.
     drawn gives the outer wires of the three-line bus the edge wire's ground capacitance, as the
-    layout has it; it is a reported case, never a table.
+    layout has it; it is a reported case, never a table. grounded ties every coupling capacitor to
+    ground, the bus that a timer reading the SPEF alone sees.
     """
     points = [(float(eta), float(length)) for eta, length in points]
     if not points:
@@ -407,9 +408,9 @@ def production_deck(kit_name, cell, topology, points, build="build", steps=None,
 
     grounds = {line: "cline_edge" for line in bus.lines if line not in bus.victims} if drawn else {}
     parameters = ".param " + " ".join(f"{key}={value:.9g}" for key, value in initial.items())
-    circuit = "\n".join([parameters, ladder(bus, grounds)] + lines)
+    circuit = "\n".join([parameters, ladder(bus, grounds, grounded)] + lines)
     inlined = "\n".join(text.strip() for text in netlists.values())
-    variant = ".drawn" if drawn else ""
+    variant = (".drawn" if drawn else "") + (".grounded" if grounded else "")
     where = label or ".".join(f"eta{eta:g}.L{length_um:g}" for eta, length_um in points)
     text = Template((DECKS / "production_bus.sp").read_text()).safe_substitute(
         title=f"production {topology}{variant.replace('.', ' ')} bus of {driver.name}, {len(points)} points, "

@@ -5,7 +5,7 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import buses, kit, modes, production, sdf, spef, surrogate, tables, tools
+from . import buses, modes, production, sdf, spef, surrogate, tables, tools, wires
 from .nldm import Library, TableError
 
 CORNER = "tt_025C_1v80"
@@ -160,8 +160,9 @@ def summarise(prepared, designs, run_name):
     entries = []
     for result, _ in prepared:
         bus = result.bus
-        entry = {"kit": bus.kit, "name": bus.name, "topology": bus.topology, "eta": bus.eta,
-                 "length_um": bus.length_um, "victims": bus.victims, "sdf": bool(result.sdf),
+        entry = {"kit": bus.kit, "name": bus.name, "cell": bus.cell, "receiver": bus.receiver,
+                 "topology": bus.topology, "eta": bus.eta, "length_um": bus.length_um, "steps": bus.steps,
+                 "wire": [bus.wire.ohm_per_um, bus.wire.ground_f_per_um], "victims": bus.victims, "sdf": bool(result.sdf),
                  "sdf_reason": result.sdf_reason, "paths": {}}
         for source, paths in result.reports.items():
             for (line, kind), path in paths.items():
@@ -171,6 +172,12 @@ def summarise(prepared, designs, run_name):
                                      {kind: path.arrival for kind, path in outcome.items()})
               for (kit_name, name), outcome in designs.items()}
     return {"run": run_name, "buses": entries, "designs": mapped}
+
+
+def example_of(build, entry):
+    """The ExampleBus of a summary entry."""
+    return buses.ExampleBus(entry["kit"], entry["cell"], entry["receiver"], entry["topology"], entry["eta"],
+                            entry["length_um"], wires.Wire(*entry["wire"]), entry["steps"])
 
 
 def report(summary):

@@ -1,7 +1,7 @@
 import pytest
 
 from quietline import analytic, bus, modes
-from quietline.bus import Bus, BusError, Case
+from quietline.bus import Bus, BusError, Case, ladder
 from quietline.pool import Pool
 
 PARAMS = {"rline": 1000.0, "cline": 1e-12, "ccline": 0.4e-12}
@@ -129,3 +129,14 @@ def test_glitch_deck_gives_a_positive_peak(tmp_path):
     # the same-direction two-line peak at eta 1 is about 0.25 E (the paper's printed value)
     assert 0.2 < bus.glitch_peak(values, 0, case) < 0.3
     assert values["vmin_0"] > -1e-3
+
+
+def test_grounded_ladder_ties_every_coupling_to_ground():
+    bus_three = Bus("three", 4)
+    text = ladder(bus_three, grounded=True)
+    coupling = [line.split() for line in text.splitlines() if line.startswith("cc")]
+    assert coupling and all(fields[2] == "0" for fields in coupling)
+    # the middle line keeps a coupling capacitor a neighbour and node, each outer line one a node
+    ends = [fields[1].split("_")[0] for fields in coupling]
+    assert ends.count("l2") == 8 and ends.count("l1") == 4 and ends.count("l3") == 4
+    assert all(not line.startswith("cc") or line.split()[2] != "0" for line in ladder(bus_three).splitlines())

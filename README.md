@@ -31,8 +31,8 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 
 | command | what it runs |
 |---|---|
-| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks, the drawn three-wire bus, the surrogate tables of all six pairs with their unseen-point check, and the writers and tool runs |
-| `sample` | the fixed CI sample: the same steps as `models`, with the surrogate tables, unseen-point check and writers of the buf_8 pair alone |
+| `models` | extraction and NLDM characterisation of the six twin pairs in hdll and hd, then the wire model, the reduced drivers, the ladder study, the idealised checks, the drawn three-wire bus, the surrogate tables of all six pairs with their unseen-point check, the writers and tool runs, and the timed paths |
+| `sample` | the fixed CI sample: the same steps as `models`, with the surrogate tables, unseen-point check, writers and timed paths of the buf_8 pair alone |
 | `drivers --kit KIT --cell CELL` | characterises the named cells and merges them into the kit's library |
 | `layouts` | draws the three-wire met1 layouts into `layouts/` with Magic |
 | `wires` | extracts the layouts with Magic and builds the wire model into `build/wires/` |
@@ -42,6 +42,7 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 | `idealised` | the moment and exact-peak checks of the analytic core, and its report |
 | `steps` | the convergence study of the production decks' step rule |
 | `writers` | the example buses' Verilog, SPEF and SDF read by OpenSTA, and the designs mapped by Yosys |
+| `paths` | the writers, then OpenSTA's paths against direct ngspice runs |
 | `surrogate` | the crosstalk tables of the named twin pairs, buf_8 by default |
 | `verify` | the unseen-point check of the named twin pairs' tables, buf_8 by default |
 
@@ -50,11 +51,11 @@ The steps also run one by one as `.venv/bin/python -m quietline COMMAND`. A comm
 | `--build DIR` | all | the build folder, `build` by default |
 | `--workers N` | all | ngspice runs at once, 1 or more; one a usable core by default |
 | `--kit KIT` | `models`, `sample`, `drivers` | hd or hdll, repeated for both; both by default, and required by `drivers` |
-| `--cell CELL` | `drivers`, `surrogate`, `verify`, `writers` | a cell with or without its kit prefix for `drivers`, a twin pair's name for the others, repeated for more |
+| `--cell CELL` | `drivers`, `surrogate`, `verify`, `writers`, `paths` | a cell with or without its kit prefix for `drivers`, a twin pair's name for the others, repeated for more |
 | `--keep-netlists` | `models`, `sample`, `drivers` | characterises the netlists already in `build/extracted` |
 | `--check WHICH` | `idealised` | all, moments or peaks |
 
-`models`, `sample`, `drivers`, `layouts`, `wires`, `reduction`, `steps`, `surrogate`, `verify` and `writers` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
+`models`, `sample`, `drivers`, `layouts`, `wires`, `reduction`, `steps`, `surrogate`, `verify`, `writers` and `paths` read the kits, so they check `PDK_ROOT` before their first step. `models` and `sample` write each library from their own cells only. `drivers` keeps the cells that earlier runs left in `build/lib/KIT/tt_025C_1v80/` and names them in its log. With `--kit`, `models` and `sample` leave out the wire model, the reduced drivers, the ladder study and the drawn bus, which read both libraries, and the idealised checks, and say so. With `--keep-netlists` each kept netlist is compared with a fresh extraction, and one that differs is named in the log and characterised as it is.
 
 ## Tools
 
@@ -75,6 +76,15 @@ The virtual environment holds the packages of `pyproject.toml` from PyPI: numpy,
 ## Sign-off
 
 `signoff run signoff/hdll.toml` and `signoff run signoff/hd.toml` judge the written libraries against fresh ngspice runs of the cells, which signoff extracts from the kit layouts itself. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the one list of unmet items and of parts not built yet. No release is made while it holds a row.
+
+Each configuration plants its own faults in a copy of the project and its build, and each must fail the check it targets.
+
+| fault | configuration | patch or script | what must fail |
+|---|---|---|---|
+| `buf8_long_nmos` | `signoff/hdll.toml` | doubles the NMOS channel length in the build's netlist of hdll buf_8 | signoff's arcs |
+| `mode_swap` | `signoff/hdll.toml` | swaps in-phase and out-phase in `quietline.modes` | the moment check |
+| `drop_2c` | `signoff/hdll.toml` | drops the 2 c_c of the infinite bus in `quietline.analytic` | the exact-peak check |
+| `coupling_1000` | `signoff/hd.toml` | scales the SPEF writer's coupling capacitance by 1000 | the SPEF paths against the grounded direct runs |
 
 The list holds no accuracy gate. A unit test reads it and fails on a row of signoff's arcs or reference check (a missed cell is left out of the Liberty and listed as present instead), on a row of the project's own gates with a measured miss, and on a "not built yet" row of a part that has code.
 
@@ -181,6 +191,10 @@ The driver's triple is its own part of each mode, shifted by the NLDM difference
 
 OpenSTA reads each written Liberty with every bus's Verilog and SPEF, and again with its SDF where one is written, from `tcl/sta_bus.tcl`. It reports `report_dcalc` of every driver and receiver and `report_checks` of the min and max path of every victim line. Yosys maps the designs of `verilog/` onto each written library with `abc -liberty` (`tcl/yosys_map.tcl`), and OpenSTA times the mapped netlist (`tcl/sta_mapped.tcl`). A tool run fails on a non-zero exit, on any line that is a warning or an error, on a missing report section and on a report line that it cannot read, and a mapped netlist fails on a cell outside the library. The 4-bit adder does not map: ABC stops on an assertion in its cut matching, because the six cells hold no two-input gate. Its rows `quietline:mapping:KIT/adder4` stand on `signoff/pending`, and the row of inverters, which maps onto inv_2, is timed in its place. `reports/writers.md` gives every bus and design with OpenSTA's path delays.
 
+## Timed paths
+
+`python -m quietline paths` runs the writers and then times every victim line of each example bus from its driver's input to its receiver's output twice: by OpenSTA, and by a direct N = 40 run of the production deck template on the extracted cell netlists. OpenSTA with the Liberty and SPEF alone grounds every coupling capacitor, so its min and max paths are set against a direct run of the same bus with every coupling capacitor tied to ground, and the gap between that run and the slower quiet level of the coupled bus is reported as the error of ignoring crosstalk. Where an SDF is written, OpenSTA's min and max paths with it are set against the direct in-phase and out-phase runs. The bound is 10 % on the whole path, the worst path counts, and a miss fails the step. `reports/paths.md` gives every path.
+
 ## Lumped-ladder study
 
 `python -m quietline ladder` recomputes the coupled RC lines paper's tables 1 to 6 (section 7) for N = 1, 2, 3 and 5 against N = 10, on both ladder forms, and prints them beside the paper's values with the N = 10 against N = 40 error and the count of printed entries that each form reproduces. A delay whose exact value is zero is printed as a dash, as in the paper: one where the observed end jumps by half the step or more at t = 0, or whose N = 40 value is under 0.002 RC. The T-ladder takes the exact jump of the distributed line, and the end-loaded ladder its own, n eta/(1 + n eta) for in-phase opposite drive.
@@ -206,7 +220,7 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 
 | path | contents |
 |---|---|
-| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `convergence`, `ladder`, `analytic`, `idealised`, `surrogate`, `tables`, `verify`, `buses`, `spef`, `sdf`, `tools`, `writers`, `pending` and the deck templates in `decks/` |
+| `quietline/` | the package: `pool`, `kit`, `logic`, `drivers`, `liberty`, `nldm`, `wires`, `reduction`, `reference`, `modes`, `bus`, `production`, `convergence`, `ladder`, `analytic`, `idealised`, `surrogate`, `tables`, `verify`, `buses`, `spef`, `sdf`, `tools`, `writers`, `paths`, `pending` and the deck templates in `decks/` |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `layouts/` | the generated Magic layouts of the wire model |
 | `tcl/` | the Magic scripts that draw and extract the layouts, and the Yosys and OpenSTA scripts |
@@ -244,6 +258,7 @@ The study then picks the production N on the T-ladder. It is the smallest of 1, 
 | `build/verify/histograms.png` | the histograms drawn |
 | `build/writers/KIT/BUS/` | the Verilog, SPEF and SDF of each example bus |
 | `build/writers/report.md` | the buses and designs with OpenSTA's path delays |
+| `build/paths/report.md` | every timed path against its direct run, and the grounding gap |
 | `build/cache/` | measured values of every passing run with the record of the run that made it, keyed by deck, models, simulator and the convergence check's settings |
 | `build/runs/workerN/` | the decks, Magic scripts and logs of the last runs of each worker |
 | `build/signoff/NAME/` | signoff's report and logs of the last `signoff run` of each configuration |
