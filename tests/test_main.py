@@ -86,6 +86,7 @@ class Project:
         monkeypatch.setattr(cli, "surrogate_tables", lambda *args: self.steps.append(("surrogate", list(args[3]))))
         monkeypatch.setattr(cli, "held_out_check", lambda *args: self.steps.append(("verify", list(args[3]))))
         monkeypatch.setattr(cli, "tool_runs", lambda *args: self.steps.append(("writers", list(args[3]))))
+        monkeypatch.setattr(cli, "timed_paths", lambda *args: self.steps.append("paths"))
 
     def run(self, *argv):
         return cli.main([*argv, "--build", str(self.build)])
@@ -175,13 +176,13 @@ def test_models_with_a_kit_names_the_steps_it_leaves_out(project, capsys):
 def test_models_on_both_kits_runs_every_step(project, capsys):
     assert project.run("models") == 0
     assert "leaves out" not in capsys.readouterr().out
-    assert project.steps[-8:] == ["wires", "reduction", "ladder", "idealised", "drawn", ("surrogate", ["inv_2", "buf_8"]),
-                                  ("verify", ["inv_2", "buf_8"]), ("writers", ["inv_2", "buf_8"])]
+    assert project.steps[-9:] == ["wires", "reduction", "ladder", "idealised", "drawn", ("surrogate", ["inv_2", "buf_8"]),
+                                  ("verify", ["inv_2", "buf_8"]), ("writers", ["inv_2", "buf_8"]), "paths"]
 
 
 def test_sample_builds_the_tables_of_buf_8_alone(project, capsys):
     assert project.run("sample") == 0
-    assert project.steps[-3:] == [("surrogate", ["buf_8"]), ("verify", ["buf_8"]), ("writers", ["buf_8"])]
+    assert project.steps[-4:] == [("surrogate", ["buf_8"]), ("verify", ["buf_8"]), ("writers", ["buf_8"]), "paths"]
     assert [kit_name for kit_name, _, _ in project.extracted] == ["hdll", "hd"]
 
 
