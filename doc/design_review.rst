@@ -53,10 +53,12 @@ from the runs named beside them.
      - ``quietline.sdf`` writes the driver IOPATH, the INTERCONNECT and the receiver IOPATH of
        every victim line. ``tests/test_writers.py::test_sdf_path_is_the_hand_sum_of_its_annotations``
        has OpenSTA read a written SDF with its SPEF and Liberty and checks the min and max path
-       against the sum of the three annotations. No SDF of the buf_8 buses is written, because
-       tables that they need were left out by the unseen-point check, so no SDF path has been set
-       against a direct run.
-     - built but for an SDF path against a direct run
+       against the sum of the three annotations. ``quietline.paths`` sets the SDF min and max
+       paths of the hd two-line buf_8 buses against the direct in-phase and out-phase runs within
+       10 % (``reports/paths.md``), and the ``sdf_min_max`` fault in ``signoff/hd.toml`` fails it.
+       The other buses have no SDF, because tables that they need were left out by the unseen-point
+       check.
+     - built
    * - DR-4 Out-phase windows aligned at the inputs
      - high
      - On a two-line hd buf_8 bus at 200 um the far end crossed before the aggressor moved, so
@@ -284,9 +286,10 @@ concern this tree's parts.
        and out-phase; NLDM only shifts it to another input transition, at the grounded load.
      - ``tests/test_sdf.py::test_triples_by_hand`` and ``test_transition_shift_moves_every_driver_value``;
        ``tests/test_writers.py::test_transition_shift_by_hand`` takes the shift from the cell's
-       own table at the grounded load of a bus through the arc that the tables name. No SDF of
-       the buf_8 buses is written yet, so no timed path shows the driver triple.
-     - built but for a timed SDF path
+       own table at the grounded load of a bus through the arc that the tables name. The SDF
+       paths of the hd two-line buf_8 buses agree with the direct runs within 10 %
+       (``reports/paths.md``), where ``reports/writers.md`` prints the written triples' paths.
+     - built
    * - DR-23 One maximum step for all windows
      - high
      - ngspice takes one maximum step a transient, so the step of the fastest window applied to
@@ -373,4 +376,36 @@ of it is built and tested.
        difference between the bus's transition and the tables' through the arc that the tables
        name (``tests/test_writers.py::test_transition_shift_by_hand``). A bus driven through
        another pin is not written.
+     - built
+
+Findings of this landing
+========================
+
+A run of this landing showed a fault in the design itself. It is written here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 22 8
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - L-1 Aggressors aligned at the total load
+     - high
+     - On the two-line hdll buf_8 bus at 2000 um, the out-phase rise window shifted the falling
+       aggressor by the cell's rise less fall delay at the line's total load. The victim's driver
+       output crossed 50 % near 0.40 ns and the aggressor's near 0.60 ns, so the victim's near end
+       was pulled back below 50 % once the aggressor fell. Its last crossing, and so the driver
+       part, jumped from 184.4 ps at eta 1.54 to 460.7 ps at eta 2.45, and the driver and wire
+       parts of the out-phase tables missed the unseen-point check. In the surrogate run of
+       c30b784, 38 of the 204 tables of the buf_8 pair missed.
+     - The delays of the alignment are read at the line's effective capacitance, from its pi model
+       and the cell's own transition table, instead of its total load.
+     - ``tests/test_production.py::test_pi_model_of_an_open_line_by_hand`` and
+       ``test_effective_load_by_hand``. In the run of the same tree with this fix, the near end
+       of the case above crossed 50 % once at both etas, 28 of the 204 tables missed, and the hd
+       two-line buses could be written to SDF.
      - built

@@ -27,6 +27,8 @@ LEAD = 0.2e-9
 SPREAD_PS = 2.0
 SPREAD_SHARE = 0.05
 SETTLE_BEFORE_END = LEAD / 4
+# rounds of the effective-capacitance iteration of the aggressor alignment
+EFFECTIVE_ROUNDS = 6
 
 GLITCH_LOW = "glitch_low"
 GLITCH_HIGH = "glitch_high"
@@ -145,6 +147,35 @@ def slowest_arcs(result, transition):
             raise ProductionError(f"{result.name} has no arc")
         chosen[edge] = best[1]
     return chosen
+
+
+def pi_model(resistance, line, load):
+    """O'Brien and Savarino's pi model (C1, Rpi, C2) of a uniform RC line of resistance R and
+    capacitance C ending on a load, from the first three moments of its driving-point admittance:
+    y1 = C + CL, y2 = R (C^2 + 3 C CL + 3 CL^2)/3, y3 = R^2 (2 C^3 + 10 C^2 CL + 20 C CL^2 + 15 CL^3)/15."""
+    y1 = line + load
+    if not resistance > 0 or not line + load > 0:
+        return y1, 0.0, 0.0
+    y2 = resistance * (line ** 2 + 3 * line * load + 3 * load ** 2) / 3
+    y3 = resistance ** 2 * (2 * line ** 3 + 10 * line ** 2 * load + 20 * line * load ** 2 + 15 * load ** 3) / 15
+    far = y2 ** 2 / y3
+    return y1 - far, y3 ** 2 / y2 ** 3, far
+
+
+def effective_load(arc, transition, resistance, line, load, conditions, rounds=EFFECTIVE_ROUNDS):
+    """The capacitance in farads that draws the same charge as the pi model of a resistive line by
+    the driver output's 50 % point, for an output ramp taken from the cell's own transition table.
+    A long line shields its far capacitance, so the driver's output crosses 50 % well before the
+    NLDM delay at the line's total load says."""
+    near, pi_resistance, far = pi_model(resistance, line, load)
+    tau = pi_resistance * far
+    effective = line + load
+    for _ in range(rounds):
+        slew = arc.transition(transition, effective / conditions.cap_unit) * conditions.time_unit * conditions.derate
+        half = slew / (conditions.upper - conditions.lower) / 2
+        shielded = 1.0 if tau <= 0 else 1 - tau / half * (1 - math.exp(-half / tau))
+        effective = near + far * shielded
+    return effective
 
 
 def ladder_steps(build, steps=None):
@@ -315,7 +346,9 @@ def production_deck(kit_name, cell, topology, points, build="build", steps=None,
         line_delay, driver_slews = {}, {}
         try:
             for edge, arc in arcs.items():
-                line_delay[edge] = arc.delay(transition, load) * conditions.time_unit
+                effective = effective_load(arc, transition, resistance, ground + neighbours * coupling,
+                                           receiver_farads, conditions)
+                line_delay[edge] = arc.delay(transition, effective / conditions.cap_unit) * conditions.time_unit
                 driver_slews[edge] = arc.transition(transition, load) * conditions.time_unit * conditions.derate
             slope = max(arc.delay.load_slope() for arc in arcs.values())
         except TableError as error:

@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 from string import Template
 
@@ -255,3 +256,35 @@ def test_drawn_bus_deck_gives_the_outer_wires_the_edge_value(small_build):
     assert "cg1_1 l1_1 0 {cline_edge/" in text and "cg2_1 l2_1 0 {cline/" in text
     with pytest.raises(production.ProductionError, match="three-line"):
         production.production_deck("hd", "buf_8", "two", [(2.0, 100)], build=build, drawn=True)
+
+
+def test_pi_model_of_an_open_line_by_hand():
+    # C1 = C/6, C2 = 5C/6 and Rpi = 12R/25 for a line without load
+    near, resistance, far = production.pi_model(1000.0, 60e-15, 0.0)
+    assert near == pytest.approx(10e-15) and far == pytest.approx(50e-15) and resistance == pytest.approx(480.0)
+    near, resistance, far = production.pi_model(1000.0, 60e-15, 5e-15)
+    assert near + far == pytest.approx(65e-15) and near > 10e-15
+    assert production.pi_model(0.0, 60e-15, 5e-15) == (65e-15, 0.0, 0.0)
+
+
+class FlatArc:
+    """An arc whose output 20 % to 80 % time is 60 ps at every load."""
+
+    @staticmethod
+    def transition(transition, load):
+        return 0.06
+
+
+def test_effective_load_by_hand():
+    from quietline.drivers import Conditions
+    conditions = Conditions(vdd=1.8, temperature=25, derate=1.0, lower=0.2, upper=0.8, input_threshold=0.5,
+                            output_threshold=0.5, time_unit=1e-9, cap_unit=1e-12)
+    near, resistance, far = production.pi_model(2000.0, 300e-15, 3e-15)
+    # a 60 ps 20 % to 80 % edge is a 100 ps ramp, whose 50 % point comes at 50 ps
+    tau, half = resistance * far, 50e-12
+    expected = near + far * (1 - tau / half * (1 - math.exp(-half / tau)))
+    found = production.effective_load(FlatArc, 0.1, 2000.0, 300e-15, 3e-15, conditions)
+    assert found == pytest.approx(expected)
+    assert 3e-15 < found < 303e-15
+    # a line of no resistance shields nothing
+    assert production.effective_load(FlatArc, 0.1, 0.0, 300e-15, 3e-15, conditions) == pytest.approx(303e-15)

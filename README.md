@@ -85,6 +85,7 @@ Each configuration plants its own faults in a copy of the project and its build,
 | `mode_swap` | `signoff/hdll.toml` | swaps in-phase and out-phase in `quietline.modes` | the moment check |
 | `drop_2c` | `signoff/hdll.toml` | drops the 2 c_c of the infinite bus in `quietline.analytic` | the exact-peak check |
 | `coupling_1000` | `signoff/hd.toml` | scales the SPEF writer's coupling capacitance by 1000 | the SPEF paths against the grounded direct runs |
+| `sdf_min_max` | `signoff/hd.toml` | exchanges min and max in every SDF triple | the SDF min path against the direct in-phase run |
 
 The list holds no accuracy gate. A unit test reads it and fails on a row of signoff's arcs or reference check (a missed cell is left out of the Liberty and listed as present instead), on a row of the project's own gates with a measured miss, and on a "not built yet" row of a part that has code.
 
@@ -146,7 +147,7 @@ A production deck takes its N from `build/ladder/production_n` and refuses any o
 | 9 | held low | rise | glitch on a low victim |
 | 10 | held high | fall | glitch on a high victim |
 
-Every line is driven through the input pin and side state of the cell's slowest arc for its edge, the one whose table the cell's Liberty holds, and every other input sits on a source of its own at that state. Aggressor inputs are shifted by the difference of the two arcs' delays at the line's load from the cell's own tables, so that the driver outputs cross 50 % together. Each window lasts ten analytic Elmore delays of its own drive (out-phase for the glitch windows), 1 ns at least, and ends with a settle probe. Its maximum step is its fastest expected edge (the input ramp or the driver output's NLDM slew) over 20, and a thousandth of the window at most. The count of 20 comes from `python -m quietline steps`, which runs the corners of the range at 5, 10, 20 and 40 with their re-runs at reltol 1e-4 and half the step; production decks integrate with the trapezoidal rule, with which 20 stays within the pool's bounds at every corner and Gear's method needed 40. The delay parts, the far end's 20 % to 80 % time and the spread of its 49 % and 51 % crossings are measured as differences of crossings, the far end at its last 50 % crossing. A second crossing, and a spread wider than 5 % or 2 ps, are flagged.
+Every line is driven through the input pin and side state of the cell's slowest arc for its edge, the one whose table the cell's Liberty holds, and every other input sits on a source of its own at that state. Aggressor inputs are shifted by the difference of the two arcs' delays from the cell's own tables, so that the driver outputs cross 50 % together. Each delay is read at the effective capacitance of the line rather than its total load: the line, its coupling taken to ground and the receiver's pin become O'Brien and Savarino's pi model, and the capacitance that draws the same charge by the driver output's 50 % point is found in six rounds from the cell's own transition table. A long line shields its far capacitance, and at the total load the alignment put the aggressors' edge up to 200 ps late. Each window lasts ten analytic Elmore delays of its own drive (out-phase for the glitch windows), 1 ns at least, and ends with a settle probe. Its maximum step is its fastest expected edge (the input ramp or the driver output's NLDM slew) over 20, and a thousandth of the window at most. The count of 20 comes from `python -m quietline steps`, which runs the corners of the range at 5, 10, 20 and 40 with their re-runs at reltol 1e-4 and half the step; production decks integrate with the trapezoidal rule, with which 20 stays within the pool's bounds at every corner and Gear's method needed 40. The delay parts, the far end's 20 % to 80 % time and the spread of its 49 % and 51 % crossings are measured as differences of crossings, the far end at its last 50 % crossing. A second crossing, and a spread wider than 5 % or 2 ps, are flagged.
 
 The modes are defined once, in `quietline.modes`, as the aggressors' edge relative to the victim's.
 
