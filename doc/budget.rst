@@ -126,10 +126,10 @@ study of ``python -m quietline steps``, and a thousandth of the window at most. 
 corners of the range at 5, 10, 20 and 40 steps an edge, each again at ``reltol=1e-4`` with every
 step halved, and judges the moves against the pool's re-run bounds (0.5 % or 0.2 ps, and 1 mV).
 The time move is the largest move of a delay or slew as a share of its bound. With Gear's method
-the ring corners needed 40 steps an edge, at 43.1 s a deck; with the trapezoidal rule 20 pass
-everywhere, and production decks use it. The table is the study's run at 2392694 with the changes
-of this step in the working tree, on 2026-12-20, with eight decks at a time on the machine's eight
-cores; deck times are ngspice seconds of each single-threaded run.
+the ring corners needed 40 steps an edge, at 43.1 s a deck in an earlier run of the study; with the trapezoidal rule 20 pass
+everywhere, and production decks use it. The table is the study's run at 06f759f on 2026-12-20,
+with six decks at a time on six of the machine's cores; deck times are ngspice seconds of each
+single-threaded run.
 
 .. list-table::
    :header-rows: 1
@@ -145,50 +145,50 @@ cores; deck times are ngspice seconds of each single-threaded run.
      - hdll buf_8 ring, eta 15.39, 2000 um
      - 1.54
      - 0.71 mV
-     - 6.8 s
-     - 11.8 s
+     - 8.9 s
+     - 13.9 s
      - no
    * - 5
      - hd buf_8 ring, eta 15.39, 2000 um
      - 0.66
      - 1.43 mV
-     - 7.2 s
-     - 12.5 s
+     - 8.3 s
+     - 14.8 s
      - no
    * - 5
      - hdll a22oi_1 three-line, eta 15.39, 171 um
      - 0.30
      - 0.33 mV
-     - 3.8 s
+     - 4.3 s
      - 5.9 s
      - yes
    * - 5
      - hdll buf_8 two-line, eta 0.38, 20 um
      - 0.10
      - 0.01 mV
-     - 4.6 s
-     - 6.4 s
+     - 3.5 s
+     - 6.6 s
      - yes
    * - 10
      - hdll buf_8 ring
      - 1.54
      - 0.23 mV
-     - 7.3 s
-     - 13.3 s
+     - 8.6 s
+     - 15.0 s
      - no
    * - 10
      - hd buf_8 ring
      - 0.66
      - 0.99 mV
-     - 5.8 s
-     - 11.4 s
+     - 7.3 s
+     - 13.3 s
      - yes
    * - 10
      - hdll a22oi_1 three-line
      - 0.28
      - 0.24 mV
-     - 3.1 s
-     - 5.0 s
+     - 4.3 s
+     - 6.8 s
      - yes
    * - 10
      - hdll buf_8 two-line
@@ -201,57 +201,57 @@ cores; deck times are ngspice seconds of each single-threaded run.
      - hdll buf_8 ring
      - 0.40
      - 0.11 mV
-     - 10.5 s
-     - 22.3 s
+     - 11.4 s
+     - 23.1 s
      - yes
    * - 20
      - hd buf_8 ring
      - 0.43
      - 0.32 mV
-     - 8.6 s
-     - 16.5 s
+     - 10.6 s
+     - 19.1 s
      - yes
    * - 20
      - hdll a22oi_1 three-line
      - 0.07
      - 0.05 mV
-     - 4.0 s
-     - 6.8 s
+     - 5.1 s
+     - 7.9 s
      - yes
    * - 20
      - hdll buf_8 two-line
      - 0.08
      - 0.01 mV
-     - 3.2 s
-     - 5.8 s
+     - 4.8 s
+     - 7.2 s
      - yes
    * - 40
      - hdll buf_8 ring
      - 0.17
      - 0.02 mV
-     - 18.5 s
-     - 43.5 s
+     - 22.1 s
+     - 46.6 s
      - yes
    * - 40
      - hd buf_8 ring
      - 0.38
      - 0.01 mV
-     - 15.0 s
-     - 28.3 s
+     - 15.5 s
+     - 33.2 s
      - yes
    * - 40
      - hdll a22oi_1 three-line
      - 0.03
      - 0.00 mV
      - 6.9 s
-     - 13.7 s
+     - 16.1 s
      - yes
    * - 40
      - hdll buf_8 two-line
      - 0.02
      - 0.00 mV
-     - 6.6 s
-     - 10.8 s
+     - 6.7 s
+     - 13.3 s
      - yes
 
 The weakest driver is hdll a22oi_1, the largest load slope of the twelve cells' driven arcs, and
@@ -261,8 +261,8 @@ are one deck and the second ran from the cache. The misses at 5 and 10 steps are
 the quiet-start rise and quiet-end rise windows of the ring (a 40.3 ps part moved by 0.31 ps) and
 the hd ring's low glitch at 5 steps (1.43 mV).
 
-The three-line hdll buf_8 deck at eta 15.3 and 2000 um, the case of DR-23, took 7.9 s on one
-core with the other cores loaded. Its windows:
+The three-line hdll buf_8 deck at eta 15.3 and 2000 um, the case of DR-23, took 8.0 s on one
+core at 06f759f with other cores loaded. Its windows:
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +274,7 @@ core with the other cores loaded. Its windows:
      - 1.325 ns
      - 1.325 ps, a thousandth of the window
    * - out-phase rise and fall
-     - 18.034 ns
+     - 17.896 ns
      - 6.250 ps, the 125 ps input ramp over 20
    * - quiet-start and quiet-end, both edges
      - 9.280 ns

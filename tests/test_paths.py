@@ -46,3 +46,18 @@ def test_direct_paths_by_hand():
     assert found["quiet"]["max"] == pytest.approx((125 * 1.2 + 30) * 1e-3)
     assert found["in_phase"] == pytest.approx((100 + 30) * 1e-3)
     assert found["out_phase"] == pytest.approx((150 * 1.2 + 30) * 1e-3)
+
+
+def test_a_missing_opensta_path_fails_the_check(monkeypatch, tmp_path):
+    entry = {"kit": "hd", "name": "bus_two", "cell": "sky130_fd_sc_hd__buf_8", "receiver": "sky130_fd_sc_hd__inv_2",
+             "topology": "two", "eta": 1.0, "length_um": 200.0, "steps": 20, "wire": [0.9, 46e-18],
+             "victims": [1], "sdf": False, "paths": {"spef.1.max": 0.2}}
+
+    class Pool:
+        def run(self, decks):
+            return [{} for _ in decks]
+
+    monkeypatch.setattr(production, "production_deck", lambda *args, **kwargs: ("deck", "plan"))
+    monkeypatch.setattr(production, "deck_figures", lambda values, plan: [figures(1.0)])
+    with pytest.raises(paths.PathError, match="OpenSTA's min path of line 1 is missing"):
+        paths.check(Pool(), tmp_path, {"buses": [entry]})
