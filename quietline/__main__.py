@@ -250,6 +250,14 @@ def wire_model(build, workers, command):
         f"{time.monotonic() - start:.0f} s; report in {Path(build) / 'wires' / 'report.md'}")
 
 
+def judge_pending(problems, unmeasured, error, what):
+    """Logs the pending rows of cells a step did not simulate, and fails on the rows it contradicts."""
+    for key in unmeasured:
+        log(f"{key}: not measured in this run")
+    if problems:
+        raise error(f"the pending list does not match {what}:\n  " + "\n  ".join(problems))
+
+
 def reduced_drivers(build, workers, command):
     pool = Pool(build=build, workers=workers, log=log)
     start = time.monotonic()
@@ -258,10 +266,7 @@ def reduced_drivers(build, workers, command):
     kept = sum(not row["misses"] for row in rows)
     log(f"reduced drivers: {kept} of {len(rows)} cells and edges meet the playback bound, "
         f"{time.monotonic() - start:.0f} s; report in {Path(build) / 'reduction' / 'report.md'}")
-    for key in unmeasured:
-        log(f"{key}: not measured in this run")
-    if problems:
-        raise reduction.ReductionError("the pending list does not match the playback:\n  " + "\n  ".join(problems))
+    judge_pending(problems, unmeasured, reduction.ReductionError, "the playback")
 
 
 def step_rule(build, workers, command):
@@ -302,10 +307,7 @@ def held_out_check(build, workers, command, cells):
     log(f"held-out check: {missed} of {len(worsts)} tables miss; worst {worst.key} {verify.describe(worst)}")
     log(f"time held-out check: {time.monotonic() - start:.0f} s for {', '.join(cells)}, "
         f"{sum(pool.deck_seconds.values()):.0f} s of ngspice; report in {Path(build) / 'verify' / 'report.md'}")
-    for key in unmeasured:
-        log(f"{key}: not measured in this run")
-    if problems:
-        raise verify.VerifyError("the pending list does not match the held-out check:\n  " + "\n  ".join(problems))
+    judge_pending(problems, unmeasured, verify.VerifyError, "the held-out check")
 
 
 def tool_runs(build, workers, command, cells):
@@ -318,10 +320,7 @@ def tool_runs(build, workers, command, cells):
         f"{len(summary['designs'])} designs mapped by Yosys and timed")
     log(f"time writers and tools: {time.monotonic() - start:.0f} s; report in {Path(build) / 'writers' / 'report.md'}")
     problems, unmeasured = writers.pending_problems(summary, pending.read(), ("hdll", "hd"))
-    for key in unmeasured:
-        log(f"{key}: not measured in this run")
-    if problems:
-        raise writers.WritersError("the pending list does not match the writers' runs:\n  " + "\n  ".join(problems))
+    judge_pending(problems, unmeasured, writers.WritersError, "the writers' runs")
     return summary
 
 

@@ -279,6 +279,8 @@ class PointPlan:
     ct: float
     line_delay: dict
     timings: list = field(default_factory=list)
+    # the outer wires' ground capacitance of the drawn three-line bus, in farads
+    edge_ground: float | None = None
 
 
 @dataclass

@@ -2,7 +2,7 @@
 
 quiet-line predicts crosstalk delay, slew and glitch tables for capacitively coupled RC buses driven by sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins. The closed-form analysis of the coupled RC lines paper is the prior, a scikit-learn regression corrects it with the project's own ngspice runs, and the results reach OpenSTA as Liberty, SPEF and SDF. Every number in the written models comes from ngspice runs of the kits' extracted cell netlists on this machine. No table is copied from a shipped library.
 
-The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the six twin pairs (inv_2, nand3_1, a22oi_1, mux2_1, clkbuf_4 and buf_8) at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the reduced drivers played back in ngspice, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, the analytic core with its idealised checks, and the surrogate that writes crosstalk delay, slew and glitch tables. The steps that are not built yet are listed in `signoff/pending`.
+The first release holds the method's base: the job pool that runs and caches ngspice decks, the kit reader, NLDM driver libraries of the six twin pairs (inv_2, nand3_1, a22oi_1, mux2_1, clkbuf_4 and buf_8) at tt_025C_1v80 signed off by `signoff run`, the wire model of met1 from the project's own Magic layouts, the reduced drivers played back in ngspice, the bus deck templates, the lumped-ladder study that fixes the ladder size of every production deck, the analytic core with its idealised checks, the surrogate that writes crosstalk delay, slew and glitch tables, their unseen-point check, the SPEF and SDF writers read by OpenSTA with Yosys mapping onto the written libraries, and whole paths timed by OpenSTA against direct runs. What is not built or not met is listed in `signoff/pending`.
 
 ## Setting up and running
 
