@@ -57,6 +57,51 @@ the drawn bus 10 s, and the surrogate 568 s, of which 752 s were ngspice seconds
 and the rest the Gaussian-process fits and the tables on one. The surrogate's line of 12 minutes
 holds the held-out check too, which that commit did not have.
 
+The CI run of b4e315a under ``taskset -c 2,3``, on a clean clone with an empty cache and home,
+adds the held-out check, the writers and tool runs, the timed paths and the two faults of the
+writers. It took 2415 s in all, while the CI run of c30b784 used cores 0 and 1 for its first
+six minutes and other work ran on the remaining cores. Against the budget table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI step on 2 cores
+     - Budget
+     - Run of b4e315a
+   * - environment and unit tests
+     - 2 min
+     - 116 s
+   * - NLDM of the twelve cells
+     - 20 min
+     - 994 s
+   * - ladder study and idealised checks
+     - 5 min
+     - 282 s
+   * - wire model
+     - 2 min
+     - 5 s
+   * - reduced drivers and playback
+     - 3 min
+     - 11 s
+   * - surrogate and held-out of the buf_8 twin pair
+     - 12 min
+     - 767 s (611 s and 156 s), past its line by 47 s
+   * - writers, OpenSTA, Yosys and timed paths
+     - 3 min
+     - 52 s
+   * - every ``signoff run`` with its faults
+     - 6 min
+     - 166 s
+   * - CI in all
+     - 53 min, 60 at most
+     - 2415 s
+
+Both configurations ended with SIGNOFF PASS and all five faults caught. The surrogate took 846
+ngspice seconds on the two cores for its 120 points and their re-runs, and the rest of its time
+went to the Gaussian-process fits and the tables on one core. The held-out check took 303
+ngspice seconds for its 48 points at N = 40. The CI run of c30b784, without the writers and
+paths, took 594 s for the surrogate and 146 s for the held-out check, 20 s past the same line.
+
 Characterisation
 ----------------
 

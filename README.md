@@ -13,7 +13,7 @@ Two commands set up a fresh machine and run the project from a clone. Both creat
 | `make models` | runs every built step on its defaults into `build/` |
 | `make test` | runs the unit tests, builds the fixed CI sample and runs `signoff run` on every configuration in `signoff/` |
 
-The CI sample, which runs the same steps as `make models`, took 1405 s on 2 cores with an empty cache in the CI run of 0dafe14. `.ci/run` runs `make test` on a clean clone with an empty home folder, then prints `signoff/pending` and the wall time of each step.
+The CI sample, which runs the steps of `make models` with the surrogate, unseen-point check, writers and timed paths of the buf_8 pair alone, took 2133 s on 2 cores with an empty cache in the CI run of b4e315a. `.ci/run` runs `make test` on a clean clone with an empty home folder, then prints `signoff/pending` and the wall time of each step.
 
 Each ngspice run is single-threaded, and the pool runs one for every core that the process may use. `taskset -c 0,1 make models` therefore runs two at a time, and `--workers` sets another count.
 

@@ -1,6 +1,6 @@
 # The drawn three-wire bus
 
-Written by `python -m quietline` (quietline/production.py) in the run `python -m quietline sample` at 0a436cd on 2026-12-20.
+Written by `python -m quietline` (quietline/production.py) in the run `python -m quietline sample` at b4e315a on 2026-12-20.
 
 Three-line buses of buf_8 at eta 7.5 and 1000 um, one production deck each. The equal bus gives every line the middle wire's ground capacitance, as the analytic core and the tables assume. The drawn bus gives its outer wires the edge wire's, as the layout has them. Times are far-end delays from the driver's input in ps, and glitch peaks are in mV.
 
@@ -8,8 +8,8 @@ Three-line buses of buf_8 at eta 7.5 and 1000 um, one production deck each. The 
 |---|---|---|---|---|
 | hdll | in phase rise delay | 110.4 | 135.6 | +25.2 |
 | hdll | in phase fall delay | 150.2 | 168.2 | +18.0 |
-| hdll | out phase rise delay | 613.1 | 616.8 | +3.8 |
-| hdll | out phase fall delay | 321.6 | 322.7 | +1.1 |
+| hdll | out phase rise delay | 610.4 | 614.0 | +3.6 |
+| hdll | out phase fall delay | 325.6 | 324.1 | -1.6 |
 | hdll | quiet start rise delay | 286.8 | 285.3 | -1.5 |
 | hdll | quiet start fall delay | 213.3 | 223.7 | +10.3 |
 | hdll | quiet end rise delay | 265.2 | 263.9 | -1.3 |
@@ -18,8 +18,8 @@ Three-line buses of buf_8 at eta 7.5 and 1000 um, one production deck each. The 
 | hdll | glitch high peak | 1215.3 | 1070.3 | -145.0 |
 | hd | in phase rise delay | 110.6 | 134.2 | +23.6 |
 | hd | in phase fall delay | 145.1 | 162.5 | +17.4 |
-| hd | out phase rise delay | 574.9 | 579.5 | +4.6 |
-| hd | out phase fall delay | 322.2 | 320.0 | -2.3 |
+| hd | out phase rise delay | 571.9 | 576.4 | +4.5 |
+| hd | out phase fall delay | 326.2 | 321.3 | -4.8 |
 | hd | quiet start rise delay | 276.1 | 274.3 | -1.8 |
 | hd | quiet start fall delay | 207.1 | 216.9 | +9.9 |
 | hd | quiet end rise delay | 256.4 | 254.5 | -1.9 |

@@ -1,21 +1,21 @@
 # Crosstalk tables of the surrogate
 
-Written by `python -m quietline` (quietline/surrogate.py) in the run `python -m quietline sample` at 0a436cd on 2026-12-20.
+Written by `python -m quietline` (quietline/surrogate.py) in the run `python -m quietline sample` at b4e315a on 2026-12-20.
 
 Each cell and topology is sampled with production decks of ten event windows a point, four scrambled Sobol points first (seed 12) and then up to eight a topology a round, each chosen where the Gaussian process of simulation less prior has the largest standard deviation against its bound (5 % or 2 ps, 20 mV). Sampling stops when that ratio is below 0.25 on the whole candidate grid or at 60 simulations a cell. The ratio is taken over all thirty-four outputs, and the output that sets it is named. Tables hold prior plus correction on nodes spaced evenly in log, and the interpolation share is the largest miss of bilinear interpolation against the fit at the midpoints of the nodes, as a share of the bound.
 
-The surrogate step took 555 s of wall time.
+The surrogate step took 595 s of wall time.
 
 ## Sampling
 
 | kit | cell | topology | simulations | rounds | final ratio | output at the worst ratio | nodes | interpolation share |
 |---|---|---|---|---|---|---|---|---|
-| hdll | sky130_fd_sc_hdll__buf_8 | two | 20 | 3 | 3.23 | delay.out_phase.rise.wire | 65 by 65 | 0.15 |
-| hdll | sky130_fd_sc_hdll__buf_8 | three | 20 | 3 | 1.69 | delay.out_phase.rise.wire | 65 by 65 | 0.19 |
-| hdll | sky130_fd_sc_hdll__buf_8 | ring | 20 | 3 | 2.51 | slew.out_phase.fall | 65 by 65 | 0.20 |
-| hd | sky130_fd_sc_hd__buf_8 | two | 20 | 3 | 2.23 | delay.out_phase.rise.wire | 65 by 65 | 0.13 |
+| hdll | sky130_fd_sc_hdll__buf_8 | two | 20 | 3 | 3.42 | slew.out_phase.rise | 65 by 65 | 0.20 |
+| hdll | sky130_fd_sc_hdll__buf_8 | three | 20 | 3 | 1.63 | slew.out_phase.rise | 65 by 65 | 0.19 |
+| hdll | sky130_fd_sc_hdll__buf_8 | ring | 20 | 3 | 3.77 | slew.out_phase.rise | 65 by 65 | 0.27 |
+| hd | sky130_fd_sc_hd__buf_8 | two | 20 | 3 | 1.39 | slew.out_phase.rise | 65 by 65 | 0.13 |
 | hd | sky130_fd_sc_hd__buf_8 | three | 20 | 3 | 1.46 | delay.quiet_end.rise.receiver | 65 by 65 | 0.19 |
-| hd | sky130_fd_sc_hd__buf_8 | ring | 20 | 3 | 3.70 | delay.out_phase.fall.wire | 65 by 65 | 0.32 |
+| hd | sky130_fd_sc_hd__buf_8 | ring | 20 | 3 | 2.85 | slew.out_phase.fall | 65 by 65 | 0.24 |
 
 ## Drive
 
@@ -34,12 +34,12 @@ Far-end delays (driver and wire parts) of a rising victim in ps, and the glitch 
 
 | kit | cell | topology | eta | length um | in-phase | quiet-start | quiet-end | out-phase | glitch |
 |---|---|---|---|---|---|---|---|---|---|
-| hdll | sky130_fd_sc_hdll__buf_8 | two | 0.97 | 200 | 105.3 | 115.9 | 115.3 | 132.1 | 64.3 |
-| hdll | sky130_fd_sc_hdll__buf_8 | three | 3.05 | 200 | 96.9 | 121.0 | 119.0 | 164.2 | 165.7 |
-| hdll | sky130_fd_sc_hdll__buf_8 | ring | 3.05 | 200 | 97.0 | 119.3 | 115.4 | 162.9 | 125.6 |
-| hd | sky130_fd_sc_hd__buf_8 | two | 0.97 | 200 | 105.6 | 115.1 | 115.6 | 132.0 | 69.6 |
-| hd | sky130_fd_sc_hd__buf_8 | three | 3.05 | 200 | 97.8 | 119.9 | 118.1 | 158.8 | 179.7 |
-| hd | sky130_fd_sc_hd__buf_8 | ring | 3.05 | 200 | 97.9 | 118.8 | 115.6 | 158.1 | 136.2 |
+| hdll | sky130_fd_sc_hdll__buf_8 | two | 0.97 | 200 | 105.3 | 116.0 | 115.5 | 136.0 | 64.3 |
+| hdll | sky130_fd_sc_hdll__buf_8 | three | 3.05 | 200 | 97.0 | 121.1 | 119.1 | 164.4 | 165.8 |
+| hdll | sky130_fd_sc_hdll__buf_8 | ring | 3.05 | 200 | 97.0 | 119.6 | 116.2 | 164.7 | 124.9 |
+| hd | sky130_fd_sc_hd__buf_8 | two | 0.97 | 200 | 105.5 | 115.9 | 115.5 | 131.8 | 69.8 |
+| hd | sky130_fd_sc_hd__buf_8 | three | 3.05 | 200 | 97.8 | 119.9 | 118.1 | 159.0 | 179.7 |
+| hd | sky130_fd_sc_hd__buf_8 | ring | 3.05 | 200 | 98.0 | 115.2 | 112.8 | 152.5 | 138.8 |
 
 ## Order of the modes
 
@@ -51,5 +51,5 @@ One production deck at a middle node of each cell's three-line tables, compared 
 
 | kit | cell | eta | length um | outputs within the bound | largest share | output | table | simulation | misses |
 |---|---|---|---|---|---|---|---|---|---|
-| hdll | sky130_fd_sc_hdll__buf_8 | 3.05 | 200 | 34 of 34 | 0.65 | slew.out_phase.rise | 84.7 ps | 82.0 ps | 0 |
-| hd | sky130_fd_sc_hd__buf_8 | 3.05 | 200 | 34 of 34 | 0.81 | slew.out_phase.rise | 58.8 ps | 56.5 ps | 0 |
+| hdll | sky130_fd_sc_hdll__buf_8 | 3.05 | 200 | 34 of 34 | 0.44 | slew.out_phase.rise | 83.8 ps | 82.0 ps | 0 |
+| hd | sky130_fd_sc_hd__buf_8 | 3.05 | 200 | 34 of 34 | 0.55 | slew.out_phase.rise | 58.1 ps | 56.6 ps | 0 |
