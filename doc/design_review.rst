@@ -4,8 +4,7 @@ Design review findings
 The first plan was reviewed before any design work, and twelve faults were found in it. The
 plan was fixed for each. This table holds every finding with the test or run that covers it and
 its state in this tree. A finding whose part is not built yet stands in ``signoff/pending`` under
-``quietline:review:DR-N``, except DR-1, DR-2 and DR-5, whose rows are those of their parts
-(``quietline:verify:held_out``, ``quietline:paths:timed`` and ``quietline:drivers:reduction``).
+``quietline:review:DR-N``; DR-8 is the one left.
 The figures of the failing cases are the review's own runs. The figures of the tests and runs come
 from the runs named beside them.
 
@@ -165,7 +164,7 @@ Review of the first landing
 ===========================
 
 The first landing was tried as a new user would, its figures were checked against independently
-written decks, and its code and tests were read against the project's rules. Twelve of its findings
+written decks, and its code and tests were read against the project's rules. Thirteen of its findings
 concern this tree's parts.
 
 .. list-table::
@@ -197,8 +196,9 @@ concern this tree's parts.
      - Every production deck holds both quiet levels (``tests/test_production.py::test_window_table_follows_the_design``),
        and the order check runs at both (``test_out_phase_far_end_is_later_than_quiet``).
        ``reports/drawn_bus.md`` gives both levels on that bus in both kits, and the surrogate
-       writes a table of each. The SDF's choice waits for the SDF writer.
-     - built but for the SDF
+       writes a table of each. The SDF writer takes the slower of the two levels for typ
+       (``tests/test_sdf.py::test_triples_by_hand``).
+     - built
    * - DR-15 The production deck's step was not converged
      - high
      - Halving a thousandth of the window moved an in-phase rise by 1.2 % and a glitch peak by

@@ -163,7 +163,7 @@ The modes are defined once, in `quietline.modes`, as the aggressors' edge relati
 
 Sampling runs in rounds, both twins of a pair side by side. The first round takes four scrambled Sobol points a topology (seed 12), and each later round up to eight a topology, chosen one by one where the largest standard deviation of an output against its bound (5 % or 2 ps, 20 mV) is largest, with the regression updated on its own predicted mean after each choice. A topology stops taking points when that ratio is below 0.25 everywhere, and a cell at 60 simulations. A round's points of one topology go into one deck, whatever the count of workers, so that every machine builds the same decks. In the first round the first point of every cell and topology has a deck of its own, which is re-run at reltol 1e-4 and half the step. A failed deck fails the step; nothing is predicted in its place. Both twins share one length axis, from 20 um to the pair's bound from the wire model, and each topology's eta range from the wire model.
 
-Tables hold prior plus correction on nodes spaced evenly in log eta and log length, from 9 a side up to 65 until bilinear interpolation holds the fit within a quarter of the bound at every midpoint. They go to `build/tables/KIT/CELL/TOPOLOGY.QUANTITY.json`, one file a cell, topology and quantity, with the axes, units, the driving pin and side state of each edge, the input transition, the ladder N and the run. `quietline.tables` reads them back; lookup is bilinear in log eta and log length, and a point outside the grid is refused, never clamped. The order in-phase, quiet, out-phase is checked on the raw far-end delays of every sample at both quiet levels, and a sample that breaks it is listed in the report. One production deck at a middle node of each cell's three-line tables is set against the values read from the files, and the step fails where a value lies nearer to twice or half of its simulation, or to another mode's, edge's or glitch's, than to its own. `reports/surrogate.md` gives the sampling of each cell and topology, values at named points and that comparison.
+Tables hold prior plus correction on nodes spaced evenly in log eta and log length, from 9 a side up to 65 until bilinear interpolation holds the fit within a quarter of the bound at every midpoint. They go to `build/surrogate/tables/KIT/CELL/TOPOLOGY.QUANTITY.json`, one file a cell, topology and quantity, and a copy to `build/tables/KIT/CELL/`, which the unseen-point check rewrites without the tables that miss. Each file holds the axes, units, the driving pin and side state of each edge, the input transition, the ladder N and the run. `quietline.tables` reads them back; lookup is bilinear in log eta and log length, and a point outside the grid is refused, never clamped. The order in-phase, quiet, out-phase is checked on the raw far-end delays of every sample at both quiet levels, and a sample that breaks it is listed in the report. One production deck at a middle node of each cell's three-line tables is set against the values read from the files, and the step fails where a value lies nearer to twice or half of its simulation, or to another mode's, edge's or glitch's, than to its own. `reports/surrogate.md` gives the sampling of each cell and topology, values at named points and that comparison.
 
 ## Unseen-point check
 
