@@ -127,6 +127,13 @@ def cell_result(build, kit_name, cell, corner):
     return result
 
 
+def pin_farads(result, pin, cap_unit):
+    """An input pin's capacitance in farads as the project's Liberty writes it, the mean of its rise
+    and fall values in the cell file."""
+    rise, fall = result.capacitance[pin]
+    return (rise + fall) / 2 * cap_unit
+
+
 def slowest_arcs(result, transition):
     """The arc of each output edge with the largest delay at the reference transition and the
     output's largest load, the state that the cell's table holds."""
@@ -331,8 +338,7 @@ def production_deck(kit_name, cell, topology, points, build="build", steps=None,
     bus = Bus(topology, steps)
     vdd = conditions.vdd
     receiver_pin = receiver.inputs[0]
-    rise_pin, fall_pin = receiver_result.capacitance[receiver_pin]
-    receiver_farads = (rise_pin + fall_pin) / 2 * conditions.cap_unit
+    receiver_farads = pin_farads(receiver_result, receiver_pin, conditions.cap_unit)
     ramp = conditions.ramp(transition)
     neighbours = sum(bus.observed in pair for pair in bus.pairs)
     output = arcs[modes.RISE].output

@@ -326,9 +326,8 @@ def cell_prior(build, kit_name, cell, corner=CORNER, transition=production.REFER
     receiver_load = production.RECEIVER_LOAD / conditions.cap_unit
     receiver_delay = {modes.RISE: receiver_line(receiver_arcs[modes.FALL].delay, receiver_load, conditions.time_unit),
                       modes.FALL: receiver_line(receiver_arcs[modes.RISE].delay, receiver_load, conditions.time_unit)}
-    pin = receiver_view.inputs[0]
-    rise, fall = receiver_result.capacitance[pin]
-    prior = CellPrior(kit_name, view.name, found, (rise + fall) / 2 * conditions.cap_unit, receiver_delay,
+    receiver_farads = production.pin_farads(receiver_result, receiver_view.inputs[0], conditions.cap_unit)
+    prior = CellPrior(kit_name, view.name, found, receiver_farads, receiver_delay,
                       conditions.vdd, conditions.derate, conditions.time_unit, conditions.cap_unit,
                       wires.load(build))
     return prior, arcs

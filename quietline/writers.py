@@ -42,8 +42,7 @@ def transition_shift(build, kit_name, bus, table_file, transition):
     result = production.cell_result(build, kit_name, bus.cell, CORNER)
     time_unit, cap_unit = Library(library_path(build, kit_name)).units()
     receiver = production.cell_result(build, kit_name, bus.receiver, CORNER)
-    pin = next(iter(receiver.capacitance))
-    receiver_farads = sum(receiver.capacitance[pin]) / 2 * cap_unit
+    receiver_farads = production.pin_farads(receiver, next(iter(receiver.capacitance)), cap_unit)
     neighbours = 2 if bus.topology == "three" else 1
     load = (bus.ground + neighbours * bus.coupling + receiver_farads) / cap_unit
     shift = {}
