@@ -204,11 +204,41 @@ gated, values at named points, the order breaks and the second simulation.
 The unseen-point check
 ----------------------
 
-``python -m quietline verify`` proves the tables at points that the fit never saw. Each twin pair
-and topology takes sixteen held-out points from a scrambled Sobol sequence of its own, seed 34, on
-the pair's shared axes and the same for both twins. With eight points a topology, 21 of the 176 kept
-buf_8 tables missed their bound at a second, independent draw of sixteen (DR-35 in the design
-review), so the check takes sixteen. Each point is simulated directly with N = 40 ladders on the
+``python -m quietline verify`` sets the tables against direct runs at points that the fit never
+saw, and shows the bound at those points alone. Each twin pair and topology takes sixteen held-out
+points from a scrambled Sobol sequence of its own, seed 34, on the pair's shared axes and the same
+for both twins. With eight points a topology, 21 of the 176 kept buf_8 tables missed their bound at
+a second, independent draw of sixteen (DR-35 in the design review), so the check takes sixteen.
+A space-filling draw seldom lands where the out-phase windows change fastest, at the largest eta on
+the longest lines, so every pair and topology also takes five fixed points there, given as shares
+of log eta and log length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixed points
+     - Shares of log eta and log length
+   * - along the end of the length axis at the largest eta
+     - (1, 0.91), (1, 0.955) and (1, 0.99)
+   * - in the last interval of both axes
+     - (0.97, 0.97) and (0.99, 0.94)
+
+Three topologies add fixed points of their own, in eta and um, where their tables change fastest.
+A fixed point outside its pair's box fails the check before any run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair and topology
+     - Points (eta, um)
+   * - buf_8 ring
+     - (15.37, 1732), (15.38, 1861), (14.63, 1861), (15.0, 1929), (14.63, 2000) and (10.41, 65.45)
+   * - buf_8 two
+     - (2.448, 1732)
+   * - clkbuf_4 two
+     - (2.448, 1000) and (2.448, 1134)
+
+Each point is simulated directly with N = 40 ladders on the
 extracted cell netlists, in production decks that ``production.build_decks`` aligns as it aligns the
 fit's own, and set against the value that a user reads from the fit's tables. The step fails before
 any run when a held-out point is one of the fit's own.

@@ -60,7 +60,7 @@ def fit_figures(build, cells, kit_names, summary):
     found = {}
     for cell in cells:
         for topology, box in surrogate.boxes(build, cell).items():
-            unit, _ = verify.held_out(box)
+            unit, _ = verify.held_out(box, cell, topology)
             etas, lengths = grid_axes(box)
             verify.disjoint([box.to_unit(eta, length) for eta in etas for length in lengths], unit)
             for kit_name in kit_names:

@@ -14,6 +14,17 @@ from . import production, surrogate, tables
 # the held-out points come from a Sobol sequence of their own, never the surrogate's
 SEED = 34
 POINTS = 16
+# Fixed points of every pair and topology, as shares of the box's log eta and log length. The
+# out-phase windows change fastest at the largest eta on the longest lines, where sixteen points
+# drawn to fill the box seldom land. None lies on the surrogate's candidate grid.
+EDGE_POINTS = ((1.0, 0.91), (1.0, 0.955), (1.0, 0.99), (0.97, 0.97), (0.99, 0.94))
+# fixed points of single pairs, in eta and um, near the steepest places of their tables
+PAIR_POINTS = {
+    ("buf_8", "ring"): ((15.37, 1732.0), (15.38, 1861.0), (14.63, 1861.0), (15.0, 1929.0), (14.63, 2000.0),
+                        (10.41, 65.45)),
+    ("buf_8", "two"): ((2.448, 1732.0),),
+    ("clkbuf_4", "two"): ((2.448, 1000.0), (2.448, 1134.0)),
+}
 CHECK = "tables"
 # A table whose fit's predictive standard deviation passes its bound at any node is left out,
 # whatever its held-out points give. The surrogate's summary names the largest ratio of each table.
@@ -26,9 +37,18 @@ class VerifyError(Exception):
     pass
 
 
-def held_out(box, count=POINTS, seed=SEED):
-    """Unit points and their (eta, length in um)."""
-    unit = surrogate.unit_points(count, seed=seed)
+def held_out(box, cell="", topology="", count=POINTS, seed=SEED):
+    """Unit points and their (eta, length in um): the Sobol points, then the edge points, then the
+    pair's own points of this topology."""
+    fixed = []
+    for eta, length_um in PAIR_POINTS.get((cell, topology), ()):
+        if not (box.etas[0] <= eta <= box.etas[1] and box.lengths_um[0] <= length_um <= box.lengths_um[1]):
+            raise VerifyError(f"the fixed point of {cell} {topology} at eta {eta:g} and {length_um:g} um lies "
+                              f"outside its box, eta {box.etas[0]:.4g} to {box.etas[1]:.4g} and "
+                              f"{box.lengths_um[0]:.4g} um to {box.lengths_um[1]:.4g} um")
+        fixed.append(box.to_unit(eta, length_um))
+    unit = np.vstack([surrogate.unit_points(count, seed=seed), np.array(EDGE_POINTS, float),
+                      np.array(fixed, float).reshape(-1, 2)])
     return unit, [box.from_unit(point) for point in unit]
 
 
@@ -247,7 +267,7 @@ def held_out_runs(pool, build, cells, kit_names, summary):
     requests, keys = [], []
     for cell in cells:
         for topology, box in surrogate.boxes(build, cell).items():
-            unit, points = held_out(box)
+            unit, points = held_out(box, cell, topology)
             for kit_name in kit_names:
                 full = kit.full_name(kit_name, cell)
                 disjoint(fit_units(summary, full, topology, box), unit)
@@ -349,6 +369,7 @@ def check(pool, build="build", cells=("buf_8",), kit_names=("hdll", "hd"), pendi
         problems, unmeasured = pending_problems(worsts, uncertain_keys, pending_rows, run_cells)
         seconds = time.monotonic() - start
         result = {"run": run_name, "fit": summary["fit"], "seconds": round(seconds, 1), "points": POINTS,
+                  "edge_points": len(EDGE_POINTS),
                   "records": records, "worst": [worst.__dict__ for worst in worsts],
                   "uncertain": uncertain_keys, "parts": [worst.__dict__ for worst in parts]}
         text = report(result, kit_names, run_name)
@@ -409,7 +430,9 @@ def report(result, kit_names, run_name):
         f"Written by `python -m quietline` (quietline/crosstalk/verify.py) in the run {run_name}.",
         "",
         f"Each twin pair and topology is checked at {POINTS} held-out points from a scrambled Sobol sequence of "
-        f"its own (seed {SEED}), the same points for both twins, on the pair's shared axes. Each point is "
+        f"its own (seed {SEED}), at {len(EDGE_POINTS)} fixed points at the largest eta on the longest lines and "
+        "in the last interval of both axes, and at the fixed points that some pairs name for a topology, the "
+        "same points for both twins, on the pair's shared axes. Each point is "
         f"simulated directly with N = {REFERENCE} ladders on the extracted cell netlists through the production "
         "deck template, and set against the value read from the fit's tables. The bound is 5 % or 2 ps, "
         "whichever is larger, on arrivals and slews, and 20 mV on glitch peaks, and the worst point of each table "

@@ -129,7 +129,7 @@ def test_a_held_out_point_on_the_grid_fails_before_any_run(tmp_path, monkeypatch
     fit = StandIn(tmp_path, monkeypatch)
     etas, lengths = benchmark.grid_axes(BOX)
     on_node = np.array([BOX.to_unit(etas[2], lengths[5])])
-    monkeypatch.setattr(verify, "held_out", lambda box: (on_node, [(etas[2], lengths[5])]))
+    monkeypatch.setattr(verify, "held_out", lambda box, cell, topology: (on_node, [(etas[2], lengths[5])]))
     with pytest.raises(verify.VerifyError, match="one of the fit's own points"):
         benchmark.run(fit, build=fit.build, log=lambda line: None)
     assert fit.requests == [] and not (fit.build / "benchmark").exists()
@@ -145,9 +145,10 @@ def test_the_report_sets_both_methods_side_by_side(tmp_path, monkeypatch):
     assert 0 < gridded["worst"]["share"] < fitted["worst"]["share"]
     assert "| hd | surrogate | 12 | 34 |" in text and "| hd | grid | 64 | 34 |" in text
     assert (fit.build / "benchmark" / "report.md").read_text() == text
-    # The held-out decks are the check's own, sixteen points at N = 40.
+    # The held-out decks are the check's own, at N = 40: sixteen Sobol points, five edge points and the
+    # one point of the buf_8 two-line bus.
     held = [request for request in fit.requests if request.label == "heldout"]
-    assert [len(request.points) for request in held] == [16, 16] and held[0].steps == verify.REFERENCE
+    assert [len(request.points) for request in held] == [22, 22] and held[0].steps == verify.REFERENCE
 
 
 def test_a_held_out_point_of_the_fit_fails_before_any_grid_run(tmp_path, monkeypatch):

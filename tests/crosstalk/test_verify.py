@@ -112,7 +112,7 @@ def test_histogram_bins_at_their_edges():
 def test_held_out_points_are_not_the_fit_points():
     box = surrogate.Box((0.5, 8.0), (20.0, 2000.0))
     unit, points = verify.held_out(box)
-    assert len(points) == verify.POINTS
+    assert len(points) == verify.POINTS + len(verify.EDGE_POINTS) == 21
     # the fit takes its first points from another seed and the rest from its candidate grid
     fit = np.vstack([surrogate.unit_points(surrogate.FIRST_POINTS), box.candidates()])
     verify.disjoint(fit, unit)
@@ -120,6 +120,33 @@ def test_held_out_points_are_not_the_fit_points():
         verify.disjoint(np.vstack([fit, unit[3:4]]), unit)
     # same points for both twins
     assert np.array_equal(unit, verify.held_out(box)[0])
+
+
+def test_edge_and_pair_points_follow_the_sobol_points():
+    box = surrogate.Box((0.8, 15.39), (20.0, 2000.0))
+    unit, points = verify.held_out(box, "buf_8", "ring")
+    assert len(points) == 16 + 5 + 6
+    assert np.array_equal(unit[:16], verify.held_out(box)[0][:16])
+    # the edge points at the largest eta, then the pair's own in eta and um
+    assert points[16][0] == 15.39 and points[16][1] == pytest.approx(2000.0 * 100 ** -0.09)
+    assert points[21] == pytest.approx((15.37, 1732.0)) and points[26] == pytest.approx((10.41, 65.45))
+    # another pair and topology take the edge points alone
+    assert len(verify.held_out(box, "inv_2", "ring")[1]) == len(verify.held_out(box, "buf_8", "three")[1]) == 21
+
+
+def test_edge_and_pair_points_lie_off_the_candidate_grid():
+    box = surrogate.Box((0.8, 15.39), (20.0, 2000.0))
+    unit, _ = verify.held_out(box, "buf_8", "ring")
+    verify.disjoint(box.candidates(), unit)
+
+
+@pytest.mark.parametrize("box", [surrogate.Box((0.8, 15.36), (20.0, 2000.0)),
+                                 surrogate.Box((0.8, 15.39), (20.0, 1999.0)),
+                                 surrogate.Box((10.5, 15.39), (20.0, 2000.0)),
+                                 surrogate.Box((0.8, 15.39), (66.0, 2000.0))])
+def test_a_pair_point_just_outside_its_box_fails(box):
+    with pytest.raises(verify.VerifyError, match="fixed point of buf_8 ring .* lies outside its box"):
+        verify.held_out(box, "buf_8", "ring")
 
 
 BOX = surrogate.Box((0.5, 8.0), (20.0, 2000.0))
@@ -209,8 +236,8 @@ def test_a_ratio_just_past_one_is_left_out_and_one_just_under_kept(tmp_path, mon
     assert "reaches 1.001 times its bound" in published.left_out["out_phase.rise.far"]
     assert "out_phase.fall.far" in published.tables and "out_phase.rise.far" not in published.tables
     assert "0 of the 68 tables miss, 2 are uncertain, and 2 are left out in all." in text
-    # sixteen points a kit, the same for both twins, at N = 40
-    assert [len(request.points) for request in fit.requests] == [verify.POINTS] * 2 == [16] * 2
+    # sixteen Sobol points, five edge points and one of the pair, the same for both twins, at N = 40
+    assert [len(request.points) for request in fit.requests] == [22] * 2
     assert fit.requests[0].points == fit.requests[1].points and fit.requests[0].steps == verify.REFERENCE
 
 
