@@ -98,16 +98,36 @@ the pair's bound from the wire model, and each topology takes its eta range from
      - Value
    * - first round
      - four scrambled Sobol points a topology, seed 12
+   * - candidates
+     - 33 by 33 points spaced evenly in log eta and log length
    * - later rounds
-     - up to eight points a topology, chosen one by one where the largest standard deviation of an
-       output against its bound is largest, with the regression updated on its own predicted mean
-       after each choice
+     - up to eight points a topology, chosen one by one, the first and every second one after it
+       where the largest deviation ratio is largest and the others where the largest steep ratio is
+       largest, with the regression updated on its own predicted mean after each choice
+   * - deviation ratio
+     - an output's predictive standard deviation over its bound
+   * - steep ratio
+     - the deviation ratio and the change of the output's predicted correction from the correction at
+       its nearest sample, over its bound, added in quadrature, over the outputs whose windows crossed
+       each level once at every sample
    * - bound
      - 5 % or 2 ps for arrivals and slews, 20 mV for glitch peaks
    * - a topology stops
-     - when that ratio is below 0.25 everywhere
+     - when the deviation ratio is below 0.25 everywhere
    * - a cell stops
      - at 60 simulations
+
+The standard deviation of a Gaussian process depends on where the samples lie and not on what they
+gave, so it cannot see a correction that climbs steeply between two samples. The out-phase windows
+do that at the largest eta on the longest lines, where a victim's far end lingers near 50 % and its
+crossing moves fast with length. The steep ratio sees the climb as a large change between a
+candidate's predicted correction and its nearest sample's, the nearest in the kernel's own length
+scales, and half of every later round's points go where it is largest. An output whose window
+crossed 20 %, 50 % or 80 % more than once at some sample jumps between its crossings and keeps a
+large change however close the samples come, so it takes no part in the steep ratio. The out-phase
+rise windows of buf_8 do that, and would otherwise draw every steep choice. A candidate that is a
+sample already is never chosen again, since a fit with noise gives a sample's own place a small
+deviation of its own.
 
 A round's points of one topology go into one deck, whatever the count of workers, so that every
 machine builds the same decks. In the first round the first point of every cell and topology has a

@@ -256,6 +256,64 @@ def ratios(correction, prior, points):
     return np.max(np.array(list(output_ratios(correction, prior, points).values())), axis=0)
 
 
+def length_scales(model):
+    for part in model.kernel_.get_params().values():
+        if isinstance(part, Matern):
+            return np.broadcast_to(np.asarray(part.length_scale, float), (2,))
+    raise SurrogateError(f"the fitted kernel {model.kernel_} holds no Matern part")
+
+
+def change_ratios(correction, prior, points):
+    """Each output's predicted correction less the correction at its nearest sample, nearest in the
+    kernel's own length scales, over the bound at the predicted value. Believed points count as
+    samples at their predicted means."""
+    points = np.asarray(points, float)
+    scale = scales(prior)
+    found = {}
+    for name, (mean, _) in correction.predict(points).items():
+        samples, targets = correction.data[name]
+        distances = np.sum(((points[:, None, :] - samples[None, :, :]) / length_scales(correction.models[name])) ** 2,
+                           axis=2)
+        nearest = correction.shifts[name] + targets[np.argmin(distances, axis=1)] * correction.scales[name]
+        values = prior[name] + mean * scale[name]
+        found[name] = np.abs(mean - nearest) * scale[name] / bounds(name, values)
+    return found
+
+
+def steep_ratios(correction, prior, points, jumping=()):
+    """The largest of each output's deviation ratio and change ratio added in quadrature, over the
+    outputs not named in jumping. The deviation alone is blind to where the correction climbs
+    steeply between two samples, as the out-phase windows do at the largest eta on the longest
+    lines. An output whose window crosses a level more than once jumps between its crossings, and
+    keeps its change however close the samples come, so it is left out."""
+    deviations = output_ratios(correction, prior, points)
+    changes = change_ratios(correction, prior, points)
+    names = [name for name in deviations if name not in jumping]
+    if not names:
+        raise SurrogateError("every output jumps, so no steep ratio is left")
+    return np.max(np.array([np.hypot(deviations[name], changes[name]) for name in names]), axis=0)
+
+
+def jumping_outputs(monotone):
+    """The outputs of every window that crossed a level more than once at some sample, from each
+    sample's flags by window."""
+    found = []
+    for mode in production.TABLE_MODES:
+        for edge in production.EDGES:
+            if any(not flags[window_name(mode, edge)] for flags in monotone):
+                found += [f"arrival.{mode}.{edge}.{end}" for end in ("near", "far", "receiver")]
+                found.append(f"slew.{mode}.{edge}")
+    return found
+
+
+def sampled(correction, candidates):
+    """The indices of candidates that are samples already. A sample's own deviation is the fit's
+    noise, not zero, so its place could be chosen again."""
+    samples = correction.data[correction.names[0]][0]
+    return [index for index, point in enumerate(np.asarray(candidates, float))
+            if np.min(np.max(np.abs(samples - point), axis=1)) <= 1e-12]
+
+
 def pick(ratio_values, taken=()):
     """Ties go to the first index."""
     ratio_values = np.asarray(ratio_values, float)
@@ -269,14 +327,19 @@ def pick(ratio_values, taken=()):
     return int(np.argmax(masked))
 
 
-def choose(correction, prior, candidates, count):
-    """candidates are the regression's inputs at the candidate points. Each choice is believed at
-    its predicted mean before the next is picked, so that one round's points spread out instead of
-    crowding the same peak."""
+def choose(correction, prior, candidates, count, jumping=()):
+    """candidates are the regression's inputs at the candidate points. The first choice and every
+    second one after it take the largest deviation ratio, and the others the largest steep ratio of
+    the outputs not named in jumping. No sample is chosen again. Each choice is believed at its predicted mean before the next is picked, so that one round's
+    points spread out instead of crowding the same peak."""
     chosen = []
+    known = sampled(correction, candidates)
     current = correction
-    for _ in range(count):
-        index = pick(ratios(current, prior, candidates), chosen)
+    for position in range(count):
+        if position % 2:
+            index = pick(steep_ratios(current, prior, candidates, jumping), known + chosen)
+        else:
+            index = pick(ratios(current, prior, candidates), known + chosen)
         chosen.append(index)
         current = correction.believed(candidates[chosen])
     return chosen
@@ -618,7 +681,8 @@ def round_points(cells, first, workers=1):
         for topology, count in share_out(active, SIMULATION_LIMIT - cell_state.simulations).items():
             state = cell_state.topologies[topology]
             keys.append((position, topology))
-            jobs.append((state.correction, state.candidate_priors, state.candidate_inputs(), count))
+            jobs.append((state.correction, state.candidate_priors, state.candidate_inputs(), count,
+                         jumping_outputs(state.monotone)))
     found = {}
     for (position, topology), chosen in zip(keys, in_parallel(choose, jobs, workers)):
         state = cells[position].topologies[topology]

@@ -101,6 +101,107 @@ def test_choose_spreads_its_points():
     assert chosen[0] == first
 
 
+def stepped_correction(order=(0, 1, 2, 3, 4)):
+    """Samples at the unit square's corners and centre whose correction is 6 bounds at (1, 1) and
+    none elsewhere, with a flat prior of 100 ps whose bound is 5 ps."""
+    unit = np.array([(0.0, 0.0), (1.0, 0.0), (0.0, 1.0), (1.0, 1.0), (0.5, 0.5)])[list(order)]
+    step = np.where(np.all(unit == 1.0, axis=1), 6.0, 0.0)
+    residuals = {"arrival.out_phase.fall.far": step, "glitch.low": 0.0 * step}
+    return surrogate.Correction(residuals).fit(unit, residuals), unit
+
+
+def flat_prior(count):
+    return {"arrival.out_phase.fall.far": np.full(count, 100e-12), "glitch.low": np.full(count, 0.1)}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3, 4), (4, 3, 2, 1, 0)])
+def test_change_ratio_by_hand_in_either_order_of_the_samples(order):
+    correction, _ = stepped_correction(order)
+    points = np.array([(1.0, 1.0), (0.9, 0.95), (0.1, 0.05)])
+    found = surrogate.change_ratios(correction, flat_prior(3), points)["arrival.out_phase.fall.far"]
+    mean = correction.predict(points)["arrival.out_phase.fall.far"][0]
+    # a sample's own place changes nothing, and the two others are measured from the step's corner
+    # and from the origin, over 5 % of the predicted value
+    values = 100e-12 + mean * 5e-12
+    assert found[0] == pytest.approx(abs(mean[0] - 6.0) * 5e-12 / (0.05 * values[0]), rel=1e-6) and found[0] < 0.05
+    assert found[1] == pytest.approx(abs(mean[1] - 6.0) * 5e-12 / (0.05 * values[1]), rel=1e-6)
+    assert found[2] == pytest.approx(abs(mean[2]) * 5e-12 / (0.05 * values[2]), rel=1e-6)
+    assert found[1] > 0.5
+
+
+def test_steep_ratio_adds_deviation_and_change_and_takes_the_larger_output():
+    correction, _ = stepped_correction()
+    points = np.array([(0.75, 0.75), (0.25, 0.25)])
+    prior = flat_prior(2)
+    deviations = surrogate.output_ratios(correction, prior, points)
+    changes = surrogate.change_ratios(correction, prior, points)
+    each = {name: np.hypot(deviations[name], changes[name]) for name in deviations}
+    assert np.allclose(surrogate.steep_ratios(correction, prior, points), np.maximum(*each.values()))
+    assert each["arrival.out_phase.fall.far"][0] > each["glitch.low"][0]
+    # an output that jumps takes no part
+    assert np.allclose(surrogate.steep_ratios(correction, prior, points, ["arrival.out_phase.fall.far"]),
+                       each["glitch.low"])
+    with pytest.raises(surrogate.SurrogateError, match="every output jumps"):
+        surrogate.steep_ratios(correction, prior, points, list(each))
+
+
+def test_the_outputs_of_a_window_that_crossed_twice_at_one_sample_jump():
+    names = [surrogate.window_name(mode, edge) for mode in production.TABLE_MODES for edge in production.EDGES]
+    flags = [{name: True for name in names}, {name: name != "out_phase_rise" for name in names}]
+    assert surrogate.jumping_outputs(flags[:1]) == []
+    expected = ["arrival.out_phase.rise.near", "arrival.out_phase.rise.far", "arrival.out_phase.rise.receiver",
+                "slew.out_phase.rise"]
+    assert surrogate.jumping_outputs(flags) == surrogate.jumping_outputs(flags[::-1]) == expected
+    assert set(expected) <= set(production.OUTPUTS)
+
+
+def test_a_sample_is_never_chosen_again():
+    correction, unit = stepped_correction()
+    candidates = surrogate.Box((0.5, 8.0), (20.0, 2000.0)).candidates(5)
+    prior = flat_prior(len(candidates))
+    known = surrogate.sampled(correction, candidates)
+    assert sorted(tuple(candidates[index]) for index in known) == sorted(map(tuple, unit))
+    chosen = surrogate.choose(correction, prior, candidates, len(candidates) - len(unit))
+    assert not set(chosen) & set(known) and len(set(chosen)) == len(chosen)
+    with pytest.raises(surrogate.SurrogateError, match="every candidate is taken"):
+        surrogate.choose(correction, prior, candidates, len(candidates) - len(unit) + 1)
+
+
+def test_a_steep_choice_goes_next_to_the_step_where_the_deviation_does_not():
+    correction, _ = stepped_correction()
+    candidates = surrogate.Box((0.5, 8.0), (20.0, 2000.0)).candidates(17)
+    prior = flat_prior(len(candidates))
+    steep = candidates[surrogate.pick(surrogate.steep_ratios(correction, prior, candidates))]
+    plain = candidates[surrogate.pick(surrogate.ratios(correction, prior, candidates))]
+    assert np.hypot(*(steep - 1.0)) < 0.5 < np.hypot(*(plain - 1.0))
+    # with the stepped output jumping, the steep choice follows the flat output alone
+    flat = surrogate.choose(correction, prior, candidates, 2, jumping=["arrival.out_phase.fall.far"])
+    believed = correction.believed(candidates[flat[:1]])
+    deviation = surrogate.output_ratios(believed, prior, candidates)["glitch.low"]
+    change = surrogate.change_ratios(believed, prior, candidates)["glitch.low"]
+    known = surrogate.sampled(correction, candidates)
+    assert flat[1] == surrogate.pick(np.hypot(deviation, change), known + flat[:1])
+
+
+def test_choose_alternates_deviation_and_steep_choices():
+    correction, _ = stepped_correction()
+    candidates = surrogate.Box((0.5, 8.0), (20.0, 2000.0)).candidates(17)
+    prior = flat_prior(len(candidates))
+    chosen = surrogate.choose(correction, prior, candidates, 3)
+    assert chosen[0] == surrogate.pick(surrogate.ratios(correction, prior, candidates))
+    known = surrogate.sampled(correction, candidates)
+    believed = correction.believed(candidates[chosen[:1]])
+    assert chosen[1] == surrogate.pick(surrogate.steep_ratios(believed, prior, candidates), known + chosen[:1])
+    believed = correction.believed(candidates[chosen[:2]])
+    assert chosen[2] == surrogate.pick(surrogate.ratios(believed, prior, candidates), known + chosen[:2])
+
+
+def test_a_kernel_without_a_matern_part_fails():
+    model = type("Model", (), {"kernel_": surrogate.WhiteKernel(1e-6)})()
+    with pytest.raises(surrogate.SurrogateError, match="holds no Matern part"):
+        surrogate.length_scales(model)
+
+
 class FailingPool:
     workers = 2
 
