@@ -548,6 +548,12 @@ once that code exists.
      - ``signoff lock`` passes on the tree, and ``signoff validate`` reads each of the six locked
        limits files and both configurations as valid.
      - built
+   * - DR-41 Sobol points miss the steepest corner
+     - high
+     - Five published tables missed by up to 10.5 bounds at large eta on long lines.
+     - Fixed held-out points there, and steep sampling choices.
+     - ``sobol_only`` and ``deviation_only`` faults.
+     - built
 
 Second review
 =============

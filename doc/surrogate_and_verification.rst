@@ -335,12 +335,14 @@ uncertain table and the worst point of every part.
 Results of the full build
 -------------------------
 
-The table gives the tables of each twin pair in the run ``python -m quietline models`` at 66bcef2 on
-2026-12-21, whose surrogate and held-out runs came from the cache of the same decks simulated by
-``make models`` at 0b3a354 and ec57788 earlier that day. Each pair has 204 tables, 34 outputs on
-three topologies in two kits, and 20 simulations a topology. A table is left out when it misses at
-a held-out point, when it is uncertain, or both, so the last column is no sum of the two before it.
-The stop ratio of 0.25 counts the topologies and kits whose sampling ended below it.
+The table gives the tables of each twin pair in the run ``python -m quietline models`` at b197f69 on
+2026-12-21, with the fixed held-out points and the steep choices. Its held-out runs came from the
+cache of the same decks that the check at 7bfa90f simulated on the tables of e3308d6, and the
+surrogate decks of buf_8 and clkbuf_4 from a run of ``python -m quietline surrogate`` of the same
+code on those two pairs. Each pair has 204 tables, 34 outputs on three topologies in two kits, and
+20 simulations a topology. A table is left out when it misses at a held-out point, when it is
+uncertain, or both, so the last column is no sum of the two before it. The stop ratio of 0.25
+counts the topologies and kits whose sampling ended below it.
 
 .. list-table::
    :header-rows: 1
@@ -353,8 +355,8 @@ The stop ratio of 0.25 counts the topologies and kits whose sampling ended below
    * - inv_2
      - 0 of 6
      - 9
-     - 5
-     - 10
+     - 4
+     - 9
    * - nand3_1
      - 4 of 6
      - 4
@@ -362,8 +364,8 @@ The stop ratio of 0.25 counts the topologies and kits whose sampling ended below
      - 4
    * - a22oi_1
      - 1 of 6
+     - 8
      - 6
-     - 7
      - 8
    * - mux2_1
      - 1 of 6
@@ -377,16 +379,52 @@ The stop ratio of 0.25 counts the topologies and kits whose sampling ended below
      - 8
    * - buf_8
      - 0 of 6
-     - 17
      - 16
-     - 21
+     - 12
+     - 17
 
-Of the 1224 tables 55 are left out and stand on ``signoff/pending``. The worst miss is hdll mux2_1's
-three-line out-phase rise slew, +94.88 % at eta 5.95 and 179.3 um. The out-phase rise tables hold
-most of the misses, and the near-end out-phase rise arrival of buf_8 is left out in every topology
-and kit. That table is where the victim's near end crosses 50 % more than once, so its last crossing
-jumps between neighbouring points. The design's aims of 5 or fewer missed buf_8 tables and the stop
-ratio met in half the topologies are not reached.
+Of the 1224 tables 50 are left out and stand on ``signoff/pending``. The same check on the tables of
+the sampling before the steep choices, at e3308d6, left out 60. Of those 60, 16 pass now, and 6
+tables that passed then are left out now: hdll inv_2's near-end and far-end out-phase rise arrivals
+on the three-line bus and the ring, all at the held-out point at eta 5.42 and 21.37 um, by up to
++7.23 %, hd buf_8's ring quiet-start fall slew as uncertain at a ratio of 1.071, and hd clkbuf_4's
+three-line in-phase rise slew at +5.46 %. The worst miss is hdll mux2_1's three-line out-phase rise
+slew, +96.53 % at eta 5.95 and 179.3 um.
+
+The five tables below were published by the check of e3308d6 while missing at points inside their
+axes. Errors are in bounds at the worst held-out point of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Sampling of e3308d6
+     - Steep choices, b197f69
+   * - hdll buf_8 ring ``arrival.out_phase.fall.far``
+     - 10.5, at eta 15.4 and 1732 um
+     - 7.5, at eta 15.4 and 1732 um, left out
+   * - hdll buf_8 two ``slew.out_phase.rise``
+     - 6.5, at eta 2.41 and 1517 um
+     - 5.5 and uncertain, left out
+   * - hdll clkbuf_4 two ``arrival.out_phase.fall.near``
+     - 1.32, at eta 2.45 and 1000 um
+     - 0.12
+   * - hd clkbuf_4 two ``arrival.out_phase.fall.near``
+     - 1.14, at eta 2.45 and 1000 um
+     - 0.03
+   * - hdll buf_8 ring ``slew.quiet_end.fall``
+     - 1.16, at eta 10.4 and 65.45 um
+     - 0.62
+
+The far-end out-phase fall arrival of the buf_8 ring climbs from 310 ps at 1732 um to 589 ps at
+2000 um at the largest eta, where the victim's far end lingers near 50 %. At the largest eta the
+fit's samples beyond 1000 um lie at 1299 um and 2000 um in hdll and at 1125 um and 2000 um in hd, and
+the correction spreads the large residual at 2000 um over the interval between. A steep choice lands
+where the prediction departs most from its nearest sample, about half way between two samples, so
+a climb held within the last twentieth of the log length axis next to a sample draws none. The near-end out-phase rise arrival of buf_8 is left out in
+five of the six topologies and kits, since its near end crosses 50 % more than once and its last
+crossing jumps between neighbouring points. The design's aims of 5 or fewer missed buf_8 tables and
+the stop ratio met in half the topologies are not reached.
 
 Benchmark against a brute-force grid
 ------------------------------------
@@ -395,7 +433,7 @@ Benchmark against a brute-force grid
 the plainest way to build the same tables. For each kit and topology of the buf_8 pair it simulates
 production decks on a grid of 8 by 8 nodes, spaced evenly in log eta and log length over the pair's
 shared box, one row of eta a deck. That is 192 runs a kit. Tables bilinear in log eta and log length
-between those nodes are then set against the same direct runs at the sixteen held-out points of each
+between those nodes are then set against the same direct runs at the held-out points of each
 topology as the surrogate's own tables, under the same bound. The step fails before any run when a
 held-out point is a node of the grid or a sample of the fit.
 
@@ -406,7 +444,7 @@ never runs it. ``build/benchmark/report.md`` sets both methods side by side, and
 ``build/benchmark/result.json`` holds the worst point of every table of each.
 
 The run ``python -m quietline benchmark`` at 16d6141 with local changes, on fit a21b6a5826892a85,
-gave the figures below, which ``reports/benchmark.md`` gives by topology and table. Errors are the
+when the check took its sixteen Sobol points a topology alone, gave the figures below, which ``reports/benchmark.md`` gives by topology and table. Errors are the
 worst held-out error of any table of the kit, in bounds. The grid's 384 runs took 1891 s of wall
 time on two workers.
 

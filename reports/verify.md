@@ -1,10 +1,10 @@
 # Unseen-point check of the tables
 
-Written by `python -m quietline` (quietline/crosstalk/verify.py) in the run `python -m quietline models` at 66bcef2 on 2026-12-21.
+Written by `python -m quietline` (quietline/crosstalk/verify.py) in the run `python -m quietline models` at b197f69 on 2026-12-21.
 
-Each twin pair and topology is checked at 16 held-out points from a scrambled Sobol sequence of its own (seed 34), the same points for both twins, on the pair's shared axes. Each point is simulated directly with N = 40 ladders on the extracted cell netlists through the production deck template, and set against the value read from the fit's tables. The bound is 5 % or 2 ps, whichever is larger, on arrivals and slews, and 20 mV on glitch peaks, and the worst point of each table counts. A table that misses is left out of `build/tables` and stands on `signoff/pending` by name with its error. A table whose fit's predictive standard deviation passes its bound at any node is left out as uncertain in the same way, whatever its held-out points give.
+Each twin pair and topology is checked at 16 held-out points from a scrambled Sobol sequence of its own (seed 34), at 5 fixed points at the largest eta on the longest lines and in the last interval of both axes, and at the fixed points that some pairs name for a topology, the same points for both twins, on the pair's shared axes. Each point is simulated directly with N = 40 ladders on the extracted cell netlists through the production deck template, and set against the value read from the fit's tables. The bound is 5 % or 2 ps, whichever is larger, on arrivals and slews, and 20 mV on glitch peaks, and the worst point of each table counts. A table that misses is left out of `build/tables` and stands on `signoff/pending` by name with its error. A table whose fit's predictive standard deviation passes its bound at any node is left out as uncertain in the same way, whatever its held-out points give.
 
-The check took 36 s of wall time.
+The check took 26 s of wall time.
 
 ## Error histograms
 
@@ -12,66 +12,66 @@ Errors as shares of the bound, over every output, edge, topology and held-out po
 
 | pair | kit | mode | under 0.25 | 0.25 to 0.5 | 0.5 to 1 | 1 to 2 | 2 and over |
 |---|---|---|---|---|---|---|---|
-| a22oi_1 | hdll | in-phase | 384 | 0 | 0 | 0 | 0 |
-| a22oi_1 | hdll | quiet-start | 384 | 0 | 0 | 0 | 0 |
-| a22oi_1 | hdll | quiet-end | 384 | 0 | 0 | 0 | 0 |
-| a22oi_1 | hdll | out-phase | 342 | 18 | 11 | 7 | 6 |
-| a22oi_1 | hdll | glitch | 96 | 0 | 0 | 0 | 0 |
-| a22oi_1 | hd | in-phase | 384 | 0 | 0 | 0 | 0 |
-| a22oi_1 | hd | quiet-start | 384 | 0 | 0 | 0 | 0 |
-| a22oi_1 | hd | quiet-end | 384 | 0 | 0 | 0 | 0 |
-| a22oi_1 | hd | out-phase | 365 | 12 | 4 | 2 | 1 |
-| a22oi_1 | hd | glitch | 96 | 0 | 0 | 0 | 0 |
-| buf_8 | hdll | in-phase | 379 | 5 | 0 | 0 | 0 |
-| buf_8 | hdll | quiet-start | 360 | 17 | 2 | 4 | 1 |
-| buf_8 | hdll | quiet-end | 369 | 11 | 3 | 1 | 0 |
-| buf_8 | hdll | out-phase | 306 | 36 | 18 | 12 | 12 |
-| buf_8 | hdll | glitch | 77 | 9 | 8 | 2 | 0 |
-| buf_8 | hd | in-phase | 374 | 3 | 6 | 1 | 0 |
-| buf_8 | hd | quiet-start | 370 | 8 | 6 | 0 | 0 |
-| buf_8 | hd | quiet-end | 371 | 11 | 2 | 0 | 0 |
-| buf_8 | hd | out-phase | 324 | 29 | 11 | 10 | 10 |
-| buf_8 | hd | glitch | 79 | 15 | 2 | 0 | 0 |
-| clkbuf_4 | hdll | in-phase | 383 | 1 | 0 | 0 | 0 |
-| clkbuf_4 | hdll | quiet-start | 382 | 2 | 0 | 0 | 0 |
-| clkbuf_4 | hdll | quiet-end | 383 | 1 | 0 | 0 | 0 |
-| clkbuf_4 | hdll | out-phase | 341 | 19 | 11 | 7 | 6 |
-| clkbuf_4 | hdll | glitch | 88 | 6 | 2 | 0 | 0 |
-| clkbuf_4 | hd | in-phase | 373 | 9 | 2 | 0 | 0 |
-| clkbuf_4 | hd | quiet-start | 364 | 20 | 0 | 0 | 0 |
-| clkbuf_4 | hd | quiet-end | 367 | 16 | 1 | 0 | 0 |
-| clkbuf_4 | hd | out-phase | 327 | 30 | 15 | 6 | 6 |
-| clkbuf_4 | hd | glitch | 82 | 10 | 4 | 0 | 0 |
-| inv_2 | hdll | in-phase | 372 | 10 | 2 | 0 | 0 |
-| inv_2 | hdll | quiet-start | 372 | 10 | 2 | 0 | 0 |
-| inv_2 | hdll | quiet-end | 375 | 9 | 0 | 0 | 0 |
-| inv_2 | hdll | out-phase | 308 | 32 | 27 | 8 | 9 |
-| inv_2 | hdll | glitch | 89 | 7 | 0 | 0 | 0 |
-| inv_2 | hd | in-phase | 380 | 4 | 0 | 0 | 0 |
-| inv_2 | hd | quiet-start | 372 | 9 | 3 | 0 | 0 |
-| inv_2 | hd | quiet-end | 374 | 10 | 0 | 0 | 0 |
-| inv_2 | hd | out-phase | 323 | 21 | 26 | 9 | 5 |
-| inv_2 | hd | glitch | 89 | 7 | 0 | 0 | 0 |
-| mux2_1 | hdll | in-phase | 384 | 0 | 0 | 0 | 0 |
-| mux2_1 | hdll | quiet-start | 384 | 0 | 0 | 0 | 0 |
-| mux2_1 | hdll | quiet-end | 384 | 0 | 0 | 0 | 0 |
-| mux2_1 | hdll | out-phase | 349 | 15 | 10 | 2 | 8 |
-| mux2_1 | hdll | glitch | 96 | 0 | 0 | 0 | 0 |
-| mux2_1 | hd | in-phase | 381 | 3 | 0 | 0 | 0 |
-| mux2_1 | hd | quiet-start | 381 | 3 | 0 | 0 | 0 |
-| mux2_1 | hd | quiet-end | 380 | 4 | 0 | 0 | 0 |
-| mux2_1 | hd | out-phase | 334 | 25 | 12 | 4 | 9 |
-| mux2_1 | hd | glitch | 95 | 1 | 0 | 0 | 0 |
-| nand3_1 | hdll | in-phase | 384 | 0 | 0 | 0 | 0 |
-| nand3_1 | hdll | quiet-start | 384 | 0 | 0 | 0 | 0 |
-| nand3_1 | hdll | quiet-end | 384 | 0 | 0 | 0 | 0 |
-| nand3_1 | hdll | out-phase | 362 | 11 | 5 | 5 | 1 |
-| nand3_1 | hdll | glitch | 96 | 0 | 0 | 0 | 0 |
-| nand3_1 | hd | in-phase | 384 | 0 | 0 | 0 | 0 |
-| nand3_1 | hd | quiet-start | 384 | 0 | 0 | 0 | 0 |
-| nand3_1 | hd | quiet-end | 384 | 0 | 0 | 0 | 0 |
-| nand3_1 | hd | out-phase | 346 | 16 | 12 | 10 | 0 |
-| nand3_1 | hd | glitch | 93 | 3 | 0 | 0 | 0 |
+| a22oi_1 | hdll | in-phase | 504 | 0 | 0 | 0 | 0 |
+| a22oi_1 | hdll | quiet-start | 504 | 0 | 0 | 0 | 0 |
+| a22oi_1 | hdll | quiet-end | 504 | 0 | 0 | 0 | 0 |
+| a22oi_1 | hdll | out-phase | 451 | 15 | 10 | 7 | 21 |
+| a22oi_1 | hdll | glitch | 120 | 6 | 0 | 0 | 0 |
+| a22oi_1 | hd | in-phase | 504 | 0 | 0 | 0 | 0 |
+| a22oi_1 | hd | quiet-start | 504 | 0 | 0 | 0 | 0 |
+| a22oi_1 | hd | quiet-end | 504 | 0 | 0 | 0 | 0 |
+| a22oi_1 | hd | out-phase | 472 | 19 | 7 | 5 | 1 |
+| a22oi_1 | hd | glitch | 126 | 0 | 0 | 0 | 0 |
+| buf_8 | hdll | in-phase | 548 | 10 | 2 | 0 | 0 |
+| buf_8 | hdll | quiet-start | 539 | 17 | 3 | 1 | 0 |
+| buf_8 | hdll | quiet-end | 548 | 11 | 1 | 0 | 0 |
+| buf_8 | hdll | out-phase | 472 | 37 | 26 | 6 | 19 |
+| buf_8 | hdll | glitch | 131 | 8 | 1 | 0 | 0 |
+| buf_8 | hd | in-phase | 552 | 8 | 0 | 0 | 0 |
+| buf_8 | hd | quiet-start | 539 | 19 | 2 | 0 | 0 |
+| buf_8 | hd | quiet-end | 549 | 8 | 3 | 0 | 0 |
+| buf_8 | hd | out-phase | 474 | 44 | 17 | 11 | 14 |
+| buf_8 | hd | glitch | 126 | 11 | 3 | 0 | 0 |
+| clkbuf_4 | hdll | in-phase | 520 | 0 | 0 | 0 | 0 |
+| clkbuf_4 | hdll | quiet-start | 519 | 1 | 0 | 0 | 0 |
+| clkbuf_4 | hdll | quiet-end | 519 | 1 | 0 | 0 | 0 |
+| clkbuf_4 | hdll | out-phase | 467 | 20 | 17 | 7 | 9 |
+| clkbuf_4 | hdll | glitch | 127 | 3 | 0 | 0 | 0 |
+| clkbuf_4 | hd | in-phase | 500 | 15 | 4 | 1 | 0 |
+| clkbuf_4 | hd | quiet-start | 504 | 11 | 5 | 0 | 0 |
+| clkbuf_4 | hd | quiet-end | 502 | 17 | 1 | 0 | 0 |
+| clkbuf_4 | hd | out-phase | 464 | 26 | 20 | 4 | 6 |
+| clkbuf_4 | hd | glitch | 121 | 9 | 0 | 0 | 0 |
+| inv_2 | hdll | in-phase | 491 | 10 | 3 | 0 | 0 |
+| inv_2 | hdll | quiet-start | 496 | 6 | 2 | 0 | 0 |
+| inv_2 | hdll | quiet-end | 495 | 7 | 2 | 0 | 0 |
+| inv_2 | hdll | out-phase | 435 | 30 | 24 | 11 | 4 |
+| inv_2 | hdll | glitch | 121 | 5 | 0 | 0 | 0 |
+| inv_2 | hd | in-phase | 498 | 5 | 1 | 0 | 0 |
+| inv_2 | hd | quiet-start | 497 | 6 | 1 | 0 | 0 |
+| inv_2 | hd | quiet-end | 494 | 10 | 0 | 0 | 0 |
+| inv_2 | hd | out-phase | 432 | 34 | 27 | 6 | 5 |
+| inv_2 | hd | glitch | 117 | 7 | 2 | 0 | 0 |
+| mux2_1 | hdll | in-phase | 504 | 0 | 0 | 0 | 0 |
+| mux2_1 | hdll | quiet-start | 504 | 0 | 0 | 0 | 0 |
+| mux2_1 | hdll | quiet-end | 504 | 0 | 0 | 0 | 0 |
+| mux2_1 | hdll | out-phase | 465 | 20 | 8 | 2 | 9 |
+| mux2_1 | hdll | glitch | 126 | 0 | 0 | 0 | 0 |
+| mux2_1 | hd | in-phase | 504 | 0 | 0 | 0 | 0 |
+| mux2_1 | hd | quiet-start | 503 | 1 | 0 | 0 | 0 |
+| mux2_1 | hd | quiet-end | 503 | 1 | 0 | 0 | 0 |
+| mux2_1 | hd | out-phase | 459 | 25 | 6 | 6 | 8 |
+| mux2_1 | hd | glitch | 126 | 0 | 0 | 0 | 0 |
+| nand3_1 | hdll | in-phase | 504 | 0 | 0 | 0 | 0 |
+| nand3_1 | hdll | quiet-start | 504 | 0 | 0 | 0 | 0 |
+| nand3_1 | hdll | quiet-end | 504 | 0 | 0 | 0 | 0 |
+| nand3_1 | hdll | out-phase | 487 | 5 | 7 | 3 | 2 |
+| nand3_1 | hdll | glitch | 126 | 0 | 0 | 0 | 0 |
+| nand3_1 | hd | in-phase | 504 | 0 | 0 | 0 | 0 |
+| nand3_1 | hd | quiet-start | 504 | 0 | 0 | 0 | 0 |
+| nand3_1 | hd | quiet-end | 504 | 0 | 0 | 0 | 0 |
+| nand3_1 | hd | out-phase | 471 | 18 | 9 | 6 | 0 |
+| nand3_1 | hd | glitch | 126 | 0 | 0 | 0 | 0 |
 
 ## Worst point of every table
 
@@ -79,100 +79,95 @@ The worst error of each table as a share of its bound, by output, kit and topolo
 
 | table | hd two | hd three | hd ring | hd two | hd three | hd ring | hd two | hd three | hd ring | hd two | hd three | hd ring | hd two | hd three | hd ring | hd two | hd three | hd ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| arrival.in_phase.rise.near | 0.03 | 0.03 | 0.02 | 0.17 | 0.17 | 0.03 | 0.02 | 0.03 | 0.03 | 0.04 | 0.06 | 0.06 | 0.03 | 0.03 | 0.03 | 0.06 | 0.04 | 0.05 | 0.01 | 0.04 | 0.04 | 0.04 | 0.08 | 0.07 | 0.03 | 0.05 | 0.04 | 0.02 | 0.10 | 0.05 | 0.04 | 0.01 | 0.03 | 0.04 | 0.08 | 0.05 |
-| arrival.in_phase.rise.far | 0.03 | 0.03 | 0.02 | 0.09 | 0.14 | 0.03 | 0.02 | 0.03 | 0.03 | 0.04 | 0.05 | 0.06 | 0.04 | 0.03 | 0.03 | 0.06 | 0.05 | 0.05 | 0.01 | 0.04 | 0.04 | 0.02 | 0.05 | 0.11 | 0.04 | 0.08 | 0.04 | 0.03 | 0.11 | 0.05 | 0.04 | 0.01 | 0.03 | 0.05 | 0.07 | 0.05 |
-| arrival.in_phase.rise.receiver | 0.03 | 0.03 | 0.02 | 0.10 | 0.15 | 0.03 | 0.02 | 0.03 | 0.03 | 0.03 | 0.05 | 0.09 | 0.03 | 0.02 | 0.04 | 0.05 | 0.04 | 0.04 | 0.01 | 0.03 | 0.03 | 0.03 | 0.07 | 0.08 | 0.04 | 0.07 | 0.06 | 0.03 | 0.09 | 0.08 | 0.03 | 0.02 | 0.02 | 0.04 | 0.05 | 0.04 |
-| arrival.in_phase.fall.near | 0.02 | 0.05 | 0.03 | 0.05 | 0.10 | 0.02 | 0.05 | 0.06 | 0.10 | 0.05 | 0.27 | 0.22 | 0.04 | 0.10 | 0.06 | 0.05 | 0.03 | 0.06 | 0.01 | 0.02 | 0.02 | 0.02 | 0.04 | 0.06 | 0.05 | 0.06 | 0.17 | 0.05 | 0.30 | 0.19 | 0.08 | 0.10 | 0.05 | 0.05 | 0.10 | 0.06 |
-| arrival.in_phase.fall.far | 0.02 | 0.05 | 0.03 | 0.06 | 0.10 | 0.03 | 0.05 | 0.05 | 0.10 | 0.05 | 0.28 | 0.23 | 0.04 | 0.10 | 0.06 | 0.05 | 0.03 | 0.06 | 0.01 | 0.02 | 0.02 | 0.02 | 0.05 | 0.06 | 0.04 | 0.05 | 0.18 | 0.12 | 0.27 | 0.21 | 0.08 | 0.10 | 0.05 | 0.05 | 0.10 | 0.06 |
-| arrival.in_phase.fall.receiver | 0.01 | 0.03 | 0.02 | 0.07 | 0.06 | 0.01 | 0.04 | 0.04 | 0.08 | 0.04 | 0.10 | 0.14 | 0.03 | 0.08 | 0.06 | 0.04 | 0.04 | 0.05 | 0.01 | 0.01 | 0.01 | 0.02 | 0.05 | 0.06 | 0.03 | 0.06 | 0.13 | 0.07 | 0.11 | 0.12 | 0.06 | 0.09 | 0.07 | 0.04 | 0.06 | 0.05 |
-| arrival.quiet_start.rise.near | 0.03 | 0.02 | 0.02 | 0.11 | 0.56 | 0.03 | 0.10 | 0.05 | 0.06 | 0.03 | 0.03 | 0.03 | 0.05 | 0.03 | 0.02 | 0.06 | 0.03 | 0.06 | 0.01 | 0.02 | 0.02 | 0.14 | 0.34 | 0.07 | 0.09 | 0.04 | 0.07 | 0.02 | 0.02 | 0.02 | 0.05 | 0.02 | 0.01 | 0.06 | 0.04 | 0.06 |
-| arrival.quiet_start.rise.far | 0.03 | 0.02 | 0.02 | 0.02 | 0.03 | 0.03 | 0.08 | 0.03 | 0.04 | 0.03 | 0.03 | 0.03 | 0.06 | 0.02 | 0.02 | 0.06 | 0.03 | 0.07 | 0.01 | 0.02 | 0.02 | 0.02 | 0.01 | 0.13 | 0.03 | 0.04 | 0.04 | 0.02 | 0.02 | 0.02 | 0.06 | 0.02 | 0.01 | 0.06 | 0.04 | 0.06 |
-| arrival.quiet_start.rise.receiver | 0.03 | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.09 | 0.04 | 0.03 | 0.03 | 0.02 | 0.04 | 0.05 | 0.03 | 0.02 | 0.05 | 0.03 | 0.05 | 0.01 | 0.02 | 0.02 | 0.03 | 0.01 | 0.17 | 0.02 | 0.03 | 0.03 | 0.02 | 0.01 | 0.02 | 0.05 | 0.01 | 0.01 | 0.05 | 0.04 | 0.05 |
-| arrival.quiet_start.fall.near | 0.04 | 0.03 | 0.02 | 0.11 | 0.11 | 0.03 | 0.04 | 0.05 | 0.05 | 0.05 | 0.13 | 0.16 | 0.03 | 0.08 | 0.05 | 0.06 | 0.03 | 0.07 | 0.02 | 0.01 | 0.02 | 0.02 | 0.03 | 0.10 | 0.05 | 0.08 | 0.09 | 0.09 | 0.27 | 0.14 | 0.07 | 0.11 | 0.05 | 0.06 | 0.05 | 0.06 |
-| arrival.quiet_start.fall.far | 0.04 | 0.03 | 0.02 | 0.08 | 0.18 | 0.09 | 0.04 | 0.04 | 0.05 | 0.05 | 0.13 | 0.17 | 0.03 | 0.08 | 0.05 | 0.07 | 0.03 | 0.07 | 0.02 | 0.01 | 0.02 | 0.06 | 0.10 | 0.08 | 0.05 | 0.03 | 0.08 | 0.09 | 0.29 | 0.12 | 0.07 | 0.12 | 0.05 | 0.07 | 0.04 | 0.07 |
-| arrival.quiet_start.fall.receiver | 0.04 | 0.02 | 0.01 | 0.02 | 0.14 | 0.05 | 0.02 | 0.03 | 0.03 | 0.04 | 0.04 | 0.05 | 0.02 | 0.07 | 0.04 | 0.05 | 0.02 | 0.06 | 0.01 | 0.01 | 0.02 | 0.02 | 0.07 | 0.19 | 0.04 | 0.03 | 0.07 | 0.04 | 0.16 | 0.09 | 0.05 | 0.04 | 0.06 | 0.05 | 0.03 | 0.06 |
-| arrival.quiet_end.rise.near | 0.02 | 0.03 | 0.02 | 0.19 | 0.62 | 0.03 | 0.03 | 0.07 | 0.05 | 0.04 | 0.06 | 0.07 | 0.05 | 0.02 | 0.05 | 0.06 | 0.03 | 0.07 | 0.01 | 0.02 | 0.02 | 0.04 | 0.34 | 0.14 | 0.03 | 0.08 | 0.08 | 0.02 | 0.07 | 0.05 | 0.05 | 0.02 | 0.03 | 0.06 | 0.03 | 0.06 |
-| arrival.quiet_end.rise.far | 0.02 | 0.03 | 0.02 | 0.02 | 0.03 | 0.02 | 0.03 | 0.04 | 0.04 | 0.04 | 0.06 | 0.06 | 0.05 | 0.02 | 0.04 | 0.06 | 0.03 | 0.07 | 0.01 | 0.02 | 0.02 | 0.02 | 0.01 | 0.23 | 0.03 | 0.04 | 0.06 | 0.03 | 0.06 | 0.05 | 0.05 | 0.02 | 0.02 | 0.06 | 0.03 | 0.07 |
-| arrival.quiet_end.rise.receiver | 0.02 | 0.02 | 0.02 | 0.01 | 0.02 | 0.03 | 0.07 | 0.03 | 0.04 | 0.03 | 0.04 | 0.06 | 0.05 | 0.03 | 0.03 | 0.05 | 0.03 | 0.06 | 0.01 | 0.02 | 0.02 | 0.01 | 0.01 | 0.15 | 0.03 | 0.05 | 0.05 | 0.02 | 0.03 | 0.03 | 0.04 | 0.01 | 0.03 | 0.05 | 0.03 | 0.05 |
-| arrival.quiet_end.fall.near | 0.02 | 0.03 | 0.01 | 0.13 | 0.12 | 0.03 | 0.03 | 0.07 | 0.13 | 0.04 | 0.09 | 0.06 | 0.02 | 0.08 | 0.07 | 0.06 | 0.03 | 0.08 | 0.01 | 0.01 | 0.01 | 0.02 | 0.03 | 0.13 | 0.05 | 0.19 | 0.14 | 0.08 | 0.18 | 0.11 | 0.03 | 0.03 | 0.05 | 0.06 | 0.03 | 0.07 |
-| arrival.quiet_end.fall.far | 0.02 | 0.03 | 0.01 | 0.06 | 0.07 | 0.05 | 0.03 | 0.04 | 0.04 | 0.04 | 0.08 | 0.05 | 0.03 | 0.08 | 0.07 | 0.07 | 0.03 | 0.08 | 0.01 | 0.01 | 0.01 | 0.05 | 0.03 | 0.03 | 0.04 | 0.09 | 0.06 | 0.08 | 0.17 | 0.09 | 0.03 | 0.03 | 0.05 | 0.07 | 0.03 | 0.08 |
-| arrival.quiet_end.fall.receiver | 0.03 | 0.01 | 0.01 | 0.03 | 0.04 | 0.02 | 0.03 | 0.02 | 0.02 | 0.04 | 0.04 | 0.05 | 0.03 | 0.07 | 0.03 | 0.05 | 0.01 | 0.07 | 0.01 | 0.01 | 0.01 | 0.03 | 0.04 | 0.10 | 0.04 | 0.09 | 0.02 | 0.05 | 0.10 | 0.11 | 0.02 | 0.04 | 0.03 | 0.05 | 0.03 | 0.07 |
-| arrival.out_phase.rise.near | 0.19 | 0.27 | 0.32 | 11.56 u | 3.68 | 14.15 | 0.80 | 0.76 | 0.36 | 0.61 | 1.01 | 1.09 | 0.56 | 0.70 | 0.62 | 0.07 | 0.92 | 0.08 | 0.20 | 0.29 | 0.27 | 10.32 u | 0.88 u | 6.27 u | 1.18 | 0.78 | 0.35 | 0.58 | 0.96 | 0.95 | 0.37 | 0.70 | 0.62 | 0.08 | 0.20 | 0.11 |
-| arrival.out_phase.rise.far | 0.20 | 0.26 | 0.31 | 0.16 | 0.37 | 0.48 | 0.12 | 0.48 | 0.35 | 0.68 | 1.02 | 1.01 | 0.55 | 0.68 | 0.59 | 0.08 | 0.88 | 0.09 | 0.20 | 0.28 | 0.26 | 0.29 | 0.52 | 0.91 | 0.14 | 0.43 | 0.25 | 0.47 | 0.93 | 0.89 | 0.33 | 0.70 | 0.60 | 0.08 | 0.20 | 0.11 |
-| arrival.out_phase.rise.receiver | 0.22 | 11.25 | 0.06 | 0.05 | 0.07 | 0.05 | 0.07 | 0.11 | 0.10 | 0.09 | 0.25 | 0.35 | 0.15 | 0.34 | 0.29 | 0.06 | 0.45 | 0.07 | 1.59 u | 6.81 u | 7.85 u | 0.03 | 0.06 | 0.38 | 0.05 | 0.16 | 0.11 | 0.17 | 0.85 | 0.47 | 0.11 | 0.11 | 0.11 | 0.06 | 0.22 | 0.10 |
-| arrival.out_phase.fall.near | 0.06 | 0.03 | 0.03 | 0.14 | 0.25 | 0.13 | 0.46 | 0.09 | 0.06 | 0.10 | 0.18 | 0.18 | 0.09 | 0.08 | 0.20 | 0.08 | 0.71 | 0.09 | 0.02 | 0.01 | 0.02 | 0.22 | 0.10 | 0.14 | 0.22 | 0.17 | 0.26 | 0.05 | 0.24 | 0.15 | 0.07 | 0.04 | 0.16 | 0.08 | 0.61 | 0.08 |
-| arrival.out_phase.fall.far | 0.06 | 0.03 | 0.03 | 0.09 | 0.17 | 0.20 u | 0.03 | 0.14 | 0.05 | 0.07 | 0.15 | 0.20 | 0.08 | 0.08 | 0.18 | 0.08 | 0.67 | 0.10 | 0.02 | 0.01 | 0.02 | 0.02 | 0.13 | 0.65 | 0.04 | 0.14 | 0.21 | 0.05 | 0.22 | 0.14 | 0.06 | 0.04 | 0.16 | 0.08 | 0.59 | 0.08 |
-| arrival.out_phase.fall.receiver | 0.04 | 0.02 | 0.02 | 0.13 | 0.06 | 0.21 | 0.04 | 0.09 | 0.04 | 0.04 | 0.10 | 0.13 | 0.06 | 0.06 | 0.15 | 0.07 | 0.16 | 0.09 | 0.01 | 0.01 | 0.02 | 0.04 | 0.03 | 0.36 u | 0.03 | 0.05 | 0.10 | 0.06 | 0.15 | 0.16 | 0.04 | 0.04 | 0.14 | 0.07 | 0.11 | 0.07 |
-| slew.in_phase.rise | 0.03 | 0.01 | 0.00 | 0.12 | 0.68 | 0.28 | 0.33 | 0.64 | 0.26 | 0.11 | 0.11 | 0.08 | 0.08 | 0.14 | 0.28 | 0.06 | 0.13 | 0.08 | 0.00 | 0.01 | 0.00 | 0.22 | 0.24 | 0.40 | 0.14 | 0.17 | 0.15 | 0.10 | 0.19 | 0.08 | 0.10 | 0.10 | 0.12 | 0.06 | 0.06 | 0.05 |
-| slew.in_phase.fall | 0.06 | 0.01 | 0.03 | 0.58 | 1.10 | 0.12 | 0.94 | 0.43 | 0.41 | 0.23 | 0.39 | 0.43 | 0.08 | 0.07 | 0.48 | 0.08 | 0.06 | 0.06 | 0.01 | 0.01 | 0.01 | 0.45 | 0.22 | 0.21 u | 0.25 | 0.20 | 0.16 | 0.16 | 0.67 | 0.24 | 0.12 | 0.22 | 0.21 | 0.06 | 0.02 | 0.05 |
-| slew.quiet_start.rise | 0.09 | 0.01 | 0.01 | 0.24 | 0.52 | 0.29 | 0.40 | 0.46 | 0.47 | 0.17 | 0.20 | 0.42 | 0.11 | 0.12 | 0.18 | 0.11 | 0.07 | 0.13 | 0.01 | 0.02 | 0.01 | 0.31 | 0.40 | 1.11 | 0.10 | 0.13 | 0.27 | 0.15 | 0.09 | 0.28 | 0.09 | 0.08 | 0.14 | 0.08 | 0.08 | 0.10 |
-| slew.quiet_start.fall | 0.06 | 0.03 | 0.03 | 0.19 | 0.97 | 0.92 | 0.30 | 0.49 | 0.48 | 0.28 | 0.53 | 0.54 | 0.16 | 0.37 | 0.23 | 0.10 | 0.09 | 0.16 | 0.04 | 0.03 | 0.05 | 0.31 | 0.53 | 2.79 u | 0.11 | 0.21 | 0.45 | 0.29 | 0.65 | 0.28 u | 0.11 | 0.12 | 0.13 | 0.09 | 0.09 | 0.11 |
-| slew.quiet_end.rise | 0.09 | 0.02 | 0.01 | 0.24 | 0.48 | 0.32 | 0.40 | 0.47 | 0.49 | 0.17 | 0.22 | 0.44 | 0.11 | 0.13 | 0.21 | 0.11 | 0.07 | 0.13 | 0.01 | 0.02 | 0.01 | 0.30 | 0.39 | 1.06 | 0.11 | 0.17 | 0.32 | 0.17 | 0.12 | 0.32 | 0.09 | 0.08 | 0.14 | 0.08 | 0.07 | 0.09 |
-| slew.quiet_end.fall | 0.08 | 0.03 | 0.03 | 0.34 | 0.65 | 0.47 | 0.30 | 0.51 | 0.41 | 0.28 | 0.33 | 0.37 | 0.15 | 0.38 | 0.27 | 0.10 | 0.09 | 0.07 | 0.03 | 0.03 | 0.04 | 0.25 | 0.25 | 0.97 | 0.13 | 0.13 | 0.23 | 0.31 | 0.43 | 0.37 | 0.11 | 0.12 | 0.12 | 0.09 | 0.07 | 0.11 |
-| slew.out_phase.rise | 0.06 | 1.33 u | 0.64 u | 1.50 u | 8.81 u | 7.62 u | 0.27 | 9.89 u | 5.72 u | 0.17 | 9.73 u | 8.48 u | 0.14 | 15.02 u | 15.54 u | 0.09 | 1.67 u | 0.11 | 0.01 | 1.36 u | 0.60 u | 0.55 | 3.54 u | 8.71 u | 0.27 | 8.13 u | 9.15 u | 0.07 | 12.50 u | 7.42 u | 0.13 | 18.98 u | 13.35 u | 0.09 | 4.03 u | 0.17 |
-| slew.out_phase.fall | 0.07 | 0.04 | 0.04 | 0.18 | 0.41 | 2.05 u | 0.49 | 1.11 u | 0.68 | 0.19 | 0.24 | 0.66 | 0.19 | 0.62 | 0.55 | 0.09 | 1.93 u | 0.13 | 0.02 | 0.03 | 0.05 | 0.45 | 0.24 | 3.73 u | 0.08 | 1.92 u | 0.47 u | 0.19 | 0.51 | 1.06 | 0.10 | 0.14 | 0.28 | 0.10 | 1.84 u | 0.12 |
-| glitch.low | 0.08 | 0.02 | 0.09 | 0.32 | 0.33 | 0.67 | 0.14 | 0.71 | 0.53 | 0.09 | 0.33 | 0.40 | 0.23 | 0.08 | 0.21 | 0.02 | 0.31 | 0.04 | 0.02 | 0.02 | 0.02 | 0.16 | 0.60 | 0.32 | 0.11 | 0.51 | 0.42 | 0.07 | 0.27 | 0.35 | 0.06 | 0.16 | 0.16 | 0.06 | 0.10 | 0.10 |
-| glitch.high | 0.04 | 0.12 | 0.05 | 0.25 | 0.32 | 0.61 | 0.14 | 0.72 | 0.52 | 0.22 | 0.34 | 0.46 | 0.12 | 0.39 | 0.17 | 0.02 | 0.38 | 0.04 | 0.03 | 0.18 | 0.11 | 0.24 | 0.69 | 1.37 u | 0.15 | 0.53 | 0.40 | 0.17 | 0.34 | 0.40 | 0.06 | 0.19 | 0.14 | 0.06 | 0.11 | 0.09 |
+| arrival.in_phase.rise.near | 0.04 | 0.03 | 0.04 | 0.04 | 0.04 | 0.05 | 0.03 | 0.10 | 0.07 | 0.05 | 0.04 | 0.07 | 0.03 | 0.01 | 0.03 | 0.04 | 0.06 | 0.04 | 0.02 | 0.02 | 0.02 | 0.03 | 0.08 | 0.06 | 0.05 | 0.04 | 0.05 | 0.04 | 0.04 | 0.04 | 0.05 | 0.02 | 0.02 | 0.11 | 0.05 | 0.05 |
+| arrival.in_phase.rise.far | 0.04 | 0.03 | 0.04 | 0.04 | 0.06 | 0.03 | 0.04 | 0.11 | 0.10 | 0.06 | 0.05 | 0.06 | 0.04 | 0.01 | 0.03 | 0.05 | 0.06 | 0.04 | 0.02 | 0.02 | 0.02 | 0.03 | 0.11 | 0.04 | 0.10 | 0.07 | 0.07 | 0.05 | 0.04 | 0.04 | 0.05 | 0.02 | 0.02 | 0.11 | 0.05 | 0.05 |
+| arrival.in_phase.rise.receiver | 0.04 | 0.02 | 0.04 | 0.05 | 0.06 | 0.03 | 0.04 | 0.09 | 0.08 | 0.05 | 0.04 | 0.03 | 0.03 | 0.01 | 0.02 | 0.04 | 0.03 | 0.03 | 0.01 | 0.02 | 0.02 | 0.03 | 0.11 | 0.04 | 0.07 | 0.08 | 0.06 | 0.04 | 0.04 | 0.06 | 0.05 | 0.01 | 0.02 | 0.09 | 0.04 | 0.05 |
+| arrival.in_phase.fall.near | 0.03 | 0.02 | 0.04 | 0.03 | 0.10 | 0.05 | 0.03 | 0.23 | 0.10 | 0.11 | 0.15 | 0.24 | 0.03 | 0.05 | 0.08 | 0.05 | 0.09 | 0.05 | 0.01 | 0.02 | 0.01 | 0.02 | 0.06 | 0.04 | 0.05 | 0.04 | 0.05 | 0.21 | 0.09 | 0.33 | 0.07 | 0.06 | 0.06 | 0.07 | 0.03 | 0.06 |
+| arrival.in_phase.fall.far | 0.03 | 0.02 | 0.04 | 0.02 | 0.10 | 0.04 | 0.07 | 0.23 | 0.11 | 0.10 | 0.09 | 0.25 | 0.04 | 0.05 | 0.08 | 0.05 | 0.09 | 0.05 | 0.01 | 0.02 | 0.01 | 0.03 | 0.05 | 0.04 | 0.10 | 0.05 | 0.07 | 0.22 | 0.09 | 0.35 | 0.07 | 0.06 | 0.06 | 0.07 | 0.03 | 0.07 |
+| arrival.in_phase.fall.receiver | 0.02 | 0.01 | 0.02 | 0.02 | 0.06 | 0.03 | 0.04 | 0.18 | 0.10 | 0.04 | 0.09 | 0.10 | 0.04 | 0.04 | 0.06 | 0.04 | 0.04 | 0.04 | 0.01 | 0.02 | 0.01 | 0.02 | 0.03 | 0.04 | 0.07 | 0.07 | 0.06 | 0.11 | 0.05 | 0.18 | 0.05 | 0.06 | 0.05 | 0.06 | 0.02 | 0.05 |
+| arrival.quiet_start.rise.near | 0.03 | 0.02 | 0.01 | 0.14 | 0.46 | 0.20 | 0.02 | 0.67 | 0.15 | 0.03 | 0.04 | 0.05 | 0.07 | 0.02 | 0.01 | 0.06 | 0.03 | 0.05 | 0.01 | 0.01 | 0.01 | 0.13 | 0.33 | 0.32 | 0.02 | 0.08 | 0.04 | 0.02 | 0.02 | 0.04 | 0.07 | 0.02 | 0.01 | 0.11 | 0.02 | 0.06 |
+| arrival.quiet_start.rise.far | 0.03 | 0.02 | 0.01 | 0.03 | 0.02 | 0.05 | 0.04 | 0.13 | 0.04 | 0.04 | 0.03 | 0.05 | 0.08 | 0.02 | 0.01 | 0.07 | 0.03 | 0.05 | 0.01 | 0.01 | 0.01 | 0.02 | 0.09 | 0.05 | 0.04 | 0.04 | 0.05 | 0.03 | 0.03 | 0.04 | 0.08 | 0.02 | 0.01 | 0.12 | 0.01 | 0.06 |
+| arrival.quiet_start.rise.receiver | 0.03 | 0.02 | 0.01 | 0.03 | 0.03 | 0.10 | 0.03 | 0.06 | 0.07 | 0.03 | 0.02 | 0.03 | 0.06 | 0.02 | 0.01 | 0.05 | 0.02 | 0.04 | 0.01 | 0.01 | 0.01 | 0.02 | 0.05 | 0.05 | 0.03 | 0.04 | 0.04 | 0.03 | 0.03 | 0.03 | 0.06 | 0.01 | 0.01 | 0.12 | 0.01 | 0.05 |
+| arrival.quiet_start.fall.near | 0.04 | 0.02 | 0.03 | 0.03 | 0.09 | 0.16 | 0.03 | 0.16 | 0.14 | 0.06 | 0.09 | 0.13 | 0.04 | 0.04 | 0.05 | 0.06 | 0.03 | 0.05 | 0.02 | 0.02 | 0.01 | 0.04 | 0.04 | 0.09 | 0.07 | 0.05 | 0.06 | 0.12 | 0.13 | 0.14 | 0.06 | 0.08 | 0.04 | 0.07 | 0.02 | 0.07 |
+| arrival.quiet_start.fall.far | 0.04 | 0.02 | 0.03 | 0.03 | 0.49 | 0.12 | 0.04 | 0.21 | 0.10 | 0.06 | 0.09 | 0.17 | 0.04 | 0.04 | 0.05 | 0.07 | 0.03 | 0.06 | 0.02 | 0.02 | 0.02 | 0.06 | 0.73 | 0.08 | 0.08 | 0.09 | 0.05 | 0.13 | 0.13 | 0.13 | 0.06 | 0.08 | 0.04 | 0.07 | 0.01 | 0.07 |
+| arrival.quiet_start.fall.receiver | 0.04 | 0.02 | 0.02 | 0.02 | 0.11 | 0.13 | 0.03 | 0.09 | 0.12 | 0.05 | 0.05 | 0.05 | 0.04 | 0.03 | 0.05 | 0.06 | 0.02 | 0.05 | 0.02 | 0.01 | 0.01 | 0.02 | 0.11 | 0.08 | 0.06 | 0.12 | 0.03 | 0.08 | 0.10 | 0.24 | 0.05 | 0.04 | 0.03 | 0.07 | 0.01 | 0.06 |
+| arrival.quiet_end.rise.near | 0.03 | 0.02 | 0.02 | 0.05 | 0.53 | 0.06 | 0.02 | 0.50 | 0.16 | 0.04 | 0.04 | 0.09 | 0.05 | 0.01 | 0.03 | 0.07 | 0.03 | 0.07 | 0.01 | 0.03 | 0.02 | 0.04 | 0.18 | 0.07 | 0.03 | 0.13 | 0.16 | 0.05 | 0.03 | 0.11 | 0.06 | 0.02 | 0.02 | 0.12 | 0.01 | 0.07 |
+| arrival.quiet_end.rise.far | 0.02 | 0.02 | 0.02 | 0.02 | 0.03 | 0.08 | 0.04 | 0.04 | 0.05 | 0.05 | 0.04 | 0.09 | 0.06 | 0.02 | 0.02 | 0.07 | 0.03 | 0.08 | 0.01 | 0.03 | 0.02 | 0.02 | 0.10 | 0.07 | 0.05 | 0.05 | 0.05 | 0.06 | 0.03 | 0.08 | 0.07 | 0.02 | 0.01 | 0.13 | 0.01 | 0.08 |
+| arrival.quiet_end.rise.receiver | 0.03 | 0.02 | 0.02 | 0.02 | 0.03 | 0.10 | 0.03 | 0.05 | 0.07 | 0.05 | 0.03 | 0.06 | 0.05 | 0.02 | 0.02 | 0.06 | 0.02 | 0.06 | 0.01 | 0.03 | 0.01 | 0.02 | 0.06 | 0.06 | 0.05 | 0.04 | 0.04 | 0.03 | 0.03 | 0.05 | 0.06 | 0.02 | 0.02 | 0.12 | 0.01 | 0.06 |
+| arrival.quiet_end.fall.near | 0.02 | 0.01 | 0.02 | 0.03 | 0.06 | 0.24 | 0.03 | 0.39 | 0.22 | 0.05 | 0.08 | 0.16 | 0.04 | 0.07 | 0.06 | 0.07 | 0.03 | 0.07 | 0.02 | 0.01 | 0.01 | 0.03 | 0.08 | 0.14 | 0.03 | 0.08 | 0.15 | 0.09 | 0.09 | 0.24 | 0.02 | 0.02 | 0.04 | 0.07 | 0.01 | 0.07 |
+| arrival.quiet_end.fall.far | 0.02 | 0.01 | 0.02 | 0.02 | 0.04 | 0.04 | 0.03 | 0.04 | 0.05 | 0.06 | 0.06 | 0.15 | 0.04 | 0.06 | 0.05 | 0.08 | 0.03 | 0.08 | 0.02 | 0.01 | 0.01 | 0.05 | 0.08 | 0.07 | 0.03 | 0.06 | 0.05 | 0.08 | 0.06 | 0.18 | 0.03 | 0.02 | 0.03 | 0.08 | 0.01 | 0.08 |
+| arrival.quiet_end.fall.receiver | 0.03 | 0.01 | 0.01 | 0.02 | 0.05 | 0.05 | 0.03 | 0.04 | 0.03 | 0.06 | 0.06 | 0.06 | 0.05 | 0.05 | 0.07 | 0.07 | 0.02 | 0.07 | 0.01 | 0.01 | 0.01 | 0.05 | 0.07 | 0.02 | 0.03 | 0.05 | 0.05 | 0.05 | 0.05 | 0.15 | 0.03 | 0.02 | 0.02 | 0.07 | 0.01 | 0.06 |
+| arrival.out_phase.rise.near | 0.18 | 0.31 | 0.14 | 12.88 u | 0.66 | 17.26 | 0.50 | 0.33 | 0.24 | 0.97 | 1.03 | 0.72 | 0.39 | 0.99 | 0.45 | 0.09 | 0.16 | 0.10 | 0.39 | 0.23 | 0.29 | 9.28 u | 2.31 u | 11.31 u | 0.33 | 0.57 | 0.51 | 0.83 | 1.45 | 1.07 | 0.54 | 0.58 | 0.67 | 0.10 | 0.12 | 0.12 |
+| arrival.out_phase.rise.far | 0.19 | 0.29 | 0.14 | 0.15 | 0.30 | 0.39 | 0.06 | 0.24 | 0.18 | 0.53 | 0.95 | 0.71 | 0.30 | 0.97 | 0.44 | 0.10 | 0.15 | 0.10 | 0.38 | 0.22 | 0.29 | 0.24 | 0.25 | 0.37 | 0.04 | 0.48 | 0.23 | 0.68 | 1.33 | 1.11 | 0.50 | 0.56 | 0.65 | 0.10 | 0.11 | 0.11 |
+| arrival.out_phase.rise.receiver | 0.23 | 10.86 u | 0.07 | 0.02 | 0.03 | 0.04 | 0.04 | 0.17 | 0.10 | 0.07 | 0.26 | 0.26 | 0.11 | 0.09 | 0.11 | 0.08 | 0.20 | 0.09 | 12.43 u | 7.47 u | 7.05 u | 0.02 | 0.05 | 0.04 | 0.08 | 0.18 | 0.14 | 0.14 | 0.23 | 0.35 | 0.17 | 0.13 | 0.11 | 0.08 | 0.07 | 0.10 |
+| arrival.out_phase.fall.near | 0.06 | 0.01 | 0.03 | 0.13 | 0.12 | 0.11 | 0.03 | 0.10 | 0.13 | 0.08 | 0.07 | 0.23 | 0.04 | 0.05 | 0.13 | 0.10 | 0.48 | 0.10 | 0.02 | 0.02 | 0.02 | 0.20 | 0.11 | 0.18 | 0.12 | 0.07 | 0.06 | 0.19 | 0.18 | 0.25 | 0.07 | 0.05 | 0.08 | 0.10 | 0.14 | 0.08 |
+| arrival.out_phase.fall.far | 0.06 | 0.01 | 0.03 | 0.33 | 0.15 | 9.21 | 0.04 | 0.18 | 0.16 | 0.06 | 0.05 | 0.25 | 0.03 | 0.04 | 0.13 | 0.10 | 0.47 | 0.10 | 0.02 | 0.02 | 0.02 | 0.15 | 0.22 | 7.50 | 0.11 | 0.11 | 0.09 | 0.17 | 0.22 | 0.24 | 0.07 | 0.06 | 0.07 | 0.10 | 0.14 | 0.09 |
+| arrival.out_phase.fall.receiver | 0.04 | 0.01 | 0.02 | 0.18 | 0.05 | 0.68 | 0.05 | 0.10 | 0.28 | 0.07 | 0.05 | 0.12 | 0.04 | 0.03 | 0.10 | 0.09 | 0.11 | 0.09 | 0.02 | 0.01 | 0.02 | 0.06 | 0.12 | 0.85 | 0.09 | 0.08 | 0.28 | 0.14 | 0.17 | 0.25 | 0.05 | 0.05 | 0.07 | 0.09 | 0.03 | 0.08 |
+| slew.in_phase.rise | 0.03 | 0.00 | 0.01 | 0.23 | 0.26 | 0.23 | 0.36 | 1.02 | 0.40 | 0.13 | 0.12 | 0.25 | 0.08 | 0.09 | 0.09 | 0.06 | 0.12 | 0.07 | 0.00 | 0.00 | 0.01 | 0.27 | 0.26 | 0.42 | 0.12 | 0.14 | 0.12 | 0.16 | 0.15 | 0.09 | 0.08 | 0.07 | 0.13 | 0.07 | 0.02 | 0.05 |
+| slew.in_phase.fall | 0.07 | 0.01 | 0.01 | 0.26 | 0.34 | 0.35 | 0.21 | 0.79 | 0.62 | 0.34 | 0.31 | 0.61 | 0.09 | 0.21 | 0.16 | 0.07 | 0.06 | 0.07 | 0.02 | 0.04 | 0.03 | 0.77 | 0.53 | 0.28 | 0.11 | 0.19 | 0.24 | 0.35 | 0.34 | 0.63 | 0.06 | 0.13 | 0.14 | 0.07 | 0.01 | 0.04 |
+| slew.quiet_start.rise | 0.09 | 0.01 | 0.02 | 0.12 | 0.21 | 0.29 | 0.54 | 0.44 | 0.29 | 0.16 | 0.08 | 0.41 | 0.12 | 0.09 | 0.15 | 0.10 | 0.06 | 0.11 | 0.04 | 0.01 | 0.02 | 0.30 | 0.37 | 0.35 | 0.14 | 0.12 | 0.31 | 0.18 | 0.11 | 0.29 | 0.12 | 0.04 | 0.08 | 0.16 | 0.02 | 0.11 |
+| slew.quiet_start.fall | 0.07 | 0.04 | 0.05 | 0.25 | 0.43 | 0.58 u | 0.41 | 0.39 | 0.61 | 0.26 | 0.29 | 0.59 | 0.14 | 0.29 | 0.17 | 0.10 | 0.05 | 0.11 | 0.04 | 0.03 | 0.04 | 0.22 | 0.48 | 1.14 | 0.12 | 0.15 | 0.22 | 0.21 | 0.27 | 0.85 | 0.12 | 0.10 | 0.13 | 0.16 | 0.03 | 0.18 |
+| slew.quiet_end.rise | 0.09 | 0.01 | 0.03 | 0.13 | 0.15 | 0.28 | 0.53 | 0.43 | 0.31 | 0.17 | 0.12 | 0.44 | 0.13 | 0.09 | 0.14 | 0.10 | 0.06 | 0.11 | 0.04 | 0.01 | 0.02 | 0.30 | 0.36 | 0.35 | 0.16 | 0.13 | 0.32 | 0.19 | 0.16 | 0.35 | 0.12 | 0.05 | 0.08 | 0.16 | 0.02 | 0.11 |
+| slew.quiet_end.fall | 0.08 | 0.04 | 0.02 | 0.26 | 0.34 | 0.54 | 0.39 | 0.19 | 0.37 | 0.28 | 0.29 | 0.46 | 0.17 | 0.29 | 0.12 | 0.10 | 0.05 | 0.11 | 0.03 | 0.03 | 0.02 | 0.13 | 0.42 | 0.62 | 0.16 | 0.14 | 0.20 | 0.24 | 0.30 | 0.58 | 0.12 | 0.09 | 0.15 | 0.16 | 0.02 | 0.13 |
+| slew.out_phase.rise | 0.06 | 1.70 u | 1.16 u | 6.69 | 5.36 u | 13.71 u | 0.36 | 11.35 u | 6.65 u | 0.13 | 10.64 u | 16.93 u | 0.13 | 12.15 u | 14.56 u | 0.10 | 1.72 u | 0.11 | 0.01 | 11.96 | 17.64 | 5.51 u | 4.82 u | 5.94 u | 0.09 | 5.25 u | 9.08 u | 0.18 | 5.91 u | 6.83 u | 0.14 | 19.31 u | 14.79 u | 0.12 | 1.12 u | 0.17 |
+| slew.out_phase.fall | 0.06 | 0.04 | 0.08 | 0.38 | 0.41 | 1.10 u | 0.32 | 1.66 u | 0.87 | 0.25 | 0.27 | 0.47 | 0.16 | 0.30 | 0.31 | 0.11 | 1.79 u | 0.14 | 0.04 | 0.04 | 0.05 | 0.41 | 0.44 | 2.04 u | 0.11 | 3.54 u | 0.77 u | 0.25 | 0.29 | 0.72 | 0.12 | 0.11 | 0.28 | 0.19 | 14.17 u | 0.12 |
+| glitch.low | 0.05 | 0.01 | 0.02 | 0.25 | 0.54 | 0.30 | 0.16 | 0.49 | 0.22 | 0.07 | 0.12 | 0.40 | 0.04 | 0.06 | 0.24 | 0.09 | 0.12 | 0.09 | 0.02 | 0.05 | 0.05 | 0.15 | 0.23 | 0.50 | 0.12 | 0.22 | 0.24 | 0.28 | 0.09 | 0.42 | 0.05 | 0.10 | 0.16 | 0.10 | 0.06 | 0.10 |
+| glitch.high | 0.05 | 0.24 | 0.07 | 0.30 | 0.63 | 0.39 | 0.17 | 0.45 | 0.25 | 0.14 | 0.20 | 0.81 | 0.05 | 0.08 | 0.19 | 0.08 | 0.14 | 0.08 | 0.04 | 0.37 | 0.29 | 0.23 | 0.37 | 0.57 | 0.15 | 0.12 | 0.29 | 0.33 | 0.28 | 0.28 | 0.03 | 0.12 | 0.14 | 0.09 | 0.02 | 0.09 |
 
-47 of the 1224 tables miss, 43 are uncertain, and 55 are left out in all.
+48 of the 1224 tables miss, 37 are uncertain, and 50 are left out in all.
 
 | table | reason |
 |---|---|
-| hd/sky130_fd_sc_hd__a22oi_1/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.221 times its bound at a node |
-| hd/sky130_fd_sc_hd__a22oi_1/three/arrival.out_phase.rise.receiver | held-out worst +56.26 % or +245.10 ps (bound 5 % or 2 ps) at eta 7.95 and 57.3 um |
-| hd/sky130_fd_sc_hd__a22oi_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.109 times its bound at a node, and held-out worst +6.67 % or +85.01 ps (bound 5 % or 2 ps) at eta 8.61 and 108.4 um |
-| hd/sky130_fd_sc_hd__buf_8/ring/arrival.out_phase.fall.far | uncertain: the fit's predictive standard deviation reaches 1.703 times its bound at a node |
-| hd/sky130_fd_sc_hd__buf_8/ring/arrival.out_phase.rise.near | held-out worst +70.74 % or +98.90 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
-| hd/sky130_fd_sc_hd__buf_8/ring/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 1.654 times its bound at a node, and held-out worst +10.26 % or +16.48 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
-| hd/sky130_fd_sc_hd__buf_8/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.701 times its bound at a node, and held-out worst +38.08 % or +50.90 ps (bound 5 % or 2 ps) at eta 14.2 and 313.7 um |
-| hd/sky130_fd_sc_hd__buf_8/three/arrival.out_phase.rise.near | held-out worst -18.39 % or -55.01 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
-| hd/sky130_fd_sc_hd__buf_8/three/slew.in_phase.fall | held-out worst -6.40 % or -2.21 ps (bound 5 % or 2 ps) at eta 4.54 and 1143 um |
-| hd/sky130_fd_sc_hd__buf_8/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.652 times its bound at a node, and held-out worst +44.07 % or +95.96 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
-| hd/sky130_fd_sc_hd__buf_8/two/arrival.out_phase.rise.near | uncertain: the fit's predictive standard deviation reaches 2.906 times its bound at a node, and held-out worst +57.81 % or +87.56 ps (bound 5 % or 2 ps) at eta 1.76 and 752.4 um |
-| hd/sky130_fd_sc_hd__buf_8/two/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.512 times its bound at a node, and held-out worst -7.49 % or -39.76 ps (bound 5 % or 2 ps) at eta 0.916 and 1671 um |
-| hd/sky130_fd_sc_hd__clkbuf_4/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.712 times its bound at a node, and held-out worst +28.60 % or +143.13 ps (bound 5 % or 2 ps) at eta 4.54 and 879.7 um |
-| hd/sky130_fd_sc_hd__clkbuf_4/three/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 2.482 times its bound at a node, and held-out worst -5.56 % or -15.90 ps (bound 5 % or 2 ps) at eta 14.2 and 262.4 um |
-| hd/sky130_fd_sc_hd__clkbuf_4/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.546 times its bound at a node, and held-out worst +49.46 % or +99.18 ps (bound 5 % or 2 ps) at eta 14.2 and 262.4 um |
-| hd/sky130_fd_sc_hd__inv_2/ring/arrival.out_phase.rise.far | held-out worst -5.05 % or -8.71 ps (bound 5 % or 2 ps) at eta 3.33 and 71.81 um |
-| hd/sky130_fd_sc_hd__inv_2/ring/arrival.out_phase.rise.near | held-out worst -5.43 % or -9.32 ps (bound 5 % or 2 ps) at eta 3.33 and 71.81 um |
-| hd/sky130_fd_sc_hd__inv_2/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.152 times its bound at a node, and held-out worst +42.40 % or +76.71 ps (bound 5 % or 2 ps) at eta 7.95 and 132.9 um |
-| hd/sky130_fd_sc_hd__inv_2/three/arrival.out_phase.rise.far | held-out worst -5.11 % or -6.72 ps (bound 5 % or 2 ps) at eta 2.08 and 54.26 um |
-| hd/sky130_fd_sc_hd__inv_2/three/arrival.out_phase.rise.near | held-out worst -5.07 % or -6.60 ps (bound 5 % or 2 ps) at eta 2.08 and 54.26 um |
-| hd/sky130_fd_sc_hd__inv_2/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 4.554 times its bound at a node, and held-out worst +48.64 % or +82.83 ps (bound 5 % or 2 ps) at eta 7.95 and 132.9 um |
-| hd/sky130_fd_sc_hd__mux2_1/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.662 times its bound at a node, and held-out worst +77.69 % or +561.73 ps (bound 5 % or 2 ps) at eta 2.77 and 426.8 um |
-| hd/sky130_fd_sc_hd__mux2_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.733 times its bound at a node, and held-out worst +75.09 % or +497.99 ps (bound 5 % or 2 ps) at eta 2.77 and 426.8 um |
-| hd/sky130_fd_sc_hd__nand3_1/three/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 3.726 times its bound at a node, and held-out worst -9.66 % or -40.69 ps (bound 5 % or 2 ps) at eta 1.74 and 140.9 um |
-| hd/sky130_fd_sc_hd__nand3_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.300 times its bound at a node, and held-out worst -8.33 % or -92.10 ps (bound 5 % or 2 ps) at eta 8.61 and 212.4 um |
-| hdll/sky130_fd_sc_hdll__a22oi_1/ring/arrival.out_phase.rise.receiver | uncertain: the fit's predictive standard deviation reaches 4.559 times its bound at a node, and held-out worst -39.27 % or -363.12 ps (bound 5 % or 2 ps) at eta 5.95 and 87.68 um |
-| hdll/sky130_fd_sc_hdll__a22oi_1/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.655 times its bound at a node |
-| hdll/sky130_fd_sc_hdll__a22oi_1/three/arrival.out_phase.rise.receiver | uncertain: the fit's predictive standard deviation reaches 3.935 times its bound at a node, and held-out worst -34.05 % or -402.46 ps (bound 5 % or 2 ps) at eta 2.77 and 157.3 um |
-| hdll/sky130_fd_sc_hdll__a22oi_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.875 times its bound at a node, and held-out worst -6.81 % or -130.48 ps (bound 5 % or 2 ps) at eta 8.61 and 108.4 um |
-| hdll/sky130_fd_sc_hdll__a22oi_1/two/arrival.out_phase.rise.receiver | uncertain: the fit's predictive standard deviation reaches 1.239 times its bound at a node, and held-out worst -7.96 % or -49.79 ps (bound 5 % or 2 ps) at eta 1.76 and 108.4 um |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/arrival.out_phase.fall.receiver | uncertain: the fit's predictive standard deviation reaches 1.302 times its bound at a node |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/arrival.out_phase.rise.near | uncertain: the fit's predictive standard deviation reaches 3.582 times its bound at a node, and held-out worst +31.34 % or +44.97 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/glitch.high | uncertain: the fit's predictive standard deviation reaches 1.090 times its bound at a node, and held-out worst +27.4 mV (bound 20 mV) at eta 3.33 and 91.88 um |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.in_phase.fall | uncertain: the fit's predictive standard deviation reaches 1.168 times its bound at a node |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 3.255 times its bound at a node, and held-out worst +18.66 % or +11.94 ps (bound 5 % or 2 ps) at eta 14.2 and 313.7 um |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 14.353 times its bound at a node, and held-out worst +43.57 % or +166.06 ps (bound 5 % or 2 ps) at eta 8.61 and 752.4 um |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.quiet_end.rise | held-out worst +5.35 % or +2.13 ps (bound 5 % or 2 ps) at eta 0.665 and 58.61 um |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.quiet_start.fall | uncertain: the fit's predictive standard deviation reaches 1.432 times its bound at a node, and held-out worst +13.96 % or +9.38 ps (bound 5 % or 2 ps) at eta 14.2 and 313.7 um |
-| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.quiet_start.rise | held-out worst +5.56 % or +2.21 ps (bound 5 % or 2 ps) at eta 0.665 and 58.61 um |
-| hdll/sky130_fd_sc_hdll__buf_8/three/arrival.out_phase.rise.near | uncertain: the fit's predictive standard deviation reaches 2.274 times its bound at a node |
-| hdll/sky130_fd_sc_hdll__buf_8/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.369 times its bound at a node, and held-out worst -17.70 % or -31.45 ps (bound 5 % or 2 ps) at eta 14.2 and 313.7 um |
-| hdll/sky130_fd_sc_hdll__buf_8/two/arrival.out_phase.rise.near | uncertain: the fit's predictive standard deviation reaches 2.693 times its bound at a node, and held-out worst +51.60 % or +87.06 ps (bound 5 % or 2 ps) at eta 1.22 and 1143 um |
-| hdll/sky130_fd_sc_hdll__clkbuf_4/ring/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 1.138 times its bound at a node |
-| hdll/sky130_fd_sc_hdll__clkbuf_4/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.771 times its bound at a node, and held-out worst +45.77 % or +309.55 ps (bound 5 % or 2 ps) at eta 4.54 and 879.7 um |
-| hdll/sky130_fd_sc_hdll__clkbuf_4/three/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 1.444 times its bound at a node, and held-out worst -9.62 % or -37.04 ps (bound 5 % or 2 ps) at eta 14.2 and 262.4 um |
-| hdll/sky130_fd_sc_hdll__clkbuf_4/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.915 times its bound at a node, and held-out worst +40.67 % or +116.06 ps (bound 5 % or 2 ps) at eta 14.2 and 262.4 um |
-| hdll/sky130_fd_sc_hdll__clkbuf_4/two/arrival.out_phase.rise.near | held-out worst -5.89 % or -24.98 ps (bound 5 % or 2 ps) at eta 1.22 and 879.7 um |
-| hdll/sky130_fd_sc_hdll__inv_2/ring/slew.out_phase.fall | held-out worst +5.28 % or +2.33 ps (bound 5 % or 2 ps) at eta 3.33 and 71.81 um |
-| hdll/sky130_fd_sc_hdll__inv_2/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.052 times its bound at a node, and held-out worst +37.11 % or +93.98 ps (bound 5 % or 2 ps) at eta 7.95 and 132.9 um |
-| hdll/sky130_fd_sc_hdll__inv_2/ring/slew.quiet_start.fall | uncertain: the fit's predictive standard deviation reaches 1.202 times its bound at a node |
-| hdll/sky130_fd_sc_hdll__inv_2/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 4.670 times its bound at a node, and held-out worst +62.52 % or +151.14 ps (bound 5 % or 2 ps) at eta 7.95 and 132.9 um |
-| hdll/sky130_fd_sc_hdll__mux2_1/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.409 times its bound at a node, and held-out worst +66.77 % or +683.27 ps (bound 5 % or 2 ps) at eta 2.77 and 426.8 um |
-| hdll/sky130_fd_sc_hdll__mux2_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.524 times its bound at a node, and held-out worst +94.88 % or +543.57 ps (bound 5 % or 2 ps) at eta 5.95 and 179.3 um |
-| hdll/sky130_fd_sc_hdll__nand3_1/three/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 1.811 times its bound at a node, and held-out worst -9.22 % or -133.68 ps (bound 5 % or 2 ps) at eta 8.61 and 212.4 um |
-| hdll/sky130_fd_sc_hdll__nand3_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.418 times its bound at a node, and held-out worst -20.15 % or -320.47 ps (bound 5 % or 2 ps) at eta 8.61 and 212.4 um |
+| hd/sky130_fd_sc_hd__a22oi_1/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.832 times its bound at a node, and held-out worst +5.78 % or +55.67 ps (bound 5 % or 2 ps) at eta 15.4 and 141 um |
+| hd/sky130_fd_sc_hd__a22oi_1/three/arrival.out_phase.rise.receiver | uncertain: the fit's predictive standard deviation reaches 1.878 times its bound at a node, and held-out worst +54.31 % or +236.60 ps (bound 5 % or 2 ps) at eta 7.95 and 57.3 um |
+| hd/sky130_fd_sc_hd__a22oi_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.663 times its bound at a node, and held-out worst -8.51 % or -84.27 ps (bound 5 % or 2 ps) at eta 15.4 and 155.3 um |
+| hd/sky130_fd_sc_hd__buf_8/ring/arrival.out_phase.fall.far | held-out worst +46.04 % or +147.16 ps (bound 5 % or 2 ps) at eta 15.4 and 1626 um |
+| hd/sky130_fd_sc_hd__buf_8/ring/arrival.out_phase.rise.near | held-out worst +86.32 % or +120.67 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
+| hd/sky130_fd_sc_hd__buf_8/ring/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 1.072 times its bound at a node, and held-out worst +5.48 % or +2.70 ps (bound 5 % or 2 ps) at eta 14.2 and 313.7 um |
+| hd/sky130_fd_sc_hd__buf_8/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.060 times its bound at a node, and held-out worst +68.57 % or +91.67 ps (bound 5 % or 2 ps) at eta 14.2 and 313.7 um |
+| hd/sky130_fd_sc_hd__buf_8/ring/slew.quiet_start.fall | uncertain: the fit's predictive standard deviation reaches 1.071 times its bound at a node |
+| hd/sky130_fd_sc_hd__buf_8/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.780 times its bound at a node, and held-out worst +26.81 % or +58.38 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
+| hd/sky130_fd_sc_hd__buf_8/two/arrival.out_phase.rise.near | uncertain: the fit's predictive standard deviation reaches 3.172 times its bound at a node, and held-out worst +64.38 % or +97.51 ps (bound 5 % or 2 ps) at eta 1.76 and 752.4 um |
+| hd/sky130_fd_sc_hd__buf_8/two/slew.out_phase.rise | held-out worst +33.43 % or +162.59 ps (bound 5 % or 2 ps) at eta 2.45 and 1321 um |
+| hd/sky130_fd_sc_hd__clkbuf_4/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.444 times its bound at a node, and held-out worst +33.26 % or +166.44 ps (bound 5 % or 2 ps) at eta 4.54 and 879.7 um |
+| hd/sky130_fd_sc_hd__clkbuf_4/three/slew.in_phase.rise | held-out worst +5.46 % or +2.04 ps (bound 5 % or 2 ps) at eta 14.2 and 262.4 um |
+| hd/sky130_fd_sc_hd__clkbuf_4/three/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 3.005 times its bound at a node, and held-out worst -8.30 % or -51.15 ps (bound 5 % or 2 ps) at eta 15.4 and 1007 um |
+| hd/sky130_fd_sc_hd__clkbuf_4/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 4.473 times its bound at a node, and held-out worst +56.75 % or +113.79 ps (bound 5 % or 2 ps) at eta 14.2 and 262.4 um |
+| hd/sky130_fd_sc_hd__inv_2/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.772 times its bound at a node, and held-out worst +84.65 % or +153.14 ps (bound 5 % or 2 ps) at eta 7.95 and 132.9 um |
+| hd/sky130_fd_sc_hd__inv_2/three/arrival.out_phase.rise.near | held-out worst +5.15 % or +5.23 ps (bound 5 % or 2 ps) at eta 5.42 and 21.37 um |
+| hd/sky130_fd_sc_hd__inv_2/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 4.397 times its bound at a node, and held-out worst +53.22 % or +90.64 ps (bound 5 % or 2 ps) at eta 7.95 and 132.9 um |
+| hd/sky130_fd_sc_hd__mux2_1/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 6.784 times its bound at a node, and held-out worst +72.78 % or +313.05 ps (bound 5 % or 2 ps) at eta 14.2 and 134.2 um |
+| hd/sky130_fd_sc_hd__mux2_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 6.026 times its bound at a node, and held-out worst +60.75 % or +402.89 ps (bound 5 % or 2 ps) at eta 2.77 and 426.8 um |
+| hd/sky130_fd_sc_hd__nand3_1/three/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 2.068 times its bound at a node, and held-out worst -8.94 % or -81.94 ps (bound 5 % or 2 ps) at eta 15.4 and 306.5 um |
+| hd/sky130_fd_sc_hd__nand3_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.876 times its bound at a node, and held-out worst -8.59 % or -82.71 ps (bound 5 % or 2 ps) at eta 15.4 and 306.5 um |
+| hdll/sky130_fd_sc_hdll__a22oi_1/ring/arrival.out_phase.rise.receiver | uncertain: the fit's predictive standard deviation reaches 2.871 times its bound at a node, and held-out worst -35.24 % or -413.34 ps (bound 5 % or 2 ps) at eta 2.77 and 157.3 um |
+| hdll/sky130_fd_sc_hdll__a22oi_1/ring/slew.out_phase.rise | held-out worst +88.21 % or +1272.64 ps (bound 5 % or 2 ps) at eta 15.4 and 141 um |
+| hdll/sky130_fd_sc_hdll__a22oi_1/three/arrival.out_phase.rise.receiver | uncertain: the fit's predictive standard deviation reaches 2.070 times its bound at a node, and held-out worst -37.34 % or -441.29 ps (bound 5 % or 2 ps) at eta 2.77 and 157.3 um |
+| hdll/sky130_fd_sc_hdll__a22oi_1/three/slew.out_phase.rise | held-out worst +59.82 % or +838.97 ps (bound 5 % or 2 ps) at eta 15.4 and 141 um |
+| hdll/sky130_fd_sc_hdll__a22oi_1/two/arrival.out_phase.rise.receiver | uncertain: the fit's predictive standard deviation reaches 2.522 times its bound at a node, and held-out worst +62.17 % or +431.00 ps (bound 5 % or 2 ps) at eta 2.32 and 160.4 um |
+| hdll/sky130_fd_sc_hdll__buf_8/ring/arrival.out_phase.fall.far | held-out worst +37.50 % or +116.12 ps (bound 5 % or 2 ps) at eta 15.4 and 1732 um |
+| hdll/sky130_fd_sc_hdll__buf_8/ring/arrival.out_phase.rise.near | uncertain: the fit's predictive standard deviation reaches 2.283 times its bound at a node, and held-out worst +56.54 % or +81.12 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
+| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 2.897 times its bound at a node, and held-out worst -10.18 % or -30.93 ps (bound 5 % or 2 ps) at eta 8.61 and 752.4 um |
+| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 4.162 times its bound at a node, and held-out worst +29.71 % or +113.21 ps (bound 5 % or 2 ps) at eta 8.61 and 752.4 um |
+| hdll/sky130_fd_sc_hdll__buf_8/ring/slew.quiet_start.fall | held-out worst -5.69 % or -3.82 ps (bound 5 % or 2 ps) at eta 14.2 and 313.7 um |
+| hdll/sky130_fd_sc_hdll__buf_8/three/arrival.out_phase.rise.near | uncertain: the fit's predictive standard deviation reaches 1.595 times its bound at a node, and held-out worst -11.56 % or -36.69 ps (bound 5 % or 2 ps) at eta 1.19 and 1110 um |
+| hdll/sky130_fd_sc_hdll__buf_8/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 3.638 times its bound at a node, and held-out worst -24.11 % or -48.21 ps (bound 5 % or 2 ps) at eta 7.95 and 191.4 um |
+| hdll/sky130_fd_sc_hdll__buf_8/two/arrival.out_phase.rise.near | uncertain: the fit's predictive standard deviation reaches 2.912 times its bound at a node, and held-out worst -46.39 % or -202.99 ps (bound 5 % or 2 ps) at eta 2.45 and 1321 um |
+| hdll/sky130_fd_sc_hdll__buf_8/two/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.511 times its bound at a node, and held-out worst -27.56 % or -287.78 ps (bound 5 % or 2 ps) at eta 2.45 and 1321 um |
+| hdll/sky130_fd_sc_hdll__clkbuf_4/ring/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 1.046 times its bound at a node |
+| hdll/sky130_fd_sc_hdll__clkbuf_4/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.155 times its bound at a node, and held-out worst +45.41 % or +307.10 ps (bound 5 % or 2 ps) at eta 4.54 and 879.7 um |
+| hdll/sky130_fd_sc_hdll__clkbuf_4/three/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 2.353 times its bound at a node, and held-out worst -17.70 % or -82.15 ps (bound 5 % or 2 ps) at eta 8.61 and 594.8 um |
+| hdll/sky130_fd_sc_hdll__clkbuf_4/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 4.599 times its bound at a node, and held-out worst +26.26 % or +74.93 ps (bound 5 % or 2 ps) at eta 14.2 and 262.4 um |
+| hdll/sky130_fd_sc_hdll__inv_2/ring/arrival.out_phase.rise.far | held-out worst +5.55 % or +5.64 ps (bound 5 % or 2 ps) at eta 5.42 and 21.37 um |
+| hdll/sky130_fd_sc_hdll__inv_2/ring/arrival.out_phase.rise.near | held-out worst +5.34 % or +5.41 ps (bound 5 % or 2 ps) at eta 5.42 and 21.37 um |
+| hdll/sky130_fd_sc_hdll__inv_2/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.717 times its bound at a node, and held-out worst +34.15 % or +86.48 ps (bound 5 % or 2 ps) at eta 7.95 and 132.9 um |
+| hdll/sky130_fd_sc_hdll__inv_2/three/arrival.out_phase.rise.far | held-out worst +6.64 % or +6.77 ps (bound 5 % or 2 ps) at eta 5.42 and 21.37 um |
+| hdll/sky130_fd_sc_hdll__inv_2/three/arrival.out_phase.rise.near | held-out worst +7.23 % or +7.34 ps (bound 5 % or 2 ps) at eta 5.42 and 21.37 um |
+| hdll/sky130_fd_sc_hdll__inv_2/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.308 times its bound at a node, and held-out worst +29.57 % or +71.49 ps (bound 5 % or 2 ps) at eta 7.95 and 132.9 um |
+| hdll/sky130_fd_sc_hdll__mux2_1/ring/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 4.032 times its bound at a node, and held-out worst +73.95 % or +756.80 ps (bound 5 % or 2 ps) at eta 2.77 and 426.8 um |
+| hdll/sky130_fd_sc_hdll__mux2_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 2.013 times its bound at a node, and held-out worst +96.53 % or +553.05 ps (bound 5 % or 2 ps) at eta 5.95 and 179.3 um |
+| hdll/sky130_fd_sc_hdll__nand3_1/three/slew.out_phase.fall | uncertain: the fit's predictive standard deviation reaches 1.956 times its bound at a node, and held-out worst +70.86 % or +892.99 ps (bound 5 % or 2 ps) at eta 15.4 and 306.5 um |
+| hdll/sky130_fd_sc_hdll__nand3_1/three/slew.out_phase.rise | uncertain: the fit's predictive standard deviation reaches 1.590 times its bound at a node, and held-out worst +5.59 % or +24.72 ps (bound 5 % or 2 ps) at eta 0.896 and 108 um |
 
 ## Parts of the arrivals
 
@@ -180,30 +175,30 @@ The driver part is the near-end arrival, the wire part the far end's less the ne
 
 | table | hd two | hd three | hd ring | hd two | hd three | hd ring | hd two | hd three | hd ring | hd two | hd three | hd ring | hd two | hd three | hd ring | hd two | hd three | hd ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring | hdll two | hdll three | hdll ring |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| part.in_phase.rise.driver | 0.03 | 0.03 | 0.02 | 0.17 | 0.17 | 0.03 | 0.02 | 0.03 | 0.03 | 0.04 | 0.06 | 0.06 | 0.03 | 0.03 | 0.03 | 0.06 | 0.04 | 0.05 | 0.01 | 0.04 | 0.04 | 0.04 | 0.08 | 0.07 | 0.03 | 0.05 | 0.04 | 0.02 | 0.10 | 0.05 | 0.04 | 0.01 | 0.03 | 0.04 | 0.08 | 0.05 |
-| part.in_phase.rise.wire | 0.00 | 0.00 | 0.00 | 0.17 | 0.15 | 0.05 | 0.14 | 0.09 | 0.11 | 0.05 | 0.03 | 0.03 | 0.05 | 0.02 | 0.02 | 0.03 | 0.04 | 0.03 | 0.00 | 0.00 | 0.00 | 0.20 | 0.18 | 0.16 | 0.14 | 0.28 | 0.12 | 0.06 | 0.03 | 0.04 | 0.05 | 0.03 | 0.03 | 0.03 | 0.04 | 0.02 |
-| part.in_phase.rise.receiver | 0.03 | 0.02 | 0.01 | 0.14 | 0.18 | 0.10 | 0.11 | 0.06 | 0.07 | 0.07 | 0.09 | 0.15 | 0.04 | 0.04 | 0.10 | 0.03 | 0.07 | 0.02 | 0.02 | 0.01 | 0.01 | 0.07 | 0.11 | 0.06 | 0.05 | 0.09 | 0.12 | 0.03 | 0.11 | 0.14 | 0.03 | 0.07 | 0.09 | 0.02 | 0.04 | 0.02 |
-| part.in_phase.fall.driver | 0.02 | 0.05 | 0.03 | 0.05 | 0.10 | 0.02 | 0.05 | 0.06 | 0.10 | 0.05 | 0.27 | 0.22 | 0.04 | 0.10 | 0.06 | 0.05 | 0.03 | 0.06 | 0.01 | 0.02 | 0.02 | 0.02 | 0.04 | 0.06 | 0.05 | 0.06 | 0.17 | 0.05 | 0.30 | 0.19 | 0.08 | 0.10 | 0.05 | 0.05 | 0.10 | 0.06 |
-| part.in_phase.fall.wire | 0.01 | 0.00 | 0.00 | 0.08 | 0.02 | 0.03 | 0.12 | 0.06 | 0.09 | 0.07 | 0.08 | 0.06 | 0.04 | 0.01 | 0.01 | 0.03 | 0.02 | 0.02 | 0.00 | 0.00 | 0.00 | 0.03 | 0.02 | 0.02 | 0.13 | 0.16 | 0.12 | 0.07 | 0.09 | 0.13 | 0.05 | 0.02 | 0.01 | 0.03 | 0.02 | 0.02 |
-| part.in_phase.fall.receiver | 0.02 | 0.01 | 0.01 | 0.09 | 0.15 | 0.05 | 0.04 | 0.06 | 0.07 | 0.10 | 0.24 | 0.10 | 0.05 | 0.04 | 0.05 | 0.03 | 0.06 | 0.04 | 0.01 | 0.01 | 0.01 | 0.06 | 0.11 | 0.10 | 0.04 | 0.08 | 0.08 | 0.04 | 0.19 | 0.12 | 0.04 | 0.07 | 0.31 | 0.03 | 0.04 | 0.02 |
-| part.quiet_start.rise.driver | 0.03 | 0.02 | 0.02 | 0.11 | 0.56 | 0.03 | 0.10 | 0.05 | 0.06 | 0.03 | 0.03 | 0.03 | 0.05 | 0.03 | 0.02 | 0.06 | 0.03 | 0.06 | 0.01 | 0.02 | 0.02 | 0.14 | 0.34 | 0.07 | 0.09 | 0.04 | 0.07 | 0.02 | 0.02 | 0.02 | 0.05 | 0.02 | 0.01 | 0.06 | 0.04 | 0.06 |
-| part.quiet_start.rise.wire | 0.01 | 0.00 | 0.00 | 0.31 | 1.09 | 0.10 | 0.11 | 0.21 | 0.23 | 0.07 | 0.08 | 0.10 | 0.09 | 0.02 | 0.04 | 0.06 | 0.04 | 0.06 | 0.00 | 0.00 | 0.00 | 0.34 | 0.66 | 0.16 | 0.67 | 0.32 | 0.21 | 0.07 | 0.10 | 0.10 | 0.09 | 0.04 | 0.08 | 0.06 | 0.05 | 0.07 |
-| part.quiet_start.rise.receiver | 0.02 | 0.01 | 0.01 | 0.03 | 0.15 | 0.10 | 0.15 | 0.25 | 0.06 | 0.07 | 0.04 | 0.06 | 0.04 | 0.15 | 0.05 | 0.04 | 0.10 | 0.03 | 0.02 | 0.03 | 0.03 | 0.05 | 0.02 | 0.24 | 0.04 | 0.05 | 0.03 | 0.03 | 0.10 | 0.05 | 0.04 | 0.11 | 0.06 | 0.04 | 0.06 | 0.04 |
-| part.quiet_start.fall.driver | 0.04 | 0.03 | 0.02 | 0.11 | 0.11 | 0.03 | 0.04 | 0.05 | 0.05 | 0.05 | 0.13 | 0.16 | 0.03 | 0.08 | 0.05 | 0.06 | 0.03 | 0.07 | 0.02 | 0.01 | 0.02 | 0.02 | 0.03 | 0.10 | 0.05 | 0.08 | 0.09 | 0.09 | 0.27 | 0.14 | 0.07 | 0.11 | 0.05 | 0.06 | 0.05 | 0.06 |
-| part.quiet_start.fall.wire | 0.00 | 0.01 | 0.00 | 0.67 | 0.61 | 0.29 | 0.12 | 0.30 | 0.14 | 0.09 | 0.08 | 0.12 | 0.08 | 0.01 | 0.06 | 0.05 | 0.03 | 0.06 | 0.00 | 0.01 | 0.01 | 0.28 | 0.31 | 0.32 | 0.14 | 0.30 | 0.14 | 0.10 | 0.17 | 0.11 | 0.07 | 0.05 | 0.04 | 0.05 | 0.03 | 0.05 |
-| part.quiet_start.fall.receiver | 0.04 | 0.02 | 0.01 | 0.18 | 0.69 | 0.21 | 0.05 | 0.09 | 0.06 | 0.05 | 0.18 | 0.16 | 0.09 | 0.09 | 0.07 | 0.04 | 0.03 | 0.04 | 0.01 | 0.01 | 0.03 | 0.09 | 0.31 | 0.46 | 0.04 | 0.05 | 0.07 | 0.03 | 0.12 | 0.18 | 0.06 | 0.23 | 0.08 | 0.04 | 0.03 | 0.04 |
-| part.quiet_end.rise.driver | 0.02 | 0.03 | 0.02 | 0.19 | 0.62 | 0.03 | 0.03 | 0.07 | 0.05 | 0.04 | 0.06 | 0.07 | 0.05 | 0.02 | 0.05 | 0.06 | 0.03 | 0.07 | 0.01 | 0.02 | 0.02 | 0.04 | 0.34 | 0.14 | 0.03 | 0.08 | 0.08 | 0.02 | 0.07 | 0.05 | 0.05 | 0.02 | 0.03 | 0.06 | 0.03 | 0.06 |
-| part.quiet_end.rise.wire | 0.00 | 0.00 | 0.00 | 0.42 | 1.14 | 0.05 | 0.11 | 0.17 | 0.16 | 0.08 | 0.11 | 0.08 | 0.09 | 0.06 | 0.13 | 0.06 | 0.04 | 0.07 | 0.00 | 0.00 | 0.00 | 0.11 | 0.61 | 0.23 | 0.12 | 0.33 | 0.34 | 0.09 | 0.15 | 0.10 | 0.09 | 0.02 | 0.03 | 0.06 | 0.04 | 0.07 |
-| part.quiet_end.rise.receiver | 0.03 | 0.00 | 0.00 | 0.05 | 0.17 | 0.08 | 0.35 | 0.09 | 0.04 | 0.05 | 0.07 | 0.10 | 0.06 | 0.15 | 0.17 | 0.03 | 0.08 | 0.03 | 0.01 | 0.01 | 0.01 | 0.02 | 0.02 | 0.12 | 0.04 | 0.11 | 0.04 | 0.03 | 0.08 | 0.04 | 0.05 | 0.03 | 0.04 | 0.03 | 0.03 | 0.05 |
-| part.quiet_end.fall.driver | 0.02 | 0.03 | 0.01 | 0.13 | 0.12 | 0.03 | 0.03 | 0.07 | 0.13 | 0.04 | 0.09 | 0.06 | 0.02 | 0.08 | 0.07 | 0.06 | 0.03 | 0.08 | 0.01 | 0.01 | 0.01 | 0.02 | 0.03 | 0.13 | 0.05 | 0.19 | 0.14 | 0.08 | 0.18 | 0.11 | 0.03 | 0.03 | 0.05 | 0.06 | 0.03 | 0.07 |
-| part.quiet_end.fall.wire | 0.01 | 0.01 | 0.01 | 0.62 | 0.41 | 0.15 | 0.11 | 0.35 | 0.53 | 0.08 | 0.09 | 0.08 | 0.08 | 0.05 | 0.03 | 0.05 | 0.04 | 0.06 | 0.00 | 0.01 | 0.01 | 0.25 | 0.18 | 0.41 | 0.11 | 0.46 | 0.74 | 0.07 | 0.17 | 0.09 | 0.08 | 0.04 | 0.04 | 0.05 | 0.03 | 0.06 |
-| part.quiet_end.fall.receiver | 0.03 | 0.01 | 0.01 | 0.07 | 0.10 | 0.12 | 0.09 | 0.10 | 0.05 | 0.08 | 0.09 | 0.13 | 0.07 | 0.11 | 0.29 | 0.05 | 0.03 | 0.04 | 0.01 | 0.01 | 0.01 | 0.02 | 0.11 | 0.27 | 0.05 | 0.14 | 0.07 | 0.09 | 0.05 | 0.12 | 0.04 | 0.13 | 0.09 | 0.03 | 0.03 | 0.05 |
-| part.out_phase.rise.driver | 0.19 | 0.27 | 0.32 | 11.56 | 3.68 | 14.15 | 0.80 | 0.76 | 0.36 | 0.61 | 1.01 | 1.09 | 0.56 | 0.70 | 0.62 | 0.07 | 0.92 | 0.08 | 0.20 | 0.29 | 0.27 | 10.32 | 0.88 | 6.27 | 1.18 | 0.78 | 0.35 | 0.58 | 0.96 | 0.95 | 0.37 | 0.70 | 0.62 | 0.08 | 0.20 | 0.11 |
-| part.out_phase.rise.wire | 0.28 | 0.19 | 0.09 | 10.14 | 14.58 | 8.74 | 2.94 | 2.77 | 1.36 | 1.52 | 0.73 | 0.34 | 1.07 | 1.03 | 0.91 | 0.09 | 1.01 | 0.15 | 0.20 | 0.18 | 0.12 | 7.59 | 3.65 | 5.19 | 4.57 | 4.23 | 3.25 | 1.55 | 2.50 | 0.40 | 1.27 | 1.00 | 0.35 | 0.10 | 0.41 | 0.06 |
-| part.out_phase.rise.receiver | 4.10 | 18.17 | 2.21 | 0.59 | 0.99 | 1.33 | 0.85 | 1.73 | 1.51 | 1.60 | 3.08 | 3.38 | 3.86 | 4.42 | 3.11 | 0.09 | 4.63 | 0.26 | 11.71 | 202.26 | 194.51 | 1.01 | 1.42 | 1.26 | 1.19 | 1.67 | 1.43 | 1.11 | 12.66 | 1.92 | 2.64 | 6.35 | 2.89 | 0.08 | 3.75 | 0.42 |
-| part.out_phase.fall.driver | 0.06 | 0.03 | 0.03 | 0.14 | 0.25 | 0.13 | 0.46 | 0.09 | 0.06 | 0.10 | 0.18 | 0.18 | 0.09 | 0.08 | 0.20 | 0.08 | 0.71 | 0.09 | 0.02 | 0.01 | 0.02 | 0.22 | 0.10 | 0.14 | 0.22 | 0.17 | 0.26 | 0.05 | 0.24 | 0.15 | 0.07 | 0.04 | 0.16 | 0.08 | 0.61 | 0.08 |
-| part.out_phase.fall.wire | 0.01 | 0.02 | 0.01 | 0.58 | 1.20 | 0.79 | 3.39 | 1.03 | 0.11 | 0.08 | 0.09 | 0.04 | 0.11 | 0.15 | 0.20 | 0.07 | 0.57 | 0.10 | 0.01 | 0.01 | 0.01 | 0.78 | 0.28 | 4.04 | 1.91 | 1.39 | 0.36 | 0.06 | 0.19 | 0.06 | 0.07 | 0.10 | 0.05 | 0.07 | 1.45 | 0.08 |
-| part.out_phase.fall.receiver | 0.02 | 0.02 | 0.02 | 0.23 | 0.31 | 0.68 | 0.10 | 0.23 | 0.07 | 0.06 | 0.26 | 0.12 | 0.10 | 0.10 | 0.08 | 0.04 | 1.11 | 0.10 | 0.01 | 0.01 | 0.01 | 0.14 | 0.30 | 2.26 | 0.05 | 0.22 | 0.22 | 0.09 | 0.25 | 0.21 | 0.10 | 0.04 | 0.10 | 0.04 | 1.86 | 0.05 |
+| part.in_phase.rise.driver | 0.04 | 0.03 | 0.04 | 0.04 | 0.04 | 0.05 | 0.03 | 0.10 | 0.07 | 0.05 | 0.04 | 0.07 | 0.03 | 0.01 | 0.03 | 0.04 | 0.06 | 0.04 | 0.02 | 0.02 | 0.02 | 0.03 | 0.08 | 0.06 | 0.05 | 0.04 | 0.05 | 0.04 | 0.04 | 0.04 | 0.05 | 0.02 | 0.02 | 0.11 | 0.05 | 0.05 |
+| part.in_phase.rise.wire | 0.00 | 0.00 | 0.00 | 0.10 | 0.10 | 0.11 | 0.21 | 0.09 | 0.15 | 0.08 | 0.05 | 0.03 | 0.05 | 0.03 | 0.02 | 0.03 | 0.02 | 0.01 | 0.00 | 0.00 | 0.00 | 0.14 | 0.18 | 0.08 | 0.39 | 0.16 | 0.13 | 0.06 | 0.03 | 0.03 | 0.05 | 0.03 | 0.03 | 0.03 | 0.01 | 0.02 |
+| part.in_phase.rise.receiver | 0.04 | 0.01 | 0.01 | 0.06 | 0.09 | 0.06 | 0.04 | 0.09 | 0.05 | 0.10 | 0.12 | 0.17 | 0.01 | 0.08 | 0.04 | 0.03 | 0.05 | 0.03 | 0.01 | 0.01 | 0.01 | 0.03 | 0.09 | 0.07 | 0.04 | 0.12 | 0.06 | 0.03 | 0.11 | 0.18 | 0.03 | 0.04 | 0.05 | 0.04 | 0.01 | 0.04 |
+| part.in_phase.fall.driver | 0.03 | 0.02 | 0.04 | 0.03 | 0.10 | 0.05 | 0.03 | 0.23 | 0.10 | 0.11 | 0.15 | 0.24 | 0.03 | 0.05 | 0.08 | 0.05 | 0.09 | 0.05 | 0.01 | 0.02 | 0.01 | 0.02 | 0.06 | 0.04 | 0.05 | 0.04 | 0.05 | 0.21 | 0.09 | 0.33 | 0.07 | 0.06 | 0.06 | 0.07 | 0.03 | 0.06 |
+| part.in_phase.fall.wire | 0.01 | 0.00 | 0.00 | 0.04 | 0.02 | 0.01 | 0.33 | 0.09 | 0.09 | 0.12 | 0.14 | 0.08 | 0.04 | 0.02 | 0.01 | 0.03 | 0.01 | 0.01 | 0.00 | 0.00 | 0.00 | 0.05 | 0.06 | 0.02 | 0.42 | 0.09 | 0.09 | 0.08 | 0.14 | 0.10 | 0.05 | 0.01 | 0.01 | 0.04 | 0.00 | 0.02 |
+| part.in_phase.fall.receiver | 0.02 | 0.01 | 0.01 | 0.08 | 0.10 | 0.08 | 0.08 | 0.07 | 0.08 | 0.08 | 0.30 | 0.10 | 0.03 | 0.03 | 0.03 | 0.04 | 0.04 | 0.03 | 0.01 | 0.01 | 0.01 | 0.03 | 0.10 | 0.08 | 0.05 | 0.14 | 0.05 | 0.18 | 0.06 | 0.22 | 0.05 | 0.04 | 0.04 | 0.04 | 0.01 | 0.03 |
+| part.quiet_start.rise.driver | 0.03 | 0.02 | 0.01 | 0.14 | 0.46 | 0.20 | 0.02 | 0.67 | 0.15 | 0.03 | 0.04 | 0.05 | 0.07 | 0.02 | 0.01 | 0.06 | 0.03 | 0.05 | 0.01 | 0.01 | 0.01 | 0.13 | 0.33 | 0.32 | 0.02 | 0.08 | 0.04 | 0.02 | 0.02 | 0.04 | 0.07 | 0.02 | 0.01 | 0.11 | 0.02 | 0.06 |
+| part.quiet_start.rise.wire | 0.01 | 0.00 | 0.01 | 0.27 | 0.87 | 0.44 | 0.16 | 1.78 | 0.49 | 0.27 | 0.10 | 0.15 | 0.17 | 0.10 | 0.06 | 0.09 | 0.07 | 0.15 | 0.01 | 0.00 | 0.01 | 0.27 | 0.58 | 0.56 | 0.16 | 0.38 | 0.26 | 0.15 | 0.22 | 0.18 | 0.16 | 0.08 | 0.05 | 0.11 | 0.02 | 0.14 |
+| part.quiet_start.rise.receiver | 0.09 | 0.02 | 0.02 | 0.04 | 0.24 | 0.50 | 0.02 | 0.55 | 0.25 | 0.14 | 0.06 | 0.12 | 0.16 | 0.25 | 0.03 | 0.05 | 0.03 | 0.10 | 0.10 | 0.04 | 0.04 | 0.04 | 0.47 | 0.15 | 0.03 | 0.10 | 0.15 | 0.04 | 0.07 | 0.10 | 0.13 | 0.12 | 0.08 | 0.19 | 0.01 | 0.15 |
+| part.quiet_start.fall.driver | 0.04 | 0.02 | 0.03 | 0.03 | 0.09 | 0.16 | 0.03 | 0.16 | 0.14 | 0.06 | 0.09 | 0.13 | 0.04 | 0.04 | 0.05 | 0.06 | 0.03 | 0.05 | 0.02 | 0.02 | 0.01 | 0.04 | 0.04 | 0.09 | 0.07 | 0.05 | 0.06 | 0.12 | 0.13 | 0.14 | 0.06 | 0.08 | 0.04 | 0.07 | 0.02 | 0.07 |
+| part.quiet_start.fall.wire | 0.01 | 0.01 | 0.01 | 0.14 | 1.36 | 0.39 | 0.16 | 0.37 | 0.22 | 0.15 | 0.06 | 0.15 | 0.08 | 0.03 | 0.04 | 0.08 | 0.05 | 0.08 | 0.01 | 0.01 | 0.02 | 0.28 | 2.10 | 0.23 | 0.21 | 0.40 | 0.41 | 0.12 | 0.08 | 0.10 | 0.09 | 0.03 | 0.05 | 0.08 | 0.01 | 0.07 |
+| part.quiet_start.fall.receiver | 0.04 | 0.02 | 0.01 | 0.04 | 0.76 | 0.20 | 0.10 | 0.15 | 0.16 | 0.11 | 0.06 | 0.23 | 0.04 | 0.04 | 0.03 | 0.04 | 0.02 | 0.04 | 0.02 | 0.01 | 0.01 | 0.08 | 0.87 | 0.25 | 0.03 | 0.19 | 0.07 | 0.04 | 0.08 | 0.42 | 0.06 | 0.17 | 0.13 | 0.08 | 0.01 | 0.04 |
+| part.quiet_end.rise.driver | 0.03 | 0.02 | 0.02 | 0.05 | 0.53 | 0.06 | 0.02 | 0.50 | 0.16 | 0.04 | 0.04 | 0.09 | 0.05 | 0.01 | 0.03 | 0.07 | 0.03 | 0.07 | 0.01 | 0.03 | 0.02 | 0.04 | 0.18 | 0.07 | 0.03 | 0.13 | 0.16 | 0.05 | 0.03 | 0.11 | 0.06 | 0.02 | 0.02 | 0.12 | 0.01 | 0.07 |
+| part.quiet_end.rise.wire | 0.01 | 0.00 | 0.01 | 0.17 | 0.83 | 0.25 | 0.15 | 1.48 | 0.49 | 0.17 | 0.14 | 0.16 | 0.16 | 0.15 | 0.07 | 0.09 | 0.07 | 0.18 | 0.01 | 0.02 | 0.01 | 0.09 | 0.20 | 0.28 | 0.17 | 0.50 | 0.33 | 0.14 | 0.21 | 0.17 | 0.15 | 0.09 | 0.07 | 0.12 | 0.01 | 0.15 |
+| part.quiet_end.rise.receiver | 0.05 | 0.01 | 0.01 | 0.05 | 0.31 | 0.32 | 0.04 | 0.36 | 0.19 | 0.07 | 0.05 | 0.13 | 0.11 | 0.05 | 0.04 | 0.06 | 0.03 | 0.16 | 0.02 | 0.05 | 0.01 | 0.04 | 0.28 | 0.13 | 0.03 | 0.10 | 0.16 | 0.05 | 0.08 | 0.20 | 0.10 | 0.05 | 0.06 | 0.12 | 0.01 | 0.19 |
+| part.quiet_end.fall.driver | 0.02 | 0.01 | 0.02 | 0.03 | 0.06 | 0.24 | 0.03 | 0.39 | 0.22 | 0.05 | 0.08 | 0.16 | 0.04 | 0.07 | 0.06 | 0.07 | 0.03 | 0.07 | 0.02 | 0.01 | 0.01 | 0.03 | 0.08 | 0.14 | 0.03 | 0.08 | 0.15 | 0.09 | 0.09 | 0.24 | 0.02 | 0.02 | 0.04 | 0.07 | 0.01 | 0.07 |
+| part.quiet_end.fall.wire | 0.01 | 0.00 | 0.02 | 0.16 | 0.22 | 0.42 | 0.13 | 0.99 | 0.88 | 0.16 | 0.19 | 0.19 | 0.14 | 0.23 | 0.13 | 0.09 | 0.05 | 0.14 | 0.01 | 0.01 | 0.01 | 0.30 | 0.22 | 0.46 | 0.12 | 0.73 | 0.47 | 0.13 | 0.30 | 0.12 | 0.14 | 0.17 | 0.15 | 0.09 | 0.01 | 0.13 |
+| part.quiet_end.fall.receiver | 0.03 | 0.01 | 0.01 | 0.04 | 0.09 | 0.15 | 0.04 | 0.05 | 0.08 | 0.09 | 0.08 | 0.16 | 0.07 | 0.04 | 0.19 | 0.04 | 0.02 | 0.05 | 0.01 | 0.01 | 0.01 | 0.04 | 0.11 | 0.17 | 0.10 | 0.09 | 0.14 | 0.05 | 0.06 | 0.18 | 0.05 | 0.10 | 0.06 | 0.06 | 0.01 | 0.04 |
+| part.out_phase.rise.driver | 0.18 | 0.31 | 0.14 | 12.88 | 0.66 | 17.26 | 0.50 | 0.33 | 0.24 | 0.97 | 1.03 | 0.72 | 0.39 | 0.99 | 0.45 | 0.09 | 0.16 | 0.10 | 0.39 | 0.23 | 0.29 | 9.28 | 2.31 | 11.31 | 0.33 | 0.57 | 0.51 | 0.83 | 1.45 | 1.07 | 0.54 | 0.58 | 0.67 | 0.10 | 0.12 | 0.12 |
+| part.out_phase.rise.wire | 0.33 | 0.25 | 0.13 | 11.85 | 2.56 | 10.58 | 1.95 | 4.41 | 1.89 | 1.19 | 1.84 | 1.81 | 1.80 | 1.16 | 0.54 | 0.19 | 0.68 | 0.28 | 0.26 | 0.14 | 0.14 | 18.26 | 10.10 | 6.82 | 1.23 | 4.05 | 1.80 | 1.57 | 1.77 | 0.67 | 1.44 | 0.56 | 0.57 | 0.21 | 0.15 | 0.23 |
+| part.out_phase.rise.receiver | 3.65 | 18.98 | 1.72 | 0.71 | 1.29 | 1.36 | 0.38 | 1.50 | 1.20 | 1.14 | 2.00 | 3.30 | 3.00 | 5.25 | 2.83 | 0.22 | 3.59 | 0.58 | 26.33 | 221.45 | 207.09 | 0.86 | 2.49 | 1.06 | 1.20 | 1.64 | 1.30 | 1.71 | 2.76 | 2.04 | 7.68 | 5.00 | 3.04 | 0.60 | 0.95 | 1.05 |
+| part.out_phase.fall.driver | 0.06 | 0.01 | 0.03 | 0.13 | 0.12 | 0.11 | 0.03 | 0.10 | 0.13 | 0.08 | 0.07 | 0.23 | 0.04 | 0.05 | 0.13 | 0.10 | 0.48 | 0.10 | 0.02 | 0.02 | 0.02 | 0.20 | 0.11 | 0.18 | 0.12 | 0.07 | 0.06 | 0.19 | 0.18 | 0.25 | 0.07 | 0.05 | 0.08 | 0.10 | 0.14 | 0.08 |
+| part.out_phase.fall.wire | 0.01 | 0.04 | 0.02 | 1.11 | 1.17 | 24.25 | 0.21 | 1.63 | 0.47 | 0.32 | 0.31 | 0.13 | 0.11 | 0.11 | 0.11 | 0.13 | 0.27 | 0.17 | 0.01 | 0.02 | 0.03 | 0.64 | 0.64 | 20.38 | 0.23 | 0.56 | 0.48 | 0.11 | 0.30 | 0.08 | 0.13 | 0.08 | 0.07 | 0.09 | 0.72 | 0.19 |
+| part.out_phase.fall.receiver | 0.03 | 0.02 | 0.02 | 0.20 | 0.36 | 6.39 | 0.07 | 0.26 | 0.71 | 0.12 | 0.12 | 0.10 | 0.07 | 0.06 | 0.07 | 0.05 | 0.73 | 0.05 | 0.01 | 0.02 | 0.02 | 0.16 | 0.23 | 4.66 | 0.07 | 0.37 | 0.63 | 0.13 | 0.09 | 0.37 | 0.06 | 0.04 | 0.08 | 0.08 | 0.38 | 0.07 |
 
 ## Twin ordering
 
@@ -221,12 +216,17 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | a22oi_1 | two | 1.68 | 57.3 | 34 of 34 |
 | a22oi_1 | two | 0.48 | 66.84 | 34 of 34 |
 | a22oi_1 | two | 2.34 | 72.13 | 33 of 34 |
-| a22oi_1 | two | 0.703 | 80.85 | 34 of 34 |
+| a22oi_1 | two | 0.703 | 80.85 | 33 of 34 |
 | a22oi_1 | two | 1.42 | 87.68 | 34 of 34 |
 | a22oi_1 | two | 1.76 | 108.4 | 34 of 34 |
 | a22oi_1 | two | 0.565 | 130 | 34 of 34 |
 | a22oi_1 | two | 1.22 | 131.8 | 33 of 34 |
-| a22oi_1 | two | 0.916 | 157.3 | 34 of 34 |
+| a22oi_1 | two | 2.45 | 141 | 34 of 34 |
+| a22oi_1 | two | 2.41 | 150.4 | 34 of 34 |
+| a22oi_1 | two | 2.45 | 155.3 | 34 of 34 |
+| a22oi_1 | two | 0.916 | 157.3 | 33 of 34 |
+| a22oi_1 | two | 2.32 | 160.4 | 34 of 34 |
+| a22oi_1 | two | 2.45 | 167.4 | 34 of 34 |
 | a22oi_1 | three | 5.42 | 20.75 | 34 of 34 |
 | a22oi_1 | three | 1.55 | 23.36 | 34 of 34 |
 | a22oi_1 | three | 10.3 | 29.21 | 33 of 34 |
@@ -234,18 +234,23 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | a22oi_1 | three | 2.08 | 34.83 | 34 of 34 |
 | a22oi_1 | three | 3.33 | 40.7 | 34 of 34 |
 | a22oi_1 | three | 1.07 | 49.2 | 34 of 34 |
-| a22oi_1 | three | 7.95 | 57.3 | 32 of 34 |
+| a22oi_1 | three | 7.95 | 57.3 | 33 of 34 |
 | a22oi_1 | three | 0.896 | 66.84 | 34 of 34 |
-| a22oi_1 | three | 14.2 | 72.13 | 31 of 34 |
+| a22oi_1 | three | 14.2 | 72.13 | 34 of 34 |
 | a22oi_1 | three | 1.74 | 80.85 | 34 of 34 |
 | a22oi_1 | three | 5.95 | 87.68 | 34 of 34 |
 | a22oi_1 | three | 8.61 | 108.4 | 34 of 34 |
-| a22oi_1 | three | 1.19 | 130 | 33 of 34 |
+| a22oi_1 | three | 1.19 | 130 | 34 of 34 |
 | a22oi_1 | three | 4.54 | 131.8 | 33 of 34 |
+| a22oi_1 | three | 15.4 | 141 | 34 of 34 |
+| a22oi_1 | three | 14.9 | 150.4 | 34 of 34 |
+| a22oi_1 | three | 15.4 | 155.3 | 34 of 34 |
 | a22oi_1 | three | 2.77 | 157.3 | 33 of 34 |
+| a22oi_1 | three | 14 | 160.4 | 34 of 34 |
+| a22oi_1 | three | 15.4 | 167.4 | 34 of 34 |
 | a22oi_1 | ring | 5.42 | 20.75 | 34 of 34 |
 | a22oi_1 | ring | 1.55 | 23.36 | 34 of 34 |
-| a22oi_1 | ring | 10.3 | 29.21 | 32 of 34 |
+| a22oi_1 | ring | 10.3 | 29.21 | 33 of 34 |
 | a22oi_1 | ring | 0.665 | 33.01 | 34 of 34 |
 | a22oi_1 | ring | 2.08 | 34.83 | 34 of 34 |
 | a22oi_1 | ring | 3.33 | 40.7 | 34 of 34 |
@@ -253,76 +258,110 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | a22oi_1 | ring | 7.95 | 57.3 | 34 of 34 |
 | a22oi_1 | ring | 0.896 | 66.84 | 33 of 34 |
 | a22oi_1 | ring | 14.2 | 72.13 | 34 of 34 |
-| a22oi_1 | ring | 1.74 | 80.85 | 34 of 34 |
+| a22oi_1 | ring | 1.74 | 80.85 | 33 of 34 |
 | a22oi_1 | ring | 5.95 | 87.68 | 33 of 34 |
-| a22oi_1 | ring | 8.61 | 108.4 | 33 of 34 |
+| a22oi_1 | ring | 8.61 | 108.4 | 34 of 34 |
 | a22oi_1 | ring | 1.19 | 130 | 34 of 34 |
-| a22oi_1 | ring | 4.54 | 131.8 | 34 of 34 |
+| a22oi_1 | ring | 4.54 | 131.8 | 33 of 34 |
+| a22oi_1 | ring | 15.4 | 141 | 34 of 34 |
+| a22oi_1 | ring | 14.9 | 150.4 | 34 of 34 |
+| a22oi_1 | ring | 15.4 | 155.3 | 34 of 34 |
 | a22oi_1 | ring | 2.77 | 157.3 | 33 of 34 |
-| buf_8 | two | 1.35 | 21.65 | 33 of 34 |
-| buf_8 | two | 0.656 | 27.92 | 34 of 34 |
-| buf_8 | two | 1.95 | 45.07 | 34 of 34 |
-| buf_8 | two | 0.404 | 58.61 | 34 of 34 |
-| buf_8 | two | 0.778 | 65.77 | 33 of 34 |
-| buf_8 | two | 1.02 | 91.88 | 32 of 34 |
-| buf_8 | two | 0.531 | 138 | 30 of 34 |
-| buf_8 | two | 1.68 | 191.4 | 33 of 34 |
+| a22oi_1 | ring | 14 | 160.4 | 33 of 34 |
+| a22oi_1 | ring | 15.4 | 167.4 | 34 of 34 |
+| buf_8 | two | 1.35 | 21.65 | 32 of 34 |
+| buf_8 | two | 0.656 | 27.92 | 32 of 34 |
+| buf_8 | two | 1.95 | 45.07 | 33 of 34 |
+| buf_8 | two | 0.404 | 58.61 | 30 of 34 |
+| buf_8 | two | 0.778 | 65.77 | 30 of 34 |
+| buf_8 | two | 1.02 | 91.88 | 31 of 34 |
+| buf_8 | two | 0.531 | 138 | 32 of 34 |
+| buf_8 | two | 1.68 | 191.4 | 34 of 34 |
 | buf_8 | two | 0.48 | 266.4 | 34 of 34 |
-| buf_8 | two | 2.34 | 313.7 | 33 of 34 |
-| buf_8 | two | 0.703 | 400.7 | 32 of 34 |
+| buf_8 | two | 2.34 | 313.7 | 32 of 34 |
+| buf_8 | two | 0.703 | 400.7 | 34 of 34 |
 | buf_8 | two | 1.42 | 476.9 | 34 of 34 |
 | buf_8 | two | 1.76 | 752.4 | 34 of 34 |
-| buf_8 | two | 0.565 | 1110 | 34 of 34 |
-| buf_8 | two | 1.22 | 1143 | 33 of 34 |
-| buf_8 | two | 0.916 | 1671 | 33 of 34 |
-| buf_8 | three | 5.42 | 21.65 | 32 of 34 |
+| buf_8 | two | 0.565 | 1110 | 33 of 34 |
+| buf_8 | two | 1.22 | 1143 | 34 of 34 |
+| buf_8 | two | 2.45 | 1321 | 32 of 34 |
+| buf_8 | two | 2.41 | 1517 | 32 of 34 |
+| buf_8 | two | 2.45 | 1626 | 33 of 34 |
+| buf_8 | two | 0.916 | 1671 | 34 of 34 |
+| buf_8 | two | 2.45 | 1732 | 33 of 34 |
+| buf_8 | two | 2.32 | 1742 | 33 of 34 |
+| buf_8 | two | 2.45 | 1910 | 33 of 34 |
+| buf_8 | three | 5.42 | 21.65 | 33 of 34 |
 | buf_8 | three | 1.55 | 27.92 | 32 of 34 |
-| buf_8 | three | 10.3 | 45.07 | 31 of 34 |
-| buf_8 | three | 0.665 | 58.61 | 33 of 34 |
-| buf_8 | three | 2.08 | 65.77 | 29 of 34 |
+| buf_8 | three | 10.3 | 45.07 | 32 of 34 |
+| buf_8 | three | 0.665 | 58.61 | 32 of 34 |
+| buf_8 | three | 2.08 | 65.77 | 30 of 34 |
 | buf_8 | three | 3.33 | 91.88 | 32 of 34 |
-| buf_8 | three | 1.07 | 138 | 31 of 34 |
-| buf_8 | three | 7.95 | 191.4 | 32 of 34 |
+| buf_8 | three | 1.07 | 138 | 32 of 34 |
+| buf_8 | three | 7.95 | 191.4 | 33 of 34 |
 | buf_8 | three | 0.896 | 266.4 | 32 of 34 |
-| buf_8 | three | 14.2 | 313.7 | 33 of 34 |
+| buf_8 | three | 14.2 | 313.7 | 34 of 34 |
 | buf_8 | three | 1.74 | 400.7 | 33 of 34 |
 | buf_8 | three | 5.95 | 476.9 | 34 of 34 |
-| buf_8 | three | 8.61 | 752.4 | 31 of 34 |
+| buf_8 | three | 8.61 | 752.4 | 32 of 34 |
 | buf_8 | three | 1.19 | 1110 | 33 of 34 |
-| buf_8 | three | 4.54 | 1143 | 31 of 34 |
-| buf_8 | three | 2.77 | 1671 | 33 of 34 |
-| buf_8 | ring | 5.42 | 21.65 | 31 of 34 |
-| buf_8 | ring | 1.55 | 27.92 | 30 of 34 |
-| buf_8 | ring | 10.3 | 45.07 | 33 of 34 |
-| buf_8 | ring | 0.665 | 58.61 | 28 of 34 |
-| buf_8 | ring | 2.08 | 65.77 | 28 of 34 |
-| buf_8 | ring | 3.33 | 91.88 | 30 of 34 |
-| buf_8 | ring | 1.07 | 138 | 32 of 34 |
-| buf_8 | ring | 7.95 | 191.4 | 33 of 34 |
-| buf_8 | ring | 0.896 | 266.4 | 33 of 34 |
+| buf_8 | three | 4.54 | 1143 | 32 of 34 |
+| buf_8 | three | 15.4 | 1321 | 33 of 34 |
+| buf_8 | three | 14.9 | 1517 | 33 of 34 |
+| buf_8 | three | 15.4 | 1626 | 32 of 34 |
+| buf_8 | three | 2.77 | 1671 | 32 of 34 |
+| buf_8 | three | 14 | 1742 | 32 of 34 |
+| buf_8 | three | 15.4 | 1910 | 34 of 34 |
+| buf_8 | ring | 5.42 | 21.65 | 33 of 34 |
+| buf_8 | ring | 1.55 | 27.92 | 31 of 34 |
+| buf_8 | ring | 10.3 | 45.07 | 32 of 34 |
+| buf_8 | ring | 0.665 | 58.61 | 33 of 34 |
+| buf_8 | ring | 10.4 | 65.45 | 32 of 34 |
+| buf_8 | ring | 2.08 | 65.77 | 31 of 34 |
+| buf_8 | ring | 3.33 | 91.88 | 31 of 34 |
+| buf_8 | ring | 1.07 | 138 | 31 of 34 |
+| buf_8 | ring | 7.95 | 191.4 | 34 of 34 |
+| buf_8 | ring | 0.896 | 266.4 | 30 of 34 |
 | buf_8 | ring | 14.2 | 313.7 | 33 of 34 |
 | buf_8 | ring | 1.74 | 400.7 | 32 of 34 |
 | buf_8 | ring | 5.95 | 476.9 | 34 of 34 |
-| buf_8 | ring | 8.61 | 752.4 | 30 of 34 |
+| buf_8 | ring | 8.61 | 752.4 | 34 of 34 |
 | buf_8 | ring | 1.19 | 1110 | 33 of 34 |
 | buf_8 | ring | 4.54 | 1143 | 34 of 34 |
+| buf_8 | ring | 15.4 | 1321 | 32 of 34 |
+| buf_8 | ring | 14.9 | 1517 | 34 of 34 |
+| buf_8 | ring | 15.4 | 1626 | 34 of 34 |
 | buf_8 | ring | 2.77 | 1671 | 33 of 34 |
-| clkbuf_4 | two | 1.35 | 21.54 | 34 of 34 |
-| clkbuf_4 | two | 0.656 | 27.32 | 33 of 34 |
-| clkbuf_4 | two | 1.95 | 42.76 | 34 of 34 |
-| clkbuf_4 | two | 0.404 | 54.67 | 33 of 34 |
-| clkbuf_4 | two | 0.778 | 60.88 | 34 of 34 |
-| clkbuf_4 | two | 1.02 | 83.24 | 34 of 34 |
+| buf_8 | ring | 15.4 | 1732 | 34 of 34 |
+| buf_8 | ring | 14 | 1742 | 34 of 34 |
+| buf_8 | ring | 14.6 | 1861 | 34 of 34 |
+| buf_8 | ring | 15.4 | 1861 | 34 of 34 |
+| buf_8 | ring | 15.4 | 1910 | 34 of 34 |
+| buf_8 | ring | 15 | 1929 | 34 of 34 |
+| buf_8 | ring | 14.6 | 2000 | 34 of 34 |
+| clkbuf_4 | two | 1.35 | 21.54 | 33 of 34 |
+| clkbuf_4 | two | 0.656 | 27.32 | 32 of 34 |
+| clkbuf_4 | two | 1.95 | 42.76 | 33 of 34 |
+| clkbuf_4 | two | 0.404 | 54.67 | 32 of 34 |
+| clkbuf_4 | two | 0.778 | 60.88 | 33 of 34 |
+| clkbuf_4 | two | 1.02 | 83.24 | 33 of 34 |
 | clkbuf_4 | two | 0.531 | 121.8 | 34 of 34 |
 | clkbuf_4 | two | 1.68 | 165.3 | 34 of 34 |
-| clkbuf_4 | two | 0.48 | 225.2 | 34 of 34 |
+| clkbuf_4 | two | 0.48 | 225.2 | 33 of 34 |
 | clkbuf_4 | two | 2.34 | 262.4 | 34 of 34 |
 | clkbuf_4 | two | 0.703 | 330 | 34 of 34 |
 | clkbuf_4 | two | 1.42 | 388.3 | 34 of 34 |
 | clkbuf_4 | two | 1.76 | 594.8 | 34 of 34 |
 | clkbuf_4 | two | 0.565 | 855.9 | 34 of 34 |
 | clkbuf_4 | two | 1.22 | 879.7 | 34 of 34 |
+| clkbuf_4 | two | 2.45 | 1000 | 34 of 34 |
+| clkbuf_4 | two | 2.45 | 1007 | 34 of 34 |
+| clkbuf_4 | two | 2.45 | 1134 | 33 of 34 |
+| clkbuf_4 | two | 2.41 | 1146 | 33 of 34 |
+| clkbuf_4 | two | 2.45 | 1223 | 34 of 34 |
 | clkbuf_4 | two | 0.916 | 1255 | 34 of 34 |
+| clkbuf_4 | two | 2.32 | 1304 | 34 of 34 |
+| clkbuf_4 | two | 2.45 | 1422 | 34 of 34 |
 | clkbuf_4 | three | 5.42 | 21.54 | 33 of 34 |
 | clkbuf_4 | three | 1.55 | 27.32 | 33 of 34 |
 | clkbuf_4 | three | 10.3 | 42.76 | 34 of 34 |
@@ -331,84 +370,109 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | clkbuf_4 | three | 3.33 | 83.24 | 34 of 34 |
 | clkbuf_4 | three | 1.07 | 121.8 | 33 of 34 |
 | clkbuf_4 | three | 7.95 | 165.3 | 34 of 34 |
-| clkbuf_4 | three | 0.896 | 225.2 | 33 of 34 |
+| clkbuf_4 | three | 0.896 | 225.2 | 34 of 34 |
 | clkbuf_4 | three | 14.2 | 262.4 | 34 of 34 |
 | clkbuf_4 | three | 1.74 | 330 | 34 of 34 |
 | clkbuf_4 | three | 5.95 | 388.3 | 34 of 34 |
-| clkbuf_4 | three | 8.61 | 594.8 | 34 of 34 |
+| clkbuf_4 | three | 8.61 | 594.8 | 33 of 34 |
 | clkbuf_4 | three | 1.19 | 855.9 | 33 of 34 |
-| clkbuf_4 | three | 4.54 | 879.7 | 32 of 34 |
-| clkbuf_4 | three | 2.77 | 1255 | 34 of 34 |
+| clkbuf_4 | three | 4.54 | 879.7 | 33 of 34 |
+| clkbuf_4 | three | 15.4 | 1007 | 32 of 34 |
+| clkbuf_4 | three | 14.9 | 1146 | 32 of 34 |
+| clkbuf_4 | three | 15.4 | 1223 | 31 of 34 |
+| clkbuf_4 | three | 2.77 | 1255 | 33 of 34 |
+| clkbuf_4 | three | 14 | 1304 | 33 of 34 |
+| clkbuf_4 | three | 15.4 | 1422 | 34 of 34 |
 | clkbuf_4 | ring | 5.42 | 21.54 | 34 of 34 |
-| clkbuf_4 | ring | 1.55 | 27.32 | 33 of 34 |
-| clkbuf_4 | ring | 10.3 | 42.76 | 33 of 34 |
-| clkbuf_4 | ring | 0.665 | 54.67 | 33 of 34 |
-| clkbuf_4 | ring | 2.08 | 60.88 | 33 of 34 |
-| clkbuf_4 | ring | 3.33 | 83.24 | 33 of 34 |
-| clkbuf_4 | ring | 1.07 | 121.8 | 34 of 34 |
-| clkbuf_4 | ring | 7.95 | 165.3 | 33 of 34 |
+| clkbuf_4 | ring | 1.55 | 27.32 | 34 of 34 |
+| clkbuf_4 | ring | 10.3 | 42.76 | 34 of 34 |
+| clkbuf_4 | ring | 0.665 | 54.67 | 34 of 34 |
+| clkbuf_4 | ring | 2.08 | 60.88 | 34 of 34 |
+| clkbuf_4 | ring | 3.33 | 83.24 | 34 of 34 |
+| clkbuf_4 | ring | 1.07 | 121.8 | 33 of 34 |
+| clkbuf_4 | ring | 7.95 | 165.3 | 34 of 34 |
 | clkbuf_4 | ring | 0.896 | 225.2 | 33 of 34 |
-| clkbuf_4 | ring | 14.2 | 262.4 | 34 of 34 |
+| clkbuf_4 | ring | 14.2 | 262.4 | 33 of 34 |
 | clkbuf_4 | ring | 1.74 | 330 | 34 of 34 |
 | clkbuf_4 | ring | 5.95 | 388.3 | 34 of 34 |
 | clkbuf_4 | ring | 8.61 | 594.8 | 34 of 34 |
 | clkbuf_4 | ring | 1.19 | 855.9 | 34 of 34 |
-| clkbuf_4 | ring | 4.54 | 879.7 | 34 of 34 |
+| clkbuf_4 | ring | 4.54 | 879.7 | 33 of 34 |
+| clkbuf_4 | ring | 15.4 | 1007 | 34 of 34 |
+| clkbuf_4 | ring | 14.9 | 1146 | 33 of 34 |
+| clkbuf_4 | ring | 15.4 | 1223 | 34 of 34 |
 | clkbuf_4 | ring | 2.77 | 1255 | 34 of 34 |
-| inv_2 | two | 1.35 | 21.37 | 34 of 34 |
-| inv_2 | two | 0.656 | 26.45 | 32 of 34 |
-| inv_2 | two | 1.95 | 39.53 | 34 of 34 |
+| clkbuf_4 | ring | 14 | 1304 | 34 of 34 |
+| clkbuf_4 | ring | 15.4 | 1422 | 34 of 34 |
+| inv_2 | two | 1.35 | 21.37 | 30 of 34 |
+| inv_2 | two | 0.656 | 26.45 | 31 of 34 |
+| inv_2 | two | 1.95 | 39.53 | 33 of 34 |
 | inv_2 | two | 0.404 | 49.26 | 34 of 34 |
-| inv_2 | two | 0.778 | 54.26 | 31 of 34 |
+| inv_2 | two | 0.778 | 54.26 | 32 of 34 |
 | inv_2 | two | 1.02 | 71.81 | 34 of 34 |
-| inv_2 | two | 0.531 | 101 | 34 of 34 |
+| inv_2 | two | 0.531 | 101 | 33 of 34 |
 | inv_2 | two | 1.68 | 132.9 | 34 of 34 |
 | inv_2 | two | 0.48 | 175.3 | 34 of 34 |
-| inv_2 | two | 2.34 | 201 | 34 of 34 |
-| inv_2 | two | 0.703 | 246.8 | 34 of 34 |
+| inv_2 | two | 2.34 | 201 | 32 of 34 |
+| inv_2 | two | 0.703 | 246.8 | 33 of 34 |
 | inv_2 | two | 1.42 | 285.6 | 34 of 34 |
 | inv_2 | two | 1.76 | 418.6 | 34 of 34 |
 | inv_2 | two | 0.565 | 580.1 | 34 of 34 |
 | inv_2 | two | 1.22 | 594.5 | 34 of 34 |
+| inv_2 | two | 2.45 | 671.2 | 33 of 34 |
+| inv_2 | two | 2.41 | 753.6 | 33 of 34 |
+| inv_2 | two | 2.45 | 798.6 | 33 of 34 |
 | inv_2 | two | 0.916 | 817.3 | 34 of 34 |
-| inv_2 | three | 5.42 | 21.37 | 30 of 34 |
+| inv_2 | two | 2.32 | 846.2 | 34 of 34 |
+| inv_2 | two | 2.45 | 914.1 | 34 of 34 |
+| inv_2 | three | 5.42 | 21.37 | 32 of 34 |
 | inv_2 | three | 1.55 | 26.45 | 32 of 34 |
 | inv_2 | three | 10.3 | 39.53 | 33 of 34 |
-| inv_2 | three | 0.665 | 49.26 | 30 of 34 |
-| inv_2 | three | 2.08 | 54.26 | 32 of 34 |
-| inv_2 | three | 3.33 | 71.81 | 30 of 34 |
+| inv_2 | three | 0.665 | 49.26 | 32 of 34 |
+| inv_2 | three | 2.08 | 54.26 | 33 of 34 |
+| inv_2 | three | 3.33 | 71.81 | 32 of 34 |
 | inv_2 | three | 1.07 | 101 | 33 of 34 |
-| inv_2 | three | 7.95 | 132.9 | 32 of 34 |
+| inv_2 | three | 7.95 | 132.9 | 33 of 34 |
 | inv_2 | three | 0.896 | 175.3 | 34 of 34 |
-| inv_2 | three | 14.2 | 201 | 33 of 34 |
-| inv_2 | three | 1.74 | 246.8 | 33 of 34 |
+| inv_2 | three | 14.2 | 201 | 34 of 34 |
+| inv_2 | three | 1.74 | 246.8 | 34 of 34 |
 | inv_2 | three | 5.95 | 285.6 | 34 of 34 |
 | inv_2 | three | 8.61 | 418.6 | 34 of 34 |
 | inv_2 | three | 1.19 | 580.1 | 34 of 34 |
 | inv_2 | three | 4.54 | 594.5 | 34 of 34 |
+| inv_2 | three | 15.4 | 671.2 | 34 of 34 |
+| inv_2 | three | 14.9 | 753.6 | 34 of 34 |
+| inv_2 | three | 15.4 | 798.6 | 34 of 34 |
 | inv_2 | three | 2.77 | 817.3 | 34 of 34 |
-| inv_2 | ring | 5.42 | 21.37 | 32 of 34 |
-| inv_2 | ring | 1.55 | 26.45 | 33 of 34 |
+| inv_2 | three | 14 | 846.2 | 34 of 34 |
+| inv_2 | three | 15.4 | 914.1 | 34 of 34 |
+| inv_2 | ring | 5.42 | 21.37 | 31 of 34 |
+| inv_2 | ring | 1.55 | 26.45 | 30 of 34 |
 | inv_2 | ring | 10.3 | 39.53 | 34 of 34 |
-| inv_2 | ring | 0.665 | 49.26 | 30 of 34 |
+| inv_2 | ring | 0.665 | 49.26 | 31 of 34 |
 | inv_2 | ring | 2.08 | 54.26 | 33 of 34 |
-| inv_2 | ring | 3.33 | 71.81 | 32 of 34 |
+| inv_2 | ring | 3.33 | 71.81 | 31 of 34 |
 | inv_2 | ring | 1.07 | 101 | 33 of 34 |
-| inv_2 | ring | 7.95 | 132.9 | 34 of 34 |
-| inv_2 | ring | 0.896 | 175.3 | 34 of 34 |
+| inv_2 | ring | 7.95 | 132.9 | 33 of 34 |
+| inv_2 | ring | 0.896 | 175.3 | 32 of 34 |
 | inv_2 | ring | 14.2 | 201 | 34 of 34 |
 | inv_2 | ring | 1.74 | 246.8 | 32 of 34 |
 | inv_2 | ring | 5.95 | 285.6 | 34 of 34 |
 | inv_2 | ring | 8.61 | 418.6 | 34 of 34 |
 | inv_2 | ring | 1.19 | 580.1 | 34 of 34 |
 | inv_2 | ring | 4.54 | 594.5 | 34 of 34 |
+| inv_2 | ring | 15.4 | 671.2 | 34 of 34 |
+| inv_2 | ring | 14.9 | 753.6 | 34 of 34 |
+| inv_2 | ring | 15.4 | 798.6 | 34 of 34 |
 | inv_2 | ring | 2.77 | 817.3 | 34 of 34 |
+| inv_2 | ring | 14 | 846.2 | 34 of 34 |
+| inv_2 | ring | 15.4 | 914.1 | 34 of 34 |
 | mux2_1 | two | 1.35 | 21.13 | 34 of 34 |
-| mux2_1 | two | 0.656 | 25.19 | 34 of 34 |
-| mux2_1 | two | 1.95 | 35.08 | 33 of 34 |
+| mux2_1 | two | 0.656 | 25.19 | 33 of 34 |
+| mux2_1 | two | 1.95 | 35.08 | 34 of 34 |
 | mux2_1 | two | 0.404 | 42.07 | 34 of 34 |
-| mux2_1 | two | 0.778 | 45.56 | 33 of 34 |
-| mux2_1 | two | 1.02 | 57.41 | 33 of 34 |
+| mux2_1 | two | 0.778 | 45.56 | 34 of 34 |
+| mux2_1 | two | 1.02 | 57.41 | 34 of 34 |
 | mux2_1 | two | 0.531 | 76.06 | 34 of 34 |
 | mux2_1 | two | 1.68 | 95.37 | 34 of 34 |
 | mux2_1 | two | 0.48 | 119.9 | 34 of 34 |
@@ -418,7 +482,12 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | mux2_1 | two | 1.76 | 245.8 | 34 of 34 |
 | mux2_1 | two | 0.565 | 321.7 | 34 of 34 |
 | mux2_1 | two | 1.22 | 328.3 | 34 of 34 |
+| mux2_1 | two | 2.45 | 362.8 | 34 of 34 |
+| mux2_1 | two | 2.41 | 399.2 | 34 of 34 |
+| mux2_1 | two | 2.45 | 418.7 | 34 of 34 |
 | mux2_1 | two | 0.916 | 426.8 | 34 of 34 |
+| mux2_1 | two | 2.32 | 439.2 | 34 of 34 |
+| mux2_1 | two | 2.45 | 468.1 | 34 of 34 |
 | mux2_1 | three | 5.42 | 21.13 | 34 of 34 |
 | mux2_1 | three | 1.55 | 25.19 | 32 of 34 |
 | mux2_1 | three | 10.3 | 35.08 | 34 of 34 |
@@ -431,14 +500,19 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | mux2_1 | three | 14.2 | 134.2 | 34 of 34 |
 | mux2_1 | three | 1.74 | 159 | 34 of 34 |
 | mux2_1 | three | 5.95 | 179.3 | 34 of 34 |
-| mux2_1 | three | 8.61 | 245.8 | 33 of 34 |
+| mux2_1 | three | 8.61 | 245.8 | 34 of 34 |
 | mux2_1 | three | 1.19 | 321.7 | 33 of 34 |
 | mux2_1 | three | 4.54 | 328.3 | 33 of 34 |
+| mux2_1 | three | 15.4 | 362.8 | 34 of 34 |
+| mux2_1 | three | 14.9 | 399.2 | 34 of 34 |
+| mux2_1 | three | 15.4 | 418.7 | 34 of 34 |
 | mux2_1 | three | 2.77 | 426.8 | 34 of 34 |
+| mux2_1 | three | 14 | 439.2 | 34 of 34 |
+| mux2_1 | three | 15.4 | 468.1 | 34 of 34 |
 | mux2_1 | ring | 5.42 | 21.13 | 34 of 34 |
 | mux2_1 | ring | 1.55 | 25.19 | 33 of 34 |
 | mux2_1 | ring | 10.3 | 35.08 | 34 of 34 |
-| mux2_1 | ring | 0.665 | 42.07 | 34 of 34 |
+| mux2_1 | ring | 0.665 | 42.07 | 33 of 34 |
 | mux2_1 | ring | 2.08 | 45.56 | 34 of 34 |
 | mux2_1 | ring | 3.33 | 57.41 | 34 of 34 |
 | mux2_1 | ring | 1.07 | 76.06 | 33 of 34 |
@@ -450,11 +524,16 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | mux2_1 | ring | 8.61 | 245.8 | 34 of 34 |
 | mux2_1 | ring | 1.19 | 321.7 | 33 of 34 |
 | mux2_1 | ring | 4.54 | 328.3 | 34 of 34 |
+| mux2_1 | ring | 15.4 | 362.8 | 34 of 34 |
+| mux2_1 | ring | 14.9 | 399.2 | 34 of 34 |
+| mux2_1 | ring | 15.4 | 418.7 | 34 of 34 |
 | mux2_1 | ring | 2.77 | 426.8 | 34 of 34 |
+| mux2_1 | ring | 14 | 439.2 | 34 of 34 |
+| mux2_1 | ring | 15.4 | 468.1 | 34 of 34 |
 | nand3_1 | two | 1.35 | 21.06 | 33 of 34 |
 | nand3_1 | two | 0.656 | 24.85 | 34 of 34 |
 | nand3_1 | two | 1.95 | 33.95 | 34 of 34 |
-| nand3_1 | two | 0.404 | 40.29 | 34 of 34 |
+| nand3_1 | two | 0.404 | 40.29 | 33 of 34 |
 | nand3_1 | two | 0.778 | 43.43 | 34 of 34 |
 | nand3_1 | two | 1.02 | 53.99 | 34 of 34 |
 | nand3_1 | two | 0.531 | 70.38 | 34 of 34 |
@@ -466,13 +545,18 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | nand3_1 | two | 1.76 | 212.4 | 34 of 34 |
 | nand3_1 | two | 0.565 | 273.7 | 34 of 34 |
 | nand3_1 | two | 1.22 | 279 | 34 of 34 |
+| nand3_1 | two | 2.45 | 306.5 | 34 of 34 |
+| nand3_1 | two | 2.41 | 335.4 | 34 of 34 |
+| nand3_1 | two | 2.45 | 350.8 | 34 of 34 |
 | nand3_1 | two | 0.916 | 357.2 | 34 of 34 |
+| nand3_1 | two | 2.32 | 367 | 34 of 34 |
+| nand3_1 | two | 2.45 | 389.7 | 34 of 34 |
 | nand3_1 | three | 5.42 | 21.06 | 34 of 34 |
-| nand3_1 | three | 1.55 | 24.85 | 34 of 34 |
+| nand3_1 | three | 1.55 | 24.85 | 33 of 34 |
 | nand3_1 | three | 10.3 | 33.95 | 34 of 34 |
 | nand3_1 | three | 0.665 | 40.29 | 34 of 34 |
-| nand3_1 | three | 2.08 | 43.43 | 33 of 34 |
-| nand3_1 | three | 3.33 | 53.99 | 33 of 34 |
+| nand3_1 | three | 2.08 | 43.43 | 32 of 34 |
+| nand3_1 | three | 3.33 | 53.99 | 32 of 34 |
 | nand3_1 | three | 1.07 | 70.38 | 34 of 34 |
 | nand3_1 | three | 7.95 | 87.08 | 34 of 34 |
 | nand3_1 | three | 0.896 | 108 | 34 of 34 |
@@ -482,7 +566,12 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | nand3_1 | three | 8.61 | 212.4 | 34 of 34 |
 | nand3_1 | three | 1.19 | 273.7 | 34 of 34 |
 | nand3_1 | three | 4.54 | 279 | 34 of 34 |
+| nand3_1 | three | 15.4 | 306.5 | 34 of 34 |
+| nand3_1 | three | 14.9 | 335.4 | 33 of 34 |
+| nand3_1 | three | 15.4 | 350.8 | 32 of 34 |
 | nand3_1 | three | 2.77 | 357.2 | 34 of 34 |
+| nand3_1 | three | 14 | 367 | 34 of 34 |
+| nand3_1 | three | 15.4 | 389.7 | 34 of 34 |
 | nand3_1 | ring | 5.42 | 21.06 | 34 of 34 |
 | nand3_1 | ring | 1.55 | 24.85 | 34 of 34 |
 | nand3_1 | ring | 10.3 | 33.95 | 34 of 34 |
@@ -495,9 +584,14 @@ For every held-out point and output, whether hdll less hd from the tables has th
 | nand3_1 | ring | 14.2 | 120.1 | 34 of 34 |
 | nand3_1 | ring | 1.74 | 140.9 | 34 of 34 |
 | nand3_1 | ring | 5.95 | 157.8 | 34 of 34 |
-| nand3_1 | ring | 8.61 | 212.4 | 33 of 34 |
+| nand3_1 | ring | 8.61 | 212.4 | 34 of 34 |
 | nand3_1 | ring | 1.19 | 273.7 | 34 of 34 |
 | nand3_1 | ring | 4.54 | 279 | 34 of 34 |
+| nand3_1 | ring | 15.4 | 306.5 | 34 of 34 |
+| nand3_1 | ring | 14.9 | 335.4 | 33 of 34 |
+| nand3_1 | ring | 15.4 | 350.8 | 34 of 34 |
 | nand3_1 | ring | 2.77 | 357.2 | 34 of 34 |
+| nand3_1 | ring | 14 | 367 | 34 of 34 |
+| nand3_1 | ring | 15.4 | 389.7 | 34 of 34 |
 
-The sign matches in 9618 of 9792 comparisons.
+The sign matches in 12950 of 13158 comparisons.
