@@ -212,24 +212,40 @@ the fault is caught whether or not a bus of the build has an SDF.
 Results of the full build
 -------------------------
 
-In the run ``python -m quietline models`` at 66bcef2 on 2026-12-21 the writers wrote the sixteen
+In the run ``python -m quietline models`` at b197f69 on 2026-12-21 the writers wrote the sixteen
 example buses of buf_8 and a22oi_1 in both kits, and OpenSTA read every Liberty, Verilog and SPEF
-without a warning. Every SPEF path met the grounded direct run within 2.85 %. One bus, hd
-``bus_two_a22oi_1_42um``, has an SDF, and its min and max paths met the in-phase and out-phase
-direct runs within 0.05 % and 0.19 %. The other fifteen have none.
+without a warning. Every SPEF path met the grounded direct run within 2.85 %. Three buses have an
+SDF, and their min and max paths met the in-phase and out-phase direct runs as below. The other
+thirteen have none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bus
+     - SDF min
+     - SDF max
+   * - hd ``bus_three_buf_8_193um``
+     - +0.00 %
+     - -0.03 %
+   * - hd ``bus_three_buf_8_1010um``
+     - +0.05 %
+     - +0.04 %
+   * - hd ``bus_two_a22oi_1_42um``
+     - +0.04 %
+     - +0.17 %
 
 .. list-table::
    :header-rows: 1
 
    * - Buses
      - Why no SDF is written
-   * - the eight buf_8 buses
-     - they lack ``arrival.out_phase.rise.near``, left out in every kit and topology
-   * - seven a22oi_1 buses
+   * - six buf_8 buses, both lengths of hdll's two-line and three-line buses and of hd's two-line bus
+     - they lack ``arrival.out_phase.rise.near``, left out in five of the six kits and topologies
+   * - six a22oi_1 buses
      - they lack ``arrival.out_phase.rise.receiver``, left out in both kits on the three-line bus
        and in hdll on the two-line bus
    * - hd ``bus_two_a22oi_1_122um``
-     - its out-phase rise interconnect part is -45.7 ps, below the in-phase part of -1.8 ps, so the
+     - its out-phase rise interconnect part is -46.3 ps, below the in-phase part of -1.9 ps, so the
        triple is not ordered and the writer refuses it
 
 Yosys mapped all three designs onto both kits' libraries at tt_025C_1v80, and ABC chose every one
