@@ -153,58 +153,61 @@ no cell that the list leaves out, so with the list of this tree the sample's cor
 alone, about 239 s, and writes the ss libraries with their headers only. That figure is the ff part
 of the run above and was not timed as a run of its own.
 
-The CI run of 345a881 under ``taskset -c 0,1``, on a clean clone with an empty cache and home and
-nothing else running on the machine, adds the two-input gates, the buf_8 pair at ff_100C_1v95, the
-multiplexer and buffered-word designs and every Liberty read by OpenSTA. Every step of the CI sample
-ran and passed, and the sample then failed on the pending list, because the writers' check named the
-SDF rows of the a22oi_1 buses, which only ``make models`` writes, as naming nothing of the run. The
-``signoff run`` step was not reached. ddfb5d5 repairs the check. The table sets each step of that run
-against its line.
+The CI run of 4a3beff under ``taskset -c 0,1``, on a clean clone with an empty cache and home, adds
+the fixed held-out points and the steep choices of the surrogate. Every step passed, both tt
+configurations ended with SIGNOFF PASS with all seven faults caught, and both corner configurations
+with SIGNOFF OPEN on their listed rows. For its first six minutes, during the NLDM at tt, a run of
+``python -m quietline surrogate`` used the machine's six other cores. The table sets each step of
+that run against its line.
 
 .. list-table::
    :header-rows: 1
 
    * - CI step on 2 cores
      - Budget
-     - Run of 345a881
+     - Run of 4a3beff
    * - environment and unit tests
      - 2 min
-     - 253 s (62 s and 191 s), past its line by 133 s
+     - 195 s (48 s and 147 s), past its line by 75 s
    * - NLDM of the sixteen cells at tt_025C_1v80
      - 20 min
-     - 2111 s, past its line by 911 s
+     - 1328 s, past its line by 128 s
    * - the buf_8 pair at the other corners
      - 4 min
-     - 283 s (3 s at ss_n40C_1v44, where both cells are left out, and 280 s at ff_100C_1v95), past its
-       line by 43 s
+     - 173 s (1 s at ss_n40C_1v44, where both cells are left out, and 172 s at ff_100C_1v95)
    * - ladder study and idealised checks
      - 5 min
-     - 446 s (394 s and 52 s), past its line by 146 s
+     - 338 s (301 s and 37 s), past its line by 38 s
    * - wire model
      - 2 min
-     - 8 s
+     - 5 s
    * - reduced drivers and playback
      - 3 min
-     - 21 s
+     - 17 s
    * - surrogate and held-out of the buf_8 twin pair
      - 12 min
-     - 1503 s (960 s and 543 s), past its line by 783 s
+     - 1304 s (693 s and 611 s), past its line by 584 s
    * - writers, OpenSTA, Yosys and timed paths
      - 3 min
-     - 83 s
+     - 66 s
    * - CI sample
      -
-     - 4481 s
-   * - CI in all, without the ``signoff run`` step
+     - 3253 s
+   * - ``signoff run`` of the four configurations
+     -
+     - 268 s (60 s for hd, 199 s for hdll, 5 s and 4 s for the corners)
+   * - CI in all
      - 53 min, 60 at most
-     - 4734 s, past 60 minutes by 1134 s
+     - 3716 s, past 60 minutes by 116 s
 
-The same steps ran at about the same speed in the CI run of 4acf9f3 (4932 s in all with both
-``signoff run`` steps, 274 s for hdll's three faults) while other work used the machine's six other
-cores, so the machine's load does not explain the overrun. The NLDM of hdll a22oi_1 alone took 471 s
-of wall time and 934 s of ngspice, twice its 235 s in the run of 45ec154, with 88 decks against 90. The
-project's own CI record of 6f9b232, which held twelve cells, ran its CI sample in 1578 s and all of
-CI in 1817 s.
+The held-out check takes 70 points of the buf_8 pair a kit, sixteen Sobol points and five edge points
+a topology and the pair's own seven, against 48 before, and took 611 s against 543 s in the run of
+345a881 on a machine then about half as fast.
+
+The CI run of 345a881 on 2 cores stopped after 4734 s on a fault of the pending check that ddfb5d5
+repairs, while the machine ran about half as fast as in this run. The NLDM of hdll a22oi_1 then took
+471 s of wall time, twice its 235 s in the run of 45ec154 with 88 decks against 90. The project's own
+CI record of 6f9b232, which held twelve cells, ran all of CI in 1817 s.
 
 The CI run of ddfb5d5 on a clean clone with an empty cache and home, with all eight cores and
 nothing else running, ended with exit status 0 in 2262 s. The environment took 62 s, the unit tests

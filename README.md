@@ -13,7 +13,7 @@ Two commands set up a fresh machine and run the project from a clone. Both creat
 | `make models` | runs `python -m quietline models` on its defaults into `build/` |
 | `make test` | runs the unit tests, builds the fixed CI sample and runs `signoff run` on every configuration in `signoff/` |
 
-The CI sample, which runs the steps of `make models` with the buf_8 pair alone at ss_n40C_1v44 and ff_100C_1v95 and with the surrogate, unseen-point check, writers and timed paths of the buf_8 pair alone, took 2133 s on 2 cores with an empty cache in the CI run of b4e315a, before it held the corners. `doc/budget.rst` gives the time of the corners apart. `.ci/run` runs `make test` on a clean clone with an empty home folder, then prints `signoff/pending` and the wall time of each step.
+The CI sample, which runs the steps of `make models` with the buf_8 pair alone at ss_n40C_1v44 and ff_100C_1v95 and with the surrogate, unseen-point check, writers and timed paths of the buf_8 pair alone, took 3253 s on 2 cores with an empty cache in the CI run of 4a3beff, and all of CI 3716 s, past its 60-minute limit. `doc/budget.rst` gives the time of each step. `.ci/run` runs `make test` on a clean clone with an empty home folder, then prints `signoff/pending` and the wall time of each step.
 
 Each ngspice run is single-threaded, and the pool runs one for every core that the process may use. `taskset -c 0,1 make models` therefore runs two at a time, and `make models WORKERS=4` or `--workers 4` sets another count.
 
