@@ -1,6 +1,6 @@
 # Kit median error of the driver libraries
 
-Written by `python -m quietline kit-median --models` (quietline/library/reference.py) from the reports that `signoff run` wrote in the run `make signoff-models` at 66bcef2 on 2026-12-21, for the configurations hdll_all_corners, hd_all_corners.
+Written by `python -m quietline kit-median --models` (quietline/library/reference.py) from the reports that `signoff run` wrote in the run `make signoff-models` at d7cd768 on 2026-12-21, for the configurations hdll_all_corners, hd_all_corners.
 
 signoff's reference check compares every delay and slew entry of the project's tables with the kit's own tables at the same corner (ss_n40C_1v44, ff_100C_1v95), and bounds the median error of each library at 10 % for netlists extracted with parasitics. The library's figure and verdict are signoff's. The median of each cell is taken here from the entries signoff lists in its reference table of that corner.
 
