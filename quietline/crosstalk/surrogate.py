@@ -242,11 +242,12 @@ def scales(prior):
     return {name: bounds(name, np.atleast_1d(values)) for name, values in prior.items()}
 
 
-def output_ratios(correction, prior, points):
-    """The bound is taken at the predicted value, prior plus correction."""
+def output_ratios(correction, prior, points, predicted=None):
+    """The bound is taken at the predicted value, prior plus correction. predicted is the
+    correction's prediction at the points where the caller has it already."""
     found = {}
     scale = scales(prior)
-    for name, (mean, deviation) in correction.predict(points).items():
+    for name, (mean, deviation) in (predicted or correction.predict(points)).items():
         values = prior[name] + mean * scale[name]
         found[name] = deviation * scale[name] / bounds(name, values)
     return found
@@ -263,14 +264,14 @@ def length_scales(model):
     raise SurrogateError(f"the fitted kernel {model.kernel_} holds no Matern part")
 
 
-def change_ratios(correction, prior, points):
+def change_ratios(correction, prior, points, predicted=None):
     """Each output's predicted correction less the correction at its nearest sample, nearest in the
     kernel's own length scales, over the bound at the predicted value. Believed points count as
     samples at their predicted means."""
     points = np.asarray(points, float)
     scale = scales(prior)
     found = {}
-    for name, (mean, _) in correction.predict(points).items():
+    for name, (mean, _) in (predicted or correction.predict(points)).items():
         samples, targets = correction.data[name]
         distances = np.sum(((points[:, None, :] - samples[None, :, :]) / length_scales(correction.models[name])) ** 2,
                            axis=2)
@@ -286,8 +287,9 @@ def steep_ratios(correction, prior, points, jumping=()):
     steeply between two samples, as the out-phase windows do at the largest eta on the longest
     lines. An output whose window crosses a level more than once jumps between its crossings, and
     keeps its change however close the samples come, so it is left out."""
-    deviations = output_ratios(correction, prior, points)
-    changes = change_ratios(correction, prior, points)
+    predicted = correction.predict(points)
+    deviations = output_ratios(correction, prior, points, predicted)
+    changes = change_ratios(correction, prior, points, predicted)
     names = [name for name in deviations if name not in jumping]
     if not names:
         raise SurrogateError("every output jumps, so no steep ratio is left")
@@ -301,7 +303,7 @@ def jumping_outputs(monotone):
     for mode in production.TABLE_MODES:
         for edge in production.EDGES:
             if any(not flags[window_name(mode, edge)] for flags in monotone):
-                found += [f"arrival.{mode}.{edge}.{end}" for end in ("near", "far", "receiver")]
+                found += [f"arrival.{mode}.{edge}.{end}" for end in production.ARRIVALS]
                 found.append(f"slew.{mode}.{edge}")
     return found
 
@@ -330,8 +332,9 @@ def pick(ratio_values, taken=()):
 def choose(correction, prior, candidates, count, jumping=()):
     """candidates are the regression's inputs at the candidate points. The first choice and every
     second one after it take the largest deviation ratio, and the others the largest steep ratio of
-    the outputs not named in jumping. No sample is chosen again. Each choice is believed at its predicted mean before the next is picked, so that one round's
-    points spread out instead of crowding the same peak."""
+    the outputs not named in jumping. No sample is chosen again. Each choice is believed at its
+    predicted mean before the next is picked, so that one round's points spread out instead of
+    crowding the same peak."""
     chosen = []
     known = sampled(correction, candidates)
     current = correction

@@ -120,7 +120,7 @@ def test_change_ratio_by_hand_in_either_order_of_the_samples(order):
     points = np.array([(1.0, 1.0), (0.9, 0.95), (0.1, 0.05)])
     found = surrogate.change_ratios(correction, flat_prior(3), points)["arrival.out_phase.fall.far"]
     mean = correction.predict(points)["arrival.out_phase.fall.far"][0]
-    # a sample's own place changes nothing, and the two others are measured from the step's corner
+    # a sample's own place changes only by the fit's noise, and the two others are measured from the step's corner
     # and from the origin, over 5 % of the predicted value
     values = 100e-12 + mean * 5e-12
     assert found[0] == pytest.approx(abs(mean[0] - 6.0) * 5e-12 / (0.05 * values[0]), rel=1e-6) and found[0] < 0.05
