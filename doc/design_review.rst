@@ -554,6 +554,12 @@ once that code exists.
      - Fixed held-out points there, and steep sampling choices.
      - ``sobol_only`` and ``deviation_only`` faults.
      - built
+   * - DR-42 A stray between samples at the largest eta
+     - high
+     - hd clkbuf_4's ring out-phase fall slew was published 5.89 % high at 277.7 um.
+     - Five fixed points there; the table is left out.
+     - ``sobol_only`` fault.
+     - built for leaving it out
 
 Second review
 =============

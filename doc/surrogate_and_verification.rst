@@ -243,8 +243,9 @@ of log eta and log length.
    * - in the last interval of both axes
      - (0.97, 0.97) and (0.99, 0.94)
 
-Three topologies add fixed points of their own, in eta and um, where their tables change fastest.
-A fixed point outside its pair's box fails the check before any run.
+Four topologies add fixed points of their own, in eta and um, where their tables change fastest or
+where a published table strayed between the fit's samples at the largest eta. A fixed point outside
+its pair's box fails the check before any run.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +258,8 @@ A fixed point outside its pair's box fails the check before any run.
      - (2.448, 1732)
    * - clkbuf_4 two
      - (2.448, 1000) and (2.448, 1134)
+   * - clkbuf_4 ring
+     - (15.38, 277.7), (15.0, 277.7), (14.63, 277.7), (14.63, 310) and (13.5, 310)
 
 Each point is simulated directly with N = 40 ladders on the
 extracted cell netlists, in production decks that ``production.build_decks`` aligns as it aligns the

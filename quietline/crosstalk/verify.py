@@ -18,12 +18,14 @@ POINTS = 16
 # out-phase windows change fastest at the largest eta on the longest lines, where sixteen points
 # drawn to fill the box seldom land. None lies on the surrogate's candidate grid.
 EDGE_POINTS = ((1.0, 0.91), (1.0, 0.955), (1.0, 0.99), (0.97, 0.97), (0.99, 0.94))
-# fixed points of single pairs, in eta and um, near the steepest places of their tables
+# fixed points of single pairs, in eta and um, near the steepest places of their tables and where
+# a table strays between the samples at the largest eta
 PAIR_POINTS = {
     ("buf_8", "ring"): ((15.37, 1732.0), (15.38, 1861.0), (14.63, 1861.0), (15.0, 1929.0), (14.63, 2000.0),
                         (10.41, 65.45)),
     ("buf_8", "two"): ((2.448, 1732.0),),
     ("clkbuf_4", "two"): ((2.448, 1000.0), (2.448, 1134.0)),
+    ("clkbuf_4", "ring"): ((15.38, 277.7), (15.0, 277.7), (14.63, 277.7), (14.63, 310.0), (13.5, 310.0)),
 }
 CHECK = "tables"
 # A table whose fit's predictive standard deviation passes its bound at any node is left out,

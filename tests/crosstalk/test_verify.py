@@ -130,6 +130,10 @@ def test_edge_and_pair_points_follow_the_sobol_points():
     # the edge points at the largest eta, then the pair's own in eta and um
     assert points[16][0] == 15.39 and points[16][1] == pytest.approx(2000.0 * 100 ** -0.09)
     assert points[21] == pytest.approx((15.37, 1732.0)) and points[26] == pytest.approx((10.41, 65.45))
+    # the clkbuf_4 ring's points between its samples at the largest eta
+    points = verify.held_out(box, "clkbuf_4", "ring")[1]
+    assert len(points) == 16 + 5 + 5
+    assert points[21] == pytest.approx((15.38, 277.7)) and points[25] == pytest.approx((13.5, 310.0))
     # another pair and topology take the edge points alone
     assert len(verify.held_out(box, "inv_2", "ring")[1]) == len(verify.held_out(box, "buf_8", "three")[1]) == 21
 
