@@ -338,11 +338,10 @@ uncertain table and the worst point of every part.
 Results of the full build
 -------------------------
 
-The table gives the tables of each twin pair in the run ``python -m quietline models`` at b197f69 on
-2026-12-21, with the fixed held-out points and the steep choices. Its held-out runs came from the
-cache of the same decks that the check at 7bfa90f simulated on the tables of e3308d6, and the
-surrogate decks of buf_8 and clkbuf_4 from a run of ``python -m quietline surrogate`` of the same
-code on those two pairs. Each pair has 204 tables, 34 outputs on three topologies in two kits, and
+The table gives the tables of each twin pair in the run ``python -m quietline models`` at edd2f15 on
+2026-12-21. Its decks came from the cache of an uncached run of the same command at f0617b2 on the
+same day, whose fit has the same id, and of a run of the check of edd2f15 that first simulated the
+clkbuf_4 ring's fixed points. Each pair has 204 tables, 34 outputs on three topologies in two kits, and
 20 simulations a topology. A table is left out when it misses at a held-out point, when it is
 uncertain, or both, so the last column is no sum of the two before it. The stop ratio of 0.25
 counts the topologies and kits whose sampling ended below it.
@@ -377,18 +376,19 @@ counts the topologies and kits whose sampling ended below it.
      - 4
    * - clkbuf_4
      - 0 of 6
-     - 7
-     - 7
      - 8
+     - 7
+     - 9
    * - buf_8
      - 0 of 6
      - 16
      - 12
      - 17
 
-Of the 1224 tables 50 are left out and stand on ``signoff/pending``. The same check on the tables of
-the sampling before the steep choices, at e3308d6, left out 60. Of those 60, 16 pass now, and 6
-tables that passed then are left out now: hdll inv_2's near-end and far-end out-phase rise arrivals
+Of the 1224 tables 51 are left out and stand on ``signoff/pending``. Before the clkbuf_4 ring had
+fixed points the same tables left out 50. The check on the tables of the sampling before the steep
+choices, at e3308d6 and without the clkbuf_4 ring's points, left out 60. Of those 60, 16 pass with
+the steep choices, and 6 tables that passed then are left out since: hdll inv_2's near-end and far-end out-phase rise arrivals
 on the three-line bus and the ring, all at the held-out point at eta 5.42 and 21.37 um, by up to
 +7.23 %, hd buf_8's ring quiet-start fall slew as uncertain at a ratio of 1.071, and hd clkbuf_4's
 three-line in-phase rise slew at +5.46 %. The worst miss is hdll mux2_1's three-line out-phase rise
@@ -428,6 +428,40 @@ a climb held within the last twentieth of the log length axis next to a sample d
 five of the six topologies and kits, since its near end crosses 50 % more than once and its last
 crossing jumps between neighbouring points. The design's aims of 5 or fewer missed buf_8 tables and
 the stop ratio met in half the topologies are not reached.
+
+At the largest eta the hd clkbuf_4 ring's samples lie at 172 um, 866 um and 1484 um, and its
+correction runs smoothly between the first two while the out-phase fall slew dips below it. The
+nearest Sobol point, at eta 14.2 and 262.4 um, gives +4.37 %, within the bound. The ring's fixed
+points give the errors below, so the table is left out and listed with its worst. The hdll twin's table is within 1.2 % at the same
+points, but is left out as uncertain at a ratio of 1.046.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (eta, um)
+     - Table
+     - Direct run
+     - Error
+   * - (15.38, 277.7)
+     - 164.91 ps
+     - 155.74 ps
+     - +5.89 %
+   * - (15.0, 277.7)
+     - 162.82 ps
+     - 154.04 ps
+     - +5.70 %
+   * - (14.63, 277.7)
+     - 160.73 ps
+     - 152.42 ps
+     - +5.45 %
+   * - (14.63, 310)
+     - 185.12 ps
+     - 175.10 ps
+     - +5.72 %
+   * - (13.5, 310)
+     - 177.08 ps
+     - 168.58 ps
+     - +5.05 %
 
 Benchmark against a brute-force grid
 ------------------------------------

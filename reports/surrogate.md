@@ -1,10 +1,10 @@
 # Crosstalk tables of the surrogate
 
-Written by `python -m quietline` (quietline/crosstalk/surrogate.py) in the run `python -m quietline models` at b197f69 on 2026-12-21.
+Written by `python -m quietline` (quietline/crosstalk/surrogate.py) in the run `python -m quietline models` at edd2f15 on 2026-12-21.
 
 Each cell and topology is sampled with production decks of ten event windows a point, four scrambled Sobol points first (seed 12) and then up to eight a topology a round, each chosen where the Gaussian process of simulation less prior has the largest standard deviation against its bound (5 % or 2 ps, 20 mV). Sampling stops when that ratio is below 0.25 on the whole candidate grid or at 60 simulations a cell. The ratio is taken over all thirty-four outputs, and the output that sets it is named. Every pair and kit runs its rounds through the pool together. Tables hold prior plus correction on nodes spaced evenly in log, and the interpolation share is the largest miss of bilinear interpolation against the fit at the midpoints of the nodes, as a share of the bound.
 
-The surrogate step took 502 s of wall time up to its written tables.
+The surrogate step took 337 s of wall time up to its written tables.
 
 ## Sampling
 
