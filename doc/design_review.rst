@@ -557,7 +557,7 @@ once that code exists.
    * - DR-42 A stray between samples at the largest eta
      - high
      - hd clkbuf_4's ring out-phase fall slew was published 5.89 % high at 277.7 um.
-     - Five fixed points there; the table is left out.
+     - Five fixed points there leave the table out.
      - ``sobol_only`` fault.
      - built for leaving it out
 
