@@ -341,10 +341,10 @@ Results of the full build
 The table gives the tables of each twin pair in the run ``python -m quietline models`` at edd2f15 on
 2026-12-21. Its decks came from the cache of an uncached run of the same command at f0617b2 on the
 same day, whose fit has the same id, and of a run of the check of edd2f15 that first simulated the
-clkbuf_4 ring's fixed points. Each pair has 204 tables, 34 outputs on three topologies in two kits, and
-20 simulations a topology. A table is left out when it misses at a held-out point, when it is
-uncertain, or both, so the last column is no sum of the two before it. The stop ratio of 0.25
-counts the topologies and kits whose sampling ended below it.
+clkbuf_4 ring's fixed points. Each pair has 204 tables, 34 outputs on three topologies in two kits,
+and 20 simulations a topology. A table is left out when it misses at a held-out point, when it is
+uncertain, or both, so the last column is no sum of the two before it. The stop ratio of 0.25 counts
+the topologies and kits whose sampling ended below it.
 
 .. list-table::
    :header-rows: 1
@@ -388,11 +388,11 @@ counts the topologies and kits whose sampling ended below it.
 Of the 1224 tables 51 are left out and stand on ``signoff/pending``. Before the clkbuf_4 ring had
 fixed points the same tables left out 50. The check on the tables of the sampling before the steep
 choices, at e3308d6 and without the clkbuf_4 ring's points, left out 60. Of those 60, 16 pass with
-the steep choices, and 6 tables that passed then are left out since: hdll inv_2's near-end and far-end out-phase rise arrivals
-on the three-line bus and the ring, all at the held-out point at eta 5.42 and 21.37 um, by up to
-+7.23 %, hd buf_8's ring quiet-start fall slew as uncertain at a ratio of 1.071, and hd clkbuf_4's
-three-line in-phase rise slew at +5.46 %. The worst miss is hdll mux2_1's three-line out-phase rise
-slew, +96.53 % at eta 5.95 and 179.3 um.
+the steep choices, and 6 tables that passed then are left out since: hdll inv_2's near-end and
+far-end out-phase rise arrivals on the three-line bus and the ring, all at the held-out point at eta
+5.42 and 21.37 um, by up to +7.23 %, hd buf_8's ring quiet-start fall slew as uncertain at a ratio
+of 1.071, and hd clkbuf_4's three-line in-phase rise slew at +5.46 %. The worst miss is hdll
+mux2_1's three-line out-phase rise slew, +96.53 % at eta 5.95 and 179.3 um.
 
 The five tables below were published by the check of e3308d6 while missing at points inside their
 axes. Errors are in bounds at the worst held-out point of the table.
@@ -432,8 +432,8 @@ the stop ratio met in half the topologies are not reached.
 At the largest eta the hd clkbuf_4 ring's samples lie at 172 um, 866 um and 1484 um, and its
 correction runs smoothly between the first two while the out-phase fall slew dips below it. The
 nearest Sobol point, at eta 14.2 and 262.4 um, gives +4.37 %, within the bound. The ring's fixed
-points give the errors below, so the table is left out and listed with its worst. The hdll twin's table is within 1.2 % at the same
-points, but is left out as uncertain at a ratio of 1.046.
+points give the errors below, so the table is left out and listed with its worst. The hdll twin's
+table is within 1.2 % at the same points, but is left out as uncertain at a ratio of 1.046.
 
 .. list-table::
    :header-rows: 1
